@@ -1,0 +1,50 @@
+# Pulser build, tests and sign-off
+PYTHON ?= python3
+KIT_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+RTL = rtl/search.sv rtl/pulser_logic.sv
+JOBS ?= $(shell nproc)
+
+.PHONY: all setup logic test tt signoff check clean
+
+all: logic
+
+setup:
+	bash scripts/setup.sh
+
+logic: build/system_logic.vvp build/synth/pulser_logic.spice
+
+build/system_logic.vvp: $(RTL) benches/system_logic.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $^
+
+build/search_tb.vvp: $(RTL) tests/rtl/search_tb.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $^
+
+build/synth/typical.lib:
+	@mkdir -p build/synth
+	cp $(KIT_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib $@
+
+build/synth/pulser_logic.json: $(RTL) scripts/synth.ys build/synth/typical.lib
+	TMPDIR=/tmp yosys -q -s scripts/synth.ys -l build/synth/yosys.log
+
+build/synth/pulser_logic.spice: build/synth/pulser_logic.json scripts/netlist_spice.py
+	$(PYTHON) scripts/netlist_spice.py $< $(KIT_CELLS)/spice/sky130_fd_sc_hd.spice $@
+
+# measurement code and the logic's own test
+test: build/search_tb.vvp
+	$(PYTHON) -m pytest -q tests
+	vvp -n build/search_tb.vvp | tee build/search_tb.log
+	grep -q '^failures = 0$$' build/search_tb.log
+
+# the whole circuit at the typical corner
+tt: logic
+	signoff sim signoff/pulser.toml system --corner tt
+
+signoff: logic
+	signoff run signoff/pulser.toml -j $(JOBS)
+
+check: test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,35 @@
+"""Writes .ic lines that put the transistor-level logic into the idle state found by the gate-level run."""
+
+import sys
+from pathlib import Path
+
+# storage nodes of each kit flip-flop, and whether each holds Q (True) or its inverse
+STORAGE = {
+    "sky130_fd_sc_hd__dfrtp_1": {"a_1108_47#": True, "a_1283_21#": False, "a_761_289#": True, "a_543_47#": False},
+    "sky130_fd_sc_hd__dfrtn_1": {"a_1108_47#": True, "a_1283_21#": False, "a_761_289#": True, "a_543_47#": False},
+    "sky130_fd_sc_hd__dfstp_1": {"a_1032_413#": True, "a_1182_261#": False, "a_476_47#": False, "a_652_21#": True},
+}
+
+
+def main(flops_file, state_file, out_file, instance="xlogic"):
+    kinds = dict(line.split() for line in Path(flops_file).read_text().splitlines() if line.strip())
+    states = {}
+    for line in Path(state_file).read_text().splitlines():
+        name, value = line.split()
+        if value not in ("0", "1"):
+            raise SystemExit(f"{name} is {value} in the idle state")
+        states[name] = value == "1"
+    if set(states) != set(kinds):
+        raise SystemExit("the state dump and the flip-flop list name different cells")
+    lines = ["* idle state of the mapped logic; written by scripts/standby_ic.py from the gate-level run"]
+    for name, kind in sorted(kinds.items()):
+        if kind not in STORAGE:
+            raise SystemExit(f"no storage nodes known for {kind}")
+        for node, same in STORAGE[kind].items():
+            level = "{vdd}" if states[name] == same else "0"
+            lines.append(f".ic v({instance}.{name}.{node})={level}")
+    Path(out_file).write_text("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:])

@@ -1,0 +1,50 @@
+* bias_hold: sample and hold for the ring bias
+.subckt bias_hold VBP VBN SAMPLE TAIL_ENB VBP_H VBN_H VDD VSS
+
+* switch drive
+* The PMOS dummies take a twice-inverted copy of SAMPLE so that they turn on only after the PMOS switches are off.
+XMsample_bp sample_b SAMPLE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L=0.15 leaks 25 nA/um at ff_hot
+XMsample_bn sample_b SAMPLE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMsample_dp sample_d sample_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L=0.15 leaks 25 nA/um at ff_hot
+XMsample_dn sample_d sample_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+
+* VBN switch
+XMvbn_n VBN SAMPLE VBN_H VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold, a standard nfet barely conducts at 0.95 V
+XMvbn_p VBN sample_b VBN_H VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold, off hard in hold because its gate is at VDD
+XMvbn_nd VBN_H sample_b VBN_H VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of the switch
+XMvbn_pd VBN_H sample_d VBN_H VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of the switch
+
+* VBP switch
+XMvbp_n VBP SAMPLE VBP_H VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on resistance well below 1/gm of the replica
+XMvbp_p VBP sample_b VBP_H VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L=0.35 for leakage, VBP sits near VDD when off
+XMvbp_nd VBP_H sample_b VBP_H VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of the switch
+XMvbp_pd VBP_H sample_d VBP_H VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of the switch
+
+* VBN hold, 10 x 0.81 pF
+XCvbn1 VBN_H VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCvbn2 VBN_H VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCvbn3 VBN_H VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCvbn4 VBN_H VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCvbn5 VBN_H VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCvbn6 VBN_H VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCvbn7 VBN_H VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCvbn8 VBN_H VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCvbn9 VBN_H VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCvbn10 VBN_H VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* VBP hold, 5 x 0.81 pF
+XCvbp1 VBP_H VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCvbp2 VBP_H VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCvbp3 VBP_H VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCvbp4 VBP_H VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCvbp5 VBP_H VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* tail enable cancellation, 3 x 20 fF
+* TAIL_ENB falls as the tails turn on and pulls back the charge the tail gates push onto VBN_H.
+XCcancel1 VBN_H TAIL_ENB sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCcancel2 VBN_H TAIL_ENB sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCcancel3 VBN_H TAIL_ENB sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+
+Cwire_VBN_H VBN_H VSS 100f $ wire estimate
+Cwire_VBP_H VBP_H VSS 100f $ wire estimate
+.ends bias_hold

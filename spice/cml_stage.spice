@@ -1,0 +1,24 @@
+* CML ring stage
+.subckt cml_stage INP INN OUTP OUTN GATE GATEB TAIL_EN VBN VBP VDD VSS
+
+* loads on the held bias
+XLP OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=12 ad=5.22 as=6.09 pd=39.48 ps=46.06 $ 2.2 to 4.2 GHz at tt with the 1/12 replica
+XLN OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=12 ad=5.22 as=6.09 pd=39.48 ps=46.06 $ same as XLP
+
+* input pair
+XIP OUTP INP pair VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ loop gain above 2 at 4.2 GHz, lvt for headroom at 1.7 V
+XIN OUTN INN pair VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ same as XIP
+
+* forcing pair, holds OUTP low while GATE is low
+XFP OUTP VDD force VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ copy of the input pair, equal load on both outputs
+XFN OUTN VSS force VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ off, copy of the input pair
+
+* tail steering
+XGP pair GATE steer VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ under 0.1 V at 1.2 mA
+XGN force GATEB steer VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ same as XGP
+
+* tail
+XTS steer TAIL_EN tail VSS sky130_fd_pr__nfet_01v8_lvt w=18 l=0.15 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16 $ under 0.1 V at 1.2 mA
+XTI tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=60 ad=8.7 as=8.99 pd=77.4 ps=79.98 $ 60 bias units, 1.2 mA
+
+.ends cml_stage

@@ -1,0 +1,86 @@
+import numpy as np
+import pytest
+
+from pulsemeas.pulse import pulse_figures
+from pulsemeas.waveform import MeasureError
+
+VDD = 1.8
+
+
+def envelope(time, on_edge, off_edge, rise, tail):
+    shape = np.where(time < on_edge, 0.0, 1 - np.exp(-(time - on_edge) / rise))
+    return np.where(time > off_edge, shape * np.exp(-(time - off_edge) / tail), shape)
+
+
+def record(amplitudes=(0.6, 0.6), signs=(1, -1), rises=(0.15e-9, 0.15e-9), currents=(5e-3, 5e-3), kick=(2e-3, -1e-3)):
+    """Two 3 ns pulses at 1 and 9 ns, with the supply current and held nodes of a known answer."""
+    time = np.linspace(0.0, 16e-9, 64001)
+    on = np.zeros_like(time)
+    differential = np.zeros_like(time)
+    supply = np.full_like(time, -1e-6)
+    vbn = np.full_like(time, 0.9)
+    vbp = np.full_like(time, 1.0)
+    for on_edge, amplitude, sign, rise, current in zip((1e-9, 9e-9), amplitudes, signs, rises, currents):
+        off_edge = on_edge + 3e-9
+        on += np.clip((time - on_edge) / 50e-12 + 0.5, 0, 1) - np.clip((time - off_edge) / 50e-12 + 0.5, 0, 1)
+        shape = envelope(time, on_edge, off_edge, rise, 0.08e-9)
+        differential += sign * amplitude * shape * np.sin(2 * np.pi * 3.5e9 * (time - on_edge))
+        inside = (time >= on_edge) & (time <= off_edge)
+        supply -= np.where(inside, current, 0.0)
+        vbn += np.where(inside, kick[0], 0.0)
+        vbp += np.where(inside, kick[1], 0.0)
+    return {"time": time, "v(on)": on * VDD, "v(outp,outn)": differential, "i(vdd)": supply,
+            "v(vbn_h)": vbn, "v(vbp_h)": vbp}
+
+
+def test_known_pulses():
+    figures = pulse_figures(record(), VDD)
+    assert figures["swing_vpp"] == pytest.approx(1.2, rel=0.03)
+    assert figures["correlation"] == pytest.approx(-1.0, abs=0.01)
+    # 5 mA from 1.8 V for 3 ns, and 1 uA for 4 ns
+    assert figures["energy_pj"] == pytest.approx(27.0 + 0.0072, rel=0.01)
+    # 80% comes at 0.24 ns, and the next half-cycle peak after it at 0.357 ns
+    assert figures["start_ns"] == pytest.approx(0.357, abs=0.01)
+    assert 0.0 < figures["stop_ns"] < 0.3
+    assert figures["vbn_step_mv"] == pytest.approx(2.0, rel=0.05)
+    assert figures["vbp_step_mv"] == pytest.approx(-1.0, rel=0.05)
+
+
+def test_same_polarity_correlates_positive():
+    assert pulse_figures(record(signs=(1, 1)), VDD)["correlation"] == pytest.approx(1.0, abs=0.01)
+
+
+@pytest.mark.parametrize("amplitudes", [(0.6, 0.35), (0.35, 0.6)])
+def test_smaller_swing_is_taken_in_either_order(amplitudes):
+    assert pulse_figures(record(amplitudes=amplitudes), VDD)["swing_vpp"] == pytest.approx(0.7, rel=0.03)
+
+
+@pytest.mark.parametrize("rises", [(0.15e-9, 0.4e-9), (0.4e-9, 0.15e-9)])
+def test_slower_start_is_taken_in_either_order(rises):
+    assert pulse_figures(record(rises=rises), VDD)["start_ns"] > 0.55
+
+
+@pytest.mark.parametrize("currents", [(5e-3, 8e-3), (8e-3, 5e-3)])
+def test_larger_energy_is_taken_in_either_order(currents):
+    assert pulse_figures(record(currents=currents), VDD)["energy_pj"] == pytest.approx(43.2, rel=0.01)
+
+
+def test_static_output_fails():
+    table = record()
+    table["v(outp,outn)"] = np.where(table["v(on)"] > VDD / 2, 0.6, 0.0)
+    with pytest.raises(MeasureError):
+        pulse_figures(table, VDD)
+
+
+def test_missing_column_fails():
+    table = record()
+    del table["v(vbp_h)"]
+    with pytest.raises(MeasureError):
+        pulse_figures(table, VDD)
+
+
+def test_single_pulse_fails():
+    table = record()
+    table["v(on)"] = np.where(table["time"] < 6e-9, table["v(on)"], 0.0)
+    with pytest.raises(MeasureError):
+        pulse_figures(table, VDD)
