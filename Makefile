@@ -11,9 +11,9 @@ all: logic
 setup:
 	bash scripts/setup.sh
 
-logic: build/system_logic.vvp build/synth/pulser_logic.spice
+logic: build/pulser_logic.vvp build/synth/pulser_logic.spice build/synth/standby_ic.spice
 
-build/system_logic.vvp: $(RTL) benches/system_logic.sv
+build/pulser_logic.vvp: $(RTL)
 	@mkdir -p build
 	iverilog -g2012 -o $@ $^
 
@@ -29,7 +29,17 @@ build/synth/pulser_logic.json: $(RTL) scripts/synth.ys build/synth/typical.lib
 	TMPDIR=/tmp yosys -q -s scripts/synth.ys -l build/synth/yosys.log
 
 build/synth/pulser_logic.spice: build/synth/pulser_logic.json scripts/netlist_spice.py
-	$(PYTHON) scripts/netlist_spice.py $< $(KIT_CELLS)/spice/sky130_fd_sc_hd.spice $@
+	$(PYTHON) scripts/netlist_spice.py $< $(KIT_CELLS)/spice/sky130_fd_sc_hd.spice build/synth/pulser_logic
+
+# idle state of the mapped logic after a search, from a gate-level run, for the standby bench
+build/synth/standby_state.txt: build/synth/pulser_logic.spice benches/standby_state.sv
+	cd build/synth && iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -I. -o standby_state.vvp \
+		$(KIT_CELLS)/verilog/primitives.v $(KIT_CELLS)/verilog/sky130_fd_sc_hd.v \
+		pulser_logic_gates.v ../../benches/standby_state.sv
+	cd build/synth && vvp -n standby_state.vvp
+
+build/synth/standby_ic.spice: build/synth/standby_state.txt scripts/standby_ic.py
+	$(PYTHON) scripts/standby_ic.py build/synth/pulser_logic_flops.txt $< $@
 
 # measurement code and the logic's own test
 test: build/search_tb.vvp

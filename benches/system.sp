@@ -15,7 +15,7 @@ xiref iref vdd vref 0 bench_iref
 Vrefclk refclk_src 0 pulse(0 {vdd} 5n 0.5n 0.5n 7.5n 16n)
 Rrefclk refclk_src refclk_pin 50
 xbuf_refclk refclk_pin 0 0 vdd vdd refclk_in sky130_fd_sc_hd__buf_2
-Vreset reset_src 0 pwl(0 0 40n 0 40.5n {vdd})
+Vreset reset_src 0 pwl(0 {vdd} 2n {vdd} 2.5n 0 40n 0 40.5n {vdd})
 Rreset reset_src reset_pin 50
 xbuf_reset reset_pin 0 0 vdd vdd reset_in sky130_fd_sc_hd__buf_2
 Vdata data_src 0 0
@@ -29,11 +29,19 @@ aconst [0 0 0 0 0 0 vhi 0] [w7 w6 w5 w4 w3 w2 w1 w0] to_logic
 aconst2 [0 0 0 0 0 0 0 0 vhi vhi vhi 0 0 0] [t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0] to_logic
 aq [q6_in q5_in q4_in q3_in q2_in q1_in q0_in] [d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0] to_logic
 
-.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/system_logic.vvp"]
+.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/pulser_logic.vvp"]
 alogic [d_refclk d_reset_n d_resample w7 w6 w5 w4 w3 w2 w1 w0
 + t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0]
 + [d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_bias_en d_sample d_run d_div_en d_div_rst d_cnt_en
-+ d_ready d_range_err d_on] logic
++ d_ready d_range_err] logic
+
+* one 3 ns pulse, 20 ns after READY rises
+aready_late d_ready d_ready_late late
+.model late d_buffer rise_delay=20n fall_delay=20n input_load=1f
+aready_later d_ready_late d_ready_later_b later
+.model later d_inverter rise_delay=3n fall_delay=3n input_load=1f
+aon_pulse [d_ready_late d_ready_later_b] d_on one_shot
+.model one_shot d_and rise_delay=10p fall_delay=10p input_load=1f
 
 * out of the logic through kit buffers
 aout [d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_bias_en d_sample d_run d_div_en d_div_rst d_cnt_en
@@ -74,7 +82,8 @@ Cloadn outn 0 100f
 Cready ready 0 5f
 Crange range_err 0 5f
 
-.tran 20p 7.6u
+.option trtol=1
+.tran 20p 7.6u 0 2n
 .save v(on) v(outp) v(outn) v(ready) v(range_err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 .control
 set num_threads=1

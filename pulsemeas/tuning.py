@@ -41,7 +41,8 @@ def pulse_points(edges):
 
 
 def code_edges(bit):
-    return [(slot_start(code) + 2.0, (code >> bit) & 1) for code in range(CODES)]
+    # staggered, since coincident PWL breakpoints can stall the time step
+    return [(slot_start(code) + 2.0 + 0.3 * bit, (code >> bit) & 1) for code in range(CODES)]
 
 
 def control_edges(start_ns, end_ns):
@@ -86,7 +87,8 @@ def deck(header, netlist):
         "Cloadp outp 0 100f",
         "Cloadn outn 0 100f",
         *(f"Cq{bit} q{bit} 0 2f" for bit in range(7)),
-        f".tran 10p {stop:.0f}n",
+        ".option trtol=1",
+        f".tran 10p {stop:.0f}n 0 2n",
         ".save v(on) v(outp) v(outn)",
         ".control",
         "set num_threads=1",
@@ -133,7 +135,8 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     (folder / "tuning.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
-    done = subprocess.run(["ngspice", "-b", "tuning.sp", "-o", "ngspice.log"], cwd=folder)
+    with open(folder / "ngspice.out", "w") as screen:
+        done = subprocess.run(["ngspice", "-b", "tuning.sp", "-o", "ngspice.log"], cwd=folder, stdout=screen, stderr=subprocess.STDOUT)
     log = (folder / "ngspice.log").read_text(errors="replace") if (folder / "ngspice.log").exists() else ""
     if done.returncode != 0 or "Error" in log or "error:" in log.lower():
         print(f"tuning: ngspice failed (exit {done.returncode}); see {folder}/ngspice.log", file=sys.stderr)

@@ -228,8 +228,11 @@ module search (
 
     // Ring and window on the falling edge, so the gate opens half a cycle after the divider
     // reset is released and RUN, DIV_EN and CNT_EN drop together when the window closes.
+    // The divider is enabled two cycles early, because its own bias needs about 6 ns to settle.
     logic window_open;
+    logic divider_on;
     assign window_open = (state == COUNTING);
+    assign divider_on = measuring && (state == RELEASE || state == BIAS_OFF || state == COUNTING);
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -238,7 +241,7 @@ module search (
             cnt_en <= 1'b0;
         end else begin
             run    <= window_open;
-            div_en <= window_open;
+            div_en <= divider_on;
             cnt_en <= window_open;
         end
     end

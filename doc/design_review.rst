@@ -1,0 +1,125 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading the requirements and the plan and
+working concrete cases through them. A second reading of the plan added the cases marked R. Each
+row gives the failing case, how serious it was, what changed, and the test or run that now covers
+it. Runs are named by their sign-off row or bench; a row listed in ``signoff/pending`` is run and
+printed but not yet met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The divide-by-two was specified for half its input. A divider that drops edges at code 63
+       reads low, the search keeps every bit and ends at code 63, about 20% high.
+     - serious
+     - cml_div2 divides 1.2 times the highest code-63 ring frequency of each corner, and the first
+       static stage toggles at half of that.
+     - ``divider_count`` at codes 0 and 63 at every corner; ``system_tt``.
+   * - 2
+     - With a 40-unit offset the first code step is about 3.8% at ss_cold against 1.5%.
+     - serious
+     - Frequency against DAC current was swept at all five corners before the DAC was sized
+       (doc/notes/tuning_sweep.md). The corners need 47 to 81 uA for the channel, so the offset is
+       54 LSB of 0.75 uA. The steps are then 1.2 to 1.7%, so ``step_max`` is still open.
+     - ``step_max`` and ``step_max_mc`` on the tuning bench.
+   * - 3
+     - RUN dropped after the window with DIV_EN still high, so the free-running /2 added about 16
+       counts to a 56-count window.
+     - serious
+     - CNT_EN gates the static counter for exactly WINDOW cycles, and RUN, DIV_EN and CNT_EN fall
+       on the same REFCLK falling edge. The count is read four cycles later.
+     - ``system_tt``; the logic bench case with a divider that keeps counting is pending with the
+       model.
+   * - 4
+     - Idle logic broke the standby budget (clock gate, leakage, free-running synchroniser and a
+       clock buffer: 6 to 10 uW).
+     - serious
+     - REFCLK is gated at the pin by one gate whose enable is set asynchronously and cleared on a
+       falling edge of the gated clock. No flop is clocked while idle.
+     - ``standby`` at ff_hot on the mapped cells.
+   * - 5
+     - READY rose with the bias of the last trial code, and a RESAMPLE during the search raised
+       READY in its middle.
+     - serious
+     - Every search ends with a resample at the kept code. A RESAMPLE while busy is latched and
+       served afterwards.
+     - ``system_tt`` (its pulse follows READY with no RESAMPLE); RTL test in tests/rtl.
+   * - 6
+     - Start failed at ss_cold, and a static step on the output could pass as oscillation.
+     - serious
+     - pulse_seq is sized from the slow corner, GATE lags TAIL_EN, the output buffer's tail is on
+       GATE, and start is taken on half-cycle peaks, so a static step gives no peak.
+     - ``start`` at codes 0 and 63; measurement test ``test_static_step_is_no_oscillation``.
+   * - 7
+     - Swing at code 63 fell to about 0.77 Vpp (output pole, partial steering).
+     - serious
+     - 200 ohm PMOS loads at about 3.4 mA. The stage tails were raised to 1.2 mA so that the
+       ring drives the wide XOR quad fully.
+     - ``swing`` at codes 0 and 63 at every corner.
+   * - 8
+     - Wake-up kick on the held bias was ten times its budget (17 to 55 mV on VBN_H).
+     - serious
+     - Tails at about 0.3 V overdrive, 4 pF and 8 pF hold capacitors, a cancelling capacitor from
+       VBN_H to TAIL_ENB, and the tuning bench runs on held bias with the pulse sequence.
+     - ``pulse`` prints ``vbn_step_mv`` and ``vbp_step_mv``; tuning bench; ``model_agreement``
+       (pending with the model).
+   * - 9
+     - Counting rising edges of Q[6] reads 128 high for residues 64 to 127.
+     - moderate
+     - The logic counts synchronised falling edges of Q[6] and reads at least three cycles after
+       the freeze. Each counter stage is clocked from the inverted output before it.
+     - RTL test with 2 us windows (residues on both sides of 64); logic bench pending with the
+       model.
+   * - 10
+     - An ideal IREF source with nowhere to go forward-biases a junction in standby.
+     - moderate
+     - Every bench drives IREF from a PMOS mirror on VDD (benches/bench_lib.spice).
+     - ``standby``.
+   * - 11
+     - The whole-circuit bench would run past the CI budget.
+     - moderate
+     - RUN falls at the freeze, CNT_EN opens with RUN, and the tuning bench runs every code in one
+       transient with 3 ns of ring activity each.
+     - CPU times in the sign-off log.
+   * - R1
+     - A burst after a long standby got a 16-cycle resample, too short to recharge fully leaked
+       hold capacitors.
+     - serious
+     - Every sample, in the search and on RESAMPLE, is 48 cycles. bias_dac has a start-up kick
+       that charges VBN_H from 0 V; the hold settles within 0.04% in 768 ns at ss_hot
+       (doc/notes/bias_hold.md).
+     - A bench from fully leaked held nodes is pending.
+   * - R2
+     - The output buffer sent a continuous carrier during every search.
+     - serious
+     - A PMOS switch shorts OUTP to OUTN while ON is low, and the buffer's tail stays on during
+       RUN as the ring's load.
+     - ``system_quiet``: the differential output during the search on the whole circuit.
+   * - R3
+     - Stop taken on half-cycle peaks passes a static or slowly decaying output.
+     - serious
+     - Stop is the last time after release at which the differential output, static level
+       included, exceeds 10% of the amplitude, and the record must run on 1 ns past it.
+     - ``stop``; measurement tests ``test_stop_counts_a_static_level`` and
+       ``test_stop_fails_on_a_permanent_offset``.
+   * - R4
+     - READY stayed high after RESAMPLE until the clock woke, so a pulse could fire on stale bias.
+     - serious
+     - READY is the search's ready gated by the pending request, so it falls at the RESAMPLE
+       edge with the clock stopped, and stays low until the new sample is held.
+     - RTL test in tests/rtl (READY checked 1 ns after RESAMPLE).
+   * - R5
+     - The plain clock gate could give a runt or a second close edge.
+     - serious
+     - The enable is cleared only on a falling edge of the gated clock. In idle every flop but
+       the first request synchroniser holds its state, so a short first clock after wake-up
+       changes nothing else.
+     - A gate-level sweep of RESAMPLE's phase is pending.

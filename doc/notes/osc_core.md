@@ -8,7 +8,7 @@ Each stage tail is 60 bias units (1.2 mA), not the 20 units first planned. With 
 
 | Port | Direction | Level | Driven by |
 |---|---|---|---|
-| OUTP, OUTN | out | CML, about 1.0 Vpp differential into 100 fF per side | to the antenna driver |
+| OUTP, OUTN | out | CML, about 1.0 Vpp differential into 100 fF per side | to the pulse driver |
 | TAPP, TAPN | out | CML, 0.3 to 0.5 V single-ended below VDD | to the divide-by-two |
 | DATA | in | CMOS, static during a pulse | digital |
 | GATE, GATEB, TAIL_EN, OUT_EN | in | CMOS | pulse_seq |
@@ -27,4 +27,4 @@ These come from the pulse testbench in /tmp/run_core (pbench.py). It uses ideal 
 | ff_cold, 0 | 3284 | 0.78 | 496 | 156 | 6.84 | 31 mV, 7.9% |
 | ff_cold, 63 | 4611 | 0.84 | 432 | 178 | 8.10 | 33 mV, 7.9% |
 
-The residual is the peak of |OUTP-OUTN| with RUN high and ON low, relative to the peak pulse amplitude. It includes the step when GATE rises, which is no larger than the steady residual. Note that the rise time includes 136 ps from ON to TAIL_EN and 210 ps from TAIL_EN to GATE at tt. DATA low gives the exact inverse of DATA high at the same frequency. Amplitude at ff_cold code 0 is 0.78 Vpp, just under 0.8 Vpp, but that corner meets the limit at its highest frequency.
+The residual is the peak of |OUTP-OUTN| with RUN high and ON low, relative to the peak pulse amplitude. It includes the step when GATE rises, which is no larger than the steady residual. Note that the rise time includes 136 ps from ON to TAIL_EN and 210 ps from TAIL_EN to GATE at tt. DATA low gives the exact inverse of DATA high at the same frequency. Amplitude at ff_cold code 0 is 0.78 Vpp, just under the 0.8 Vpp that the swing row asks for at both ends of the code range, so that row stays open.
