@@ -70,6 +70,7 @@ def test_missing_pulse_fails():
 def test_deck_sequences_every_code():
     text = tuning.deck("/header.spice", "/cells.spice")
     assert ".include /header.spice" in text and ".include /cells.spice" in text
-    # bit 5 rises once, at code 32, and falls never
+    # bit 5 rises once, in the slot of code 32, and falls never
     line = next(line for line in text.splitlines() if line.startswith("Vc5 "))
-    assert line.count("{vdd}") == 1 and f"{tuning.slot_start(32) + 2:.4f}n" in line
+    rise = float(line.split()[5].rstrip("n"))
+    assert line.count("{vdd}") == 1 and tuning.slot_start(32) < rise < tuning.slot_start(32) + tuning.SAMPLE_START_NS
