@@ -30,6 +30,8 @@ def main(json_file, spice_file, out_stem, top="pulser_logic"):
     for name, port in module["ports"].items():
         bits = port["bits"]
         for index, bit in enumerate(bits):
+            if bit in names:
+                raise SystemExit(f"ports {names[bit]} and {name} share one net; buffer them apart (insbuf)")
             names[bit] = name if len(bits) == 1 else f"{name}_{index}"
         pins += [names[bit] for bit in reversed(bits)]
         width = f"[{len(bits) - 1}:0] " if len(bits) > 1 else ""
