@@ -13,7 +13,7 @@ When BIAS_EN is low, the lvt nfet in series with IREF opens, VBN and dac_gate ar
 | VBP, VBN | out | to bias_hold |
 | VDD, VSS | supply | 1.7 to 1.9 V |
 
-The figures below are from an operating-point run at tt (schematic, /tmp bench with the IREF mirror of benches/bench_lib.spice), reading the replica's drain current.
+The figures below are from an operating-point run at tt (schematic, an exploration deck outside the repository with the IREF mirror of benches/bench_lib.spice), reading the replica's drain current.
 
 | Code | 0 | 1 | 2 | 31 | 32 | 62 | 63 |
 | --- | --- | --- | --- | --- | --- | --- | --- |

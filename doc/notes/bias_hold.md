@@ -10,7 +10,7 @@ VBN and VBP are sampled onto MIM capacitors through transmission gates while SAM
 | VBP_H, VBN_H | out | to the PMOS load gates and tail gates of the ring |
 | VDD, VSS | supply | 1.8 V |
 
-The figures below use bias_dac and the IREF testbench mirror described in bias_dac.md, with code 32 unless a code is given. The ring gates are plain capacitors of 1.1 pF on VBN_H and 0.15 pF on VBP_H. For settling, both held nodes start at 0 V and BIAS_EN and SAMPLE rise together with 80 ps edges. The error is taken at 768 ns against the value at 3 us. For the hold, SAMPLE falls at 778 ns and BIAS_EN falls one 62.5 MHz cycle later. The droop is measured from 10 ns after BIAS_EN falls to 1 us later.
+The figures below were taken with the first version of bias_dac (243 sink cells of W=0.5 L=4 and a replica of four W=2 L=0.5 pfets) and the IREF testbench mirror, with code 32 unless a code is given. They have not been run again with the present DAC, whose VBP is higher and whose gate node is smaller. The pulse bench prints the steps on the held nodes with the present blocks. The ring gates are plain capacitors of 1.1 pF on VBN_H and 0.15 pF on VBP_H. For settling, both held nodes start at 0 V and BIAS_EN and SAMPLE rise together with 80 ps edges. The error is taken at 768 ns against the value at 3 us. For the hold, SAMPLE falls at 778 ns and BIAS_EN falls one 62.5 MHz cycle later. The droop is measured from 10 ns after BIAS_EN falls to 1 us later.
 
 | Figure | Corner | VBN_H | VBP_H |
 | --- | --- | --- | --- |

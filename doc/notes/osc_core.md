@@ -16,7 +16,7 @@ Each stage tail is 60 bias units (1.2 mA), not the 20 units first planned. With 
 
 ## Results
 
-These come from the pulse testbench in /tmp/run_core (pbench.py). It uses ideal bias, made by 20 uA into a unit diode and I_dac into the replica, with 1 uF on both nodes. ON and RUN have 70 ps edges through 100 ohm, and the outputs are loaded with 100 fF. Codes 0 and 63 are 40 uA and 87.25 uA (see tuning_sweep.md). Each run takes 4.2 to 5.6 s of CPU.
+These come from an exploration pulse testbench that is not part of the repository. It uses ideal bias, made by 20 uA into a unit diode and I_dac into the replica, with 1 uF on both nodes. ON and RUN have 70 ps edges through 100 ohm, and the outputs are loaded with 100 fF. Codes 0 and 63 are 40 uA and 87.25 uA (see tuning_sweep.md). Each run takes 4.2 to 5.6 s of CPU.
 
 | Corner, code | f (MHz) | OUTP-OUTN (Vpp) | ON to 80% (ps) | ON off to 10% (ps) | Core current (mA) | Residual, RUN only |
 |---|---|---|---|---|---|---|

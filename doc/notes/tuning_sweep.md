@@ -2,7 +2,7 @@
 
 The load bias comes from a diode-connected replica, one pfet_01v8 with w=3 l=0.15 nf=1. That is one finger of a ring load (w=36 nf=12), so the replica is 1/12 of a load device. The DAC sinks I_dac from VBP to VSS. We chose a single 3 um finger because the kit bins narrower PMOS separately. A 2 um replica made of 1 um fingers let ff_cold run 14% faster than ss for the same current.
 
-The sweep runs the ring continuously (GATE and TAIL_EN high, OUT_EN high, DATA high) with ideal bias: 20 uA into the unit diode, I_dac into the replica, and 1 uF on both nodes. The frequency is read from six periods of the stage 2 zero crossings, starting at the third. The testbench is /tmp/run_core/ring.py, and each point takes 10 to 15 s of CPU. "stops" means that the ring no longer oscillates because the load is too strong for a loop gain of 2.
+The sweep runs the ring continuously (GATE and TAIL_EN high, OUT_EN high, DATA high) with ideal bias: 20 uA into the unit diode, I_dac into the replica, and 1 uF on both nodes. The frequency is read from six periods of the stage 2 zero crossings, starting at the third. The testbench was an exploration script outside the repository, and each point took 10 to 15 s of CPU. "stops" means that the ring no longer oscillates because the load is too strong for a loop gain of 2.
 
 | I_dac (uA) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -27,4 +27,4 @@ All frequencies are in MHz. 3494.4 MHz needs 47.3 uA at ff_cold, 58.0 uA at ff_h
 | A (chosen) | 40 uA (160 LSB of 0.25 uA) | 0.75 uA | 2162 / 4216 | all five | 1.7% at ss_hot, 1.6% at ss_cold |
 | B | 63 uA | 0.38 uA | 2905 / 4194 | tt, ss_cold, ss_hot | 0.9% |
 
-We chose plan A because the calibration must reach 3494.4 MHz at every corner. Its steps are larger than 1.1% at tt (1.3%) and at the ss corners, so this remains open. A 7-bit search with a 0.375 uA unit from 40 uA would meet both limits (about 0.9% per step).
+We chose plan A because the calibration must reach 3494.4 MHz at every corner. bias_dac builds it as 54 LSB of about 0.75 uA (41 uA at code 0, 88 uA at code 63). Its steps are larger than 1.1% at tt (1.3%) and at the ss corners, so this remains open. A 7-bit search with a 0.375 uA unit from 40 uA would meet both limits (about 0.9% per step).
