@@ -26,7 +26,7 @@ XM_master_lp master_n master_p master_hold VSS sky130_fd_pr__nfet_01v8_lvt w=6 l
 XM_master_ln master_p master_n master_hold VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ twice the data pair, holds firmly at 2.4 GHz
 XM_master_ct master_track clk_p master_tail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ wide lvt, low Vgs above the tail
 XM_master_ch master_hold clk_n master_tail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ wide lvt, low Vgs above the tail
-XM_master_tail master_tail bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ about 4x reference, starves gracefully at ss_cold
+XM_master_tail master_tail bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 5x reference, 0.2 V slave swing at 5.4 GHz ss_hot
 
 * slave latch
 XR_slave_p VDD slave_p VSS sky130_fd_pr__res_high_po_0p69 l=3 $ about 1.9 kOhm, about 0.3 V swing
@@ -37,7 +37,7 @@ XM_slave_lp slave_n slave_p slave_hold VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.1
 XM_slave_ln slave_p slave_n slave_hold VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ twice the data pair, holds firmly at 2.4 GHz
 XM_slave_ct slave_track clk_n slave_tail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ wide lvt, low Vgs above the tail
 XM_slave_ch slave_hold clk_p slave_tail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ wide lvt, low Vgs above the tail
-XM_slave_tail slave_tail bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ about 4x reference, starves gracefully at ss_cold
+XM_slave_tail slave_tail bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 5x reference, 0.2 V slave swing at 5.4 GHz ss_hot
 
 * sense supply
 XM_sense_hdr sense_vdd enable_b VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.25 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ cuts lvt PMOS leakage when disabled, 0.06 to 0.16 V drop
@@ -46,7 +46,7 @@ XM_sense_hdr sense_vdd enable_b VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.25 nf=4
 XC_cpl_p slave_p sense_p sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 32 fF, about 3x the sense input
 XM_sense_p_p sense_out_p sense_p sense_vdd VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt pair trips near midsupply with gain left at ss_cold
 XM_sense_n_p sense_out_p sense_p VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt pair trips near midsupply with gain left at ss_cold
-XR_fb_p sense_out_p fb_p VSS sky130_fd_pr__res_xhigh_po_0p35 l=5 $ about 37 kOhm self-bias, settles within a few ns
+XR_fb_p sense_out_p fb_p VSS sky130_fd_pr__res_high_po_0p35 l=18 $ about 19 kOhm, 0.8 ns self-bias recovers quickly at ring start
 XM_fb_n_p sense_p DIV_EN fb_p VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ opens the bias loop when disabled
 XM_fb_p_p sense_p enable_b fb_p VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ opens the bias loop when disabled
 XM_sense_off_p sense_p enable_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parks the input at VSS, no crowbar current when disabled
@@ -55,7 +55,7 @@ XM_sense_off_p sense_p enable_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf
 XC_cpl_n slave_n sense_n sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 32 fF, about 3x the sense input
 XM_sense_p_n sense_out_n sense_n sense_vdd VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dummy, same load on slave_n
 XM_sense_n_n sense_out_n sense_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy, same load on slave_n
-XR_fb_n sense_out_n fb_n VSS sky130_fd_pr__res_xhigh_po_0p35 l=5 $ about 37 kOhm self-bias, settles within a few ns
+XR_fb_n sense_out_n fb_n VSS sky130_fd_pr__res_high_po_0p35 l=18 $ about 19 kOhm, 0.8 ns self-bias recovers quickly at ring start
 XM_fb_n_n sense_n DIV_EN fb_n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ opens the bias loop when disabled
 XM_fb_p_n sense_n enable_b fb_n VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ opens the bias loop when disabled
 XM_sense_off_n sense_n enable_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parks the input at VSS, no crowbar current when disabled
@@ -64,7 +64,7 @@ XM_sense_off_n sense_n enable_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf
 XC_cpl_2 sense_out_p sense_2 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 32 fF, about 3x the sense input
 XM_sense_p_2 sense_out_2 sense_2 sense_vdd VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the first stage
 XM_sense_n_2 sense_out_2 sense_2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the first stage
-XR_fb_2 sense_out_2 fb_2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=5 $ about 37 kOhm self-bias, settles within a few ns
+XR_fb_2 sense_out_2 fb_2 VSS sky130_fd_pr__res_high_po_0p35 l=18 $ about 19 kOhm, 0.8 ns self-bias recovers quickly at ring start
 XM_fb_n_2 sense_2 DIV_EN fb_2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ opens the bias loop when disabled
 XM_fb_p_2 sense_2 enable_b fb_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ opens the bias loop when disabled
 XM_sense_off_2 sense_2 enable_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parks the input at VSS, no crowbar current when disabled

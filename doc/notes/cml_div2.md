@@ -1,10 +1,10 @@
 # cml_div2
 
-The divider is a CML master-slave divide-by-two with its own bias and a CMOS output. The tap buffer swings INP/INN from VDD down to about VDD - 0.4 V. That common mode is too high for a three-high latch stack at 1.7 V, so two lvt source followers (about 120 uA each) move the clock down by about 0.7 V before it reaches the clock pairs. The followers also keep the load on each pin to a few fF. Each latch has 1.9 kOhm poly loads, an lvt data pair, an lvt latch pair twice the width of the data pair, a wide lvt clock pair and a tail of about 4 times the reference. The peak differential swing at the slave output is 0.17 V (ss_cold, 4.8 GHz) to 0.3 V.
+The divider is a CML master-slave divide-by-two with its own bias and a CMOS output. The tap buffer swings INP/INN from VDD down to about VDD - 0.4 V. That common mode is too high for a three-high latch stack at 1.7 V, so two lvt source followers (about 120 uA each) move the clock down by about 0.7 V before it reaches the clock pairs. The followers also keep the load on each pin to a few fF. Each latch has 1.9 kOhm poly loads, an lvt data pair, an lvt latch pair twice the width of the data pair, a wide lvt clock pair and a tail of 5 times the reference. The tails were widened from 4 times because at ss_hot they sit near Vds,sat and the slave swing fell to 0.13 V at 5.4 GHz. The peak differential slave swing with a tap-like drive is now 0.2 V at ss_hot and 5.4 GHz and 0.28 V at ff_hot and 6.15 GHz.
 
 The bias is local. A 22 kOhm resistor feeds a diode NMOS through a PMOS switch on DIV_EN, so the divider never loads the ring's held bias. With DIV_EN low, the bias line is pulled to VSS and only leakage flows.
 
-The CMOS conversion is AC-coupled. slave_p drives a 32 fF MIM capacitor into an lvt inverter that is self-biased at its trip point by a 37 kOhm feedback resistor. A second identical stage, an inverter with the same ratio, a 2:1 inverter, a NAND with DIV_EN and an output inverter follow. slave_n carries an identical first stage as a dummy, so both latch outputs see the same load. With DIV_EN low, the feedback switches open, the sense inputs are parked at VSS and a header turns off the supply of the lvt inverters. Without the header the lvt PMOS leaked 640 nA at ff_hot. DIV_OUT is low while disabled.
+The CMOS conversion is AC-coupled. slave_p drives a 32 fF MIM capacitor into an lvt inverter that is self-biased at its trip point by a 19 kOhm res_high_po feedback resistor (time constant about 0.8 ns). A second identical stage, an inverter with the same ratio, a 2:1 inverter, a NAND with DIV_EN and an output inverter follow. slave_n carries an identical first stage as a dummy, so both latch outputs see the same load. With DIV_EN low, the feedback switches open, the sense inputs are parked at VSS and a header turns off the supply of the lvt inverters. Without the header the lvt PMOS leaked 640 nA at ff_hot. DIV_OUT is low while disabled.
 
 | Port | Direction | Expects |
 | --- | --- | --- |
@@ -13,18 +13,26 @@ The CMOS conversion is AC-coupled. slave_p drives a 32 fF MIM capacitor into an 
 | DIV_OUT | out | full-swing CMOS at half the ring frequency, to static_div CLK |
 | VDD, VSS | supply | 1.7 to 1.9 V |
 
-DIV_EN must rise at least 12 ns before CNT_EN opens (one 62.5 MHz cycle is enough). The bias and the self-biased inverters settle in about 6 ns at ss_cold, and every count in the table was taken with the 12 ns lead.
+DIV_EN must rise at least 12 ns before CNT_EN opens (one 62.5 MHz cycle is enough). The bias and the self-biased inverters settle in about 6 ns at ss_cold. In the search, DIV_EN leads the ring by 32 ns.
+
+With DIV_EN high and the ring stopped, both tap pins sit at VDD, so the clock is balanced and the latches free-run at a small amplitude. When the ring starts, the divider has to pull in, and the AC-coupled stages have to recentre on the larger swing. This costs about 1 ns of counting at ss_hot, which is why the feedback resistors are short. Note also that DIV_OUT normally rests high before the ring starts, so static_div counts one edge when CNT_EN opens.
+
+The feedback resistors must stay res_high_po. The kit's res_xhigh_po body is a voltage-dependent expression, and with the sense supply floating (DIV_EN low) ngspice found an operating point of 15 V on sense_out and -36 V on the resistor nodes in the whole-circuit bench at ff_hot. Its temperature coefficient is also lost in ngspice.
 
 ## Results
 
-Testbench: cml_div2 driving static_div, INP/INN from antiphase sines with the levels above through 1 kOhm per side, DIV_EN up at 0.5 ns, DIV_RST low at 8 ns, CNT_EN open from 12 to 32 ns. A pass means the count is within one of f x 20 ns / 2. The current is the average supply current of both blocks while counting.
+The divider bench (`signoff sim signoff/pulser.toml divider --corner C`) runs the real ring on held bias into cml_div2 and static_div and compares the count of a 32 ns window with the ring's own period. The limit is 1.5 counts.
 
-| Corner | Passing inputs (GHz) | Failing | Current at 2.4 / 5.5 GHz |
-| --- | --- | --- | --- |
-| tt | 1.5, 2.0, 2.4, 5.5, 7.0, 8.0 | 1.0 | 1.16 / 1.57 mA |
-| ss_cold | 1.5, 2.0, 2.4, 4.8, 5.5 | 6.0, 7.0 | 0.89 / 1.24 mA |
-| ss_hot | 2.0, 2.4, 4.8 | none tested | 0.98 mA / 1.28 mA at 4.8 |
-| ff_cold | 2.0, 2.4, 5.5, 7.0, 8.0 | none tested | 1.40 / 1.84 mA |
-| ff_hot | 1.5, 2.0, 2.4, 5.5, 7.0, 8.0 | none tested | 1.46 / 1.91 mA |
+| Corner | Code 0 ring / count error | Code 63 ring / count error |
+| --- | --- | --- |
+| tt | 2180 MHz / 1.12 | 4385 MHz / 0.85 |
+| ss_cold | 1652 MHz / 0.43 | 3931 MHz / 0.90 |
+| ss_hot | 1718 MHz / 0.51 | 4507 MHz / 0.11 |
+| ff_cold | 3057 MHz / 1.08 | 4566 MHz / 0.95 |
+| ff_hot | 2900 MHz / 1.59 (fails) | 5130 MHz / 0.92 |
 
-At 1.0 GHz the count doubles. The latches still divide correctly there, but the slave output has steps at every clock edge and the AC-coupled sense stage turns them into extra edges. The lower limit therefore lies between 1.0 and 1.5 GHz at tt, well below the 2.4 GHz requirement. Leakage with DIV_EN low at ff_hot is 0.8 nA (1.5 nW), from a DC operating point with INP at VDD and INN at VDD - 0.4 V. cml_div2 alone, loaded with 3 fF, draws 1.20 mA at tt and 5.5 GHz and 0.87 mA at ss_cold and 4.8 GHz. Its DIV_OUT duty cycle there is 51% and 54%. Each 36 ns chain run takes 25 to 33 s of CPU time, and each 20 ns run of the divider alone takes about 9 s.
+The whole-circuit bench (`signoff sim build/dbg/pulser_dbg.toml system --corner C`) ends at code 43 with an error of 0.85 % at tt and at code 25 with 1.74 % at ff_hot.
+
+A tap-like drive (PMOS loads as in osc_core, a steered current set for the real tap swing, the window opening as the tone starts) checks the 1.2 times margin. It counts 85 against 86.4 at ss_hot and 5.4 GHz, 83 against 83.2 at tt and 5.2 GHz, and 99 against 98.4 at ff_hot and 6.15 GHz. Most of the loss at ss_hot is the pull-in at the start. cml_div2 draws 0.96 mA at ss_hot and 4.5 GHz and 1.78 mA at ff_hot and 6.15 GHz (about 6 % more than with 4 times tails). Leakage with DIV_EN low at ff_hot is 0.7 nA.
+
+At ff_hot and code 0, the count is 1.6 above the period. One count comes from DIV_OUT resting high when CNT_EN opens, and the rest from a short extra pulse while the latches pull in. At 1.0 GHz the count doubles (steps on the slave output at every clock edge pass the AC coupling), so the lower limit lies between 1.0 and 1.4 GHz. Each divider bench run takes 8 to 16 s of CPU time per code, and each whole-circuit run about 2.3 min.
