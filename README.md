@@ -18,9 +18,33 @@ The pulser is the pulse oscillator of an impulse-radio UWB transmitter for a wea
 
 ## Results
 
-Every figure below is from the schematic (SPICE netlists with junction areas and estimated wire loads); no block is laid out yet and the model does not exist yet. The sign-off run is `signoff run signoff/pulser.toml`; its table is left in `spec/table.md`. Rows that are not met are listed, with their reasons, in `signoff/pending`.
+Every figure below is from the schematic: SPICE netlists with junction areas and estimated wire loads. Rows that are not met are listed, with their reasons, in `signoff/pending`.
 
-RESULTS_TABLE
+All figures come from one run of `signoff run signoff/pulser.toml` on 2026-12-21 (schematic, five corners, eight mismatch samples at tt), and doc/results.md lists every row. The whole circuit searches its code on transistors at every corner.
+
+| Figure | Limit | Typical (tt) | Worst over the corners | Status |
+|---|---|---|---|---|
+| Frequency error after a 32 ns search, whole circuit | 5% | 0.85% (code 43) | 1.74% at ff_hot | met |
+| Output during the search (ON low) | 40 mV | 37.5 mV | tt only | met |
+| Frequency at code 0 | at most 3320 MHz | 2154 MHz | 3059 MHz at ff_cold | met |
+| Frequency at code 63 | at least 3670 MHz | 4390 MHz | 3953 MHz at ss_cold | met |
+| Largest step per code | 1.5% | 1.36% | 2.04% at ss_hot, 2.20% in mismatch | open |
+| Smallest step per code | at least 0 | 0.96% | 0.30% at ff_cold | met |
+| ON edge to 80% amplitude, codes 0 and 63 | 0.5 ns | 0.66, 0.54 ns | 0.85 ns at ss_cold code 0 | open |
+| Release to below 10%, static level included | 0.5 ns | 0.23, 0.20 ns | 0.27 ns at ss_cold code 0 | met |
+| Differential swing into 100 fF per side | 0.8 Vpp | 0.88, 0.81 Vpp | 0.62 Vpp at ff_hot code 63 | open |
+| Correlation of the DATA 0 and DATA 1 pulses | -0.9 | -0.998, -0.993 | -0.969 at ff_hot code 63 | met |
+| Energy of a 3 ns pulse with wake-up | 100 pJ | 33.6, 40.6 pJ | tt only | met |
+| Standby power, logic and held bias (ff_hot) | 5 uW | | 1.99 uW | met |
+| Divider count against the ring's period, 32 ns | 1.5 counts | 1.12, 0.85 | 1.59 at ff_hot code 0 | open |
+
+The plots below are drawn by scripts/plots.py from the same run.
+
+![Frequency against code](doc/img/tuning.png)
+
+![Pulses for DATA 0 and DATA 1](doc/img/pulse.png)
+
+The 2 us search on the model, the model's agreement, the logic bench and the flow are not built yet, and no block is laid out; signoff/pending lists them.
 
 ## Using it
 
