@@ -28,7 +28,8 @@ printed but not yet met.
      - serious
      - Frequency against DAC current was swept at all five corners before the DAC was sized
        (doc/notes/tuning_sweep.md). The corners need 47 to 81 uA for the channel, so the offset is
-       54 LSB of 0.75 uA. The steps are then 1.2 to 1.7%, so ``step_max`` is still open.
+       54 LSB of 0.75 uA. The largest steps are then 0.99 to 2.04% over the corners, so
+       ``step_max`` is still open.
      - ``step_max`` and ``step_max_mc`` on the tuning bench.
    * - 3
      - RUN dropped after the window with DIV_EN still high, so the free-running /2 added about 16
@@ -94,8 +95,8 @@ printed but not yet met.
        hold capacitors.
      - serious
      - Every sample, in the search and on RESAMPLE, is 48 cycles. bias_dac has a start-up kick
-       that charges VBN_H from 0 V; the hold settles within 0.04% in 768 ns at ss_hot
-       (doc/notes/bias_hold.md).
+       that charges VBN_H from 0 V. With the first DAC version the hold settled within 0.04%
+       in 768 ns at ss_hot (doc/notes/bias_hold.md); this has not been rerun on the present DAC.
      - A bench from fully leaked held nodes is pending.
    * - R2
      - The output buffer sent a continuous carrier during every search.

@@ -1,13 +1,11 @@
 """Figures of the pulse bench: two pulses on held bias, DATA 0 then DATA 1."""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from pulsemeas.waveform import (MeasureError, average, column, correlation, edge_time, energy, figure_line,
-                                final_amplitude, half_cycle_peaks, read_table, start_time, stop_time)
+from pulsemeas.waveform import (MeasureError, average, column, correlation, edge_time, energy, final_amplitude,
+                                half_cycle_peaks, post, start_time, stop_time)
 
 TAIL = 1e-9
 
@@ -63,16 +61,7 @@ def pulse_figures(table, vdd):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    try:
-        figures = pulse_figures(read_table(folder / "pulse.txt"), vdd)
-        for name, value in figures.items():
-            print(figure_line(name, value))
-    except MeasureError as error:
-        print(f"pulse: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return post("pulse", "pulse.txt", pulse_figures)
 
 
 if __name__ == "__main__":

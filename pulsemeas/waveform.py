@@ -1,6 +1,8 @@
 """Waveform measurements on ngspice transient data."""
 
 import math
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -171,3 +173,24 @@ def figure_line(name, value):
     return f"{name} = {value:.6g}"
 
 
+
+
+def logic_level(time, value, moment, vdd, name):
+    """Logic level of a node at a time; a node between 20% and 80% of the supply is an error."""
+    volts = float(np.interp(moment, time, value))
+    if 0.2 * vdd < volts < 0.8 * vdd:
+        raise MeasureError(f"{name} sits at {volts:.3f} V at {moment * 1e9:.3f} ns")
+    return int(volts > vdd / 2)
+
+
+def post(bench, data_file, figures):
+    """A bench's post: read the data the deck wrote in SIGNOFF_DIR and print its figures; 1 on any failure."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    try:
+        lines = [figure_line(name, value) for name, value in figures(read_table(folder / data_file), vdd).items()]
+    except MeasureError as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
