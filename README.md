@@ -18,9 +18,7 @@ The pulser is the pulse oscillator of an impulse-radio UWB transmitter for a wea
 
 ## Results
 
-Every figure below is from the schematic: SPICE netlists with junction areas and estimated wire loads. Rows that are not met are listed, with their reasons, in `signoff/pending`.
-
-All figures come from one run of `signoff run signoff/pulser.toml` on 2026-12-21 (schematic, five corners, eight mismatch samples at tt), and doc/results.md lists every row. The whole circuit searches its code on transistors at every corner.
+All figures come from one run of `signoff run signoff/pulser.toml` on 2026-12-21, on the schematic (SPICE netlists with junction areas and estimated wire loads), at five corners and with eight mismatch samples at tt. doc/results.md lists every row and doc/datasheet.md gives them by corner. signoff/pending gives the reason for each row that is not met. The whole circuit finds its code on transistors at every corner.
 
 | Figure | Limit | Typical (tt) | Worst over the corners | Status |
 |---|---|---|---|---|
