@@ -26,3 +26,5 @@ The figures below were taken with the first version of bias_dac (243 sink cells 
 The tail step comes from a testbench of 100 and 160 tail units (W=1 L=0.5 each) with drain switches to a 0.5 V source, the larger group switching 100 ps later. It leaves a 7 mV dip of about 100 ps in between, and the real ring will need its own value. Each transient takes 4 to 8 s of CPU time.
 
 When the held nodes are already at their values and a new sample starts, VBN_H moves by at most +1.7 mV (ff_cold) and returns. VBP_H rises by about 155 mV for roughly 250 ns, though, because the DAC current only returns once its 4 pF cell gate node has charged from 20 uA. The final values still match the first sample to within 0.04 mV at tt. If the ring is counted during the first 250 ns of a sample, that node needs its own start-up kick.
+
+All figures in this note come from schematic simulations of this repository's SPICE netlists, or of exploration decks built on them; none comes from a layout or the model.

@@ -36,3 +36,5 @@ The whole-circuit bench (`signoff sim build/dbg/pulser_dbg.toml system --corner 
 A tap-like drive (PMOS loads as in osc_core, a steered current set for the real tap swing, the window opening as the tone starts) checks the 1.2 times margin. It counts 85 against 86.4 at ss_hot and 5.4 GHz, 83 against 83.2 at tt and 5.2 GHz, and 99 against 98.4 at ff_hot and 6.15 GHz. Most of the loss at ss_hot is the pull-in at the start. cml_div2 draws 0.96 mA at ss_hot and 4.5 GHz and 1.78 mA at ff_hot and 6.15 GHz (about 6 % more than with 4 times tails). Leakage with DIV_EN low at ff_hot is 0.7 nA.
 
 At ff_hot and code 0, the count is 1.6 above the period. One count comes from DIV_OUT resting high when CNT_EN opens, and the rest from a short extra pulse while the latches pull in. At 1.0 GHz the count doubles (steps on the slave output at every clock edge pass the AC coupling), so the lower limit lies between 1.0 and 1.4 GHz. Each divider bench run takes 8 to 16 s of CPU time per code, and each whole-circuit run about 2.3 min.
+
+All figures in this note come from schematic simulations of this repository's SPICE netlists, or of exploration decks built on them; none comes from a layout or the model.

@@ -28,3 +28,5 @@ These come from an exploration pulse testbench that is not part of the repositor
 | ff_cold, 63 | 4611 | 0.84 | 432 | 178 | 8.10 | 33 mV, 7.9% |
 
 The residual is the peak of |OUTP-OUTN| with RUN high and ON low, relative to the peak pulse amplitude. It includes the step when GATE rises, which is no larger than the steady residual. Note that the rise time includes 136 ps from ON to TAIL_EN and 210 ps from TAIL_EN to GATE at tt. DATA low gives the exact inverse of DATA high at the same frequency. Amplitude at ff_cold code 0 is 0.78 Vpp, just under the 0.8 Vpp that the swing row asks for at both ends of the code range, so that row stays open.
+
+All figures in this note come from schematic simulations of this repository's SPICE netlists, or of exploration decks built on them; none comes from a layout or the model.

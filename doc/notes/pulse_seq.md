@@ -19,3 +19,5 @@ Each output net carries a Cwire capacitor of 8 to 15 fF. The delays below come f
 | ff_cold | 113 | 171 |
 
 The GATE delay is about five ring stage delays, longer than the two we first aimed for. We kept it because stage 3 needs about 150 ps at tt to settle into the forced state after the tails turn on. A shorter chain would save up to 100 ps of start-up time.
+
+All figures in this note come from schematic simulations of this repository's SPICE netlists, or of exploration decks built on them; none comes from a layout or the model.

@@ -29,3 +29,5 @@ Testbench: static_div alone, CLK from an ideal pulse with 50 ps edges through 10
 | ff_hot | 3.3 GHz | 67 / 66 | pass |
 
 The margin at ss_cold is thin: 2.9 GHz passes and 3.3 GHz fails. The count was held for 200 ns with CLK stopped at ff_hot, and it did not change. Leakage at ff_hot with CLK, CNT_EN and DIV_RST low is 6.9 nA (13 nW at 1.9 V), from a DC operating point of both dividers together. Each 24 ns counter run takes 11 to 13 s of CPU time, and the 200 ns hold run takes 39 s.
+
+All figures in this note come from schematic simulations of this repository's SPICE netlists, or of exploration decks built on them; none comes from a layout or the model.

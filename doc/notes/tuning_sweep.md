@@ -28,3 +28,5 @@ All frequencies are in MHz. 3494.4 MHz needs 47.3 uA at ff_cold, 58.0 uA at ff_h
 | B | 63 uA | 0.38 uA | 2905 / 4194 | tt, ss_cold, ss_hot | 0.9% |
 
 We chose plan A because the calibration must reach 3494.4 MHz at every corner. bias_dac builds it as 54 LSB of about 0.75 uA (41 uA at code 0, 88 uA at code 63). Its steps are larger than 1.1% at tt (1.3%) and at the ss corners, so this remains open. A 7-bit search with a 0.375 uA unit from 40 uA would meet both limits (about 0.9% per step).
+
+All figures in this note come from schematic simulations of this repository's SPICE netlists, or of exploration decks built on them; none comes from a layout or the model.
