@@ -1,4 +1,4 @@
-* system: 32 ns search on transistors with the logic in Icarus, then one pulse
+* system: 32 ns search on transistors with the logic in Icarus, a pulse, then a pulse after a resample from leaked hold
 .include $ROOT/spice/osc_core.spice
 .include $ROOT/spice/pulser_analog.spice
 .include $ROOT/benches/bench_lib.spice
@@ -21,9 +21,20 @@ xbuf_reset reset_pin 0 0 vdd vdd reset_in sky130_fd_sc_hd__buf_2
 Vdata data_src 0 0
 Rdata data_src data_pin 50
 xbuf_data data_pin 0 0 vdd vdd data sky130_fd_sc_hd__buf_2
+Vresample resample_src 0 pwl(0 0 6600n 0 6600.5n {vdd} 6650n {vdd} 6650.5n 0)
+Rresample resample_src resample_pin 50
+xbuf_resample resample_pin 0 0 vdd vdd resample_in sky130_fd_sc_hd__buf_2
+
+* leaked hold: after the first pulse the held nodes are pulled to VSS, as after a long standby
+Vleak leak_src 0 pwl(0 0 6480n 0 6480.5n {vdd} 6560n {vdd} 6560.5n 0)
+Rleak leak_src leak_pin 50
+xbuf_leak leak_pin 0 0 vdd vdd leak sky130_fd_sc_hd__buf_2
+XMleak_n xtop.vbn_h leak 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMleak_p xtop.vbp_h leak 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMleak_x xtop.vbx_h leak 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * into the logic
-aclk [refclk_in reset_in 0] [d_refclk d_reset_n d_resample] to_logic
+aclk [refclk_in reset_in resample_in] [d_refclk d_reset_n d_resample] to_logic
 .model to_logic adc_bridge in_low=0.9 in_high=0.9 rise_delay=20p fall_delay=20p
 aconst [0 0 0 0 0 0 vhi 0] [w7 w6 w5 w4 w3 w2 w1 w0] to_logic
 aconst2 [0 0 0 0 0 0 0 0 vhi vhi vhi 0 0 0] [t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0] to_logic
@@ -35,7 +46,7 @@ alogic [d_refclk d_reset_n d_resample w7 w6 w5 w4 w3 w2 w1 w0
 + [d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_bias_en d_sample d_run d_div_en d_div_rst d_cnt_en
 + d_ready d_range_err] logic
 
-* one 3 ns pulse, 20 ns after READY rises
+* a 3 ns pulse 20 ns after each rise of READY
 aready_late d_ready d_ready_late late
 .model late d_buffer rise_delay=20n fall_delay=20n input_load=1f
 aready_later d_ready_late d_ready_later_b later
@@ -48,7 +59,7 @@ aout [d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_bias_en d_sample d_run d
 + d_ready d_range_err d_on]
 + [code5_l code4_l code3_l code2_l code1_l code0_l bias_en_l sample_l run_l div_en_l div_rst_l cnt_en_l
 + ready_l range_err_l on_l] from_logic
-.model from_logic dac_bridge out_low=0 out_high=1.8 out_undef=0.9 input_load=1f t_rise=50p t_fall=50p
+.model from_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p
 xb_code5 code5_l 0 0 vdd vdd code5 sky130_fd_sc_hd__buf_2
 xb_code4 code4_l 0 0 vdd vdd code4 sky130_fd_sc_hd__buf_2
 xb_code3 code3_l 0 0 vdd vdd code3 sky130_fd_sc_hd__buf_2
@@ -84,13 +95,13 @@ Crange range_err 0 5f
 
 .option trtol=1
 .tran 20p 7.6u 0 2n
-.save v(on) v(outp) v(outn) v(ready) v(range_err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+.save v(on) v(outp) v(outn) v(ready) v(range_err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(xtop.vbn_h)
 .control
 set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata system.txt v(on) v(outp,outn) v(ready) v(range_err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+wrdata system.txt v(on) v(outp,outn) v(ready) v(range_err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(xtop.vbn_h)
 .endc
 .end

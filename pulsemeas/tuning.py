@@ -15,7 +15,7 @@ SAMPLE_START_NS = 10.0
 SAMPLE_END_NS = 778.0
 BIAS_END_NS = 794.0
 ON_START_NS = 1778.0
-ON_NS = 5.0
+ON_NS = 3.0
 SETTLE_NS = 1.0
 EDGE_NS = 0.05
 
@@ -68,7 +68,6 @@ def deck(header, netlist):
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT}/spice/osc_core.spice",
-        f".include {ROOT}/spice/pulser_analog.spice",
         f".include {ROOT}/benches/bench_lib.spice",
         "VDD vdd 0 {vdd}",
         "VREF vref 0 {vdd}",
@@ -82,11 +81,16 @@ def deck(header, netlist):
         "xdzero zero_in low vdrv 0 bench_drive",
         "xdone one_in high vdrv 0 bench_drive",
         *drivers,
-        "xtop vdd 0 iref on low bias_en sample low low high low",
-        "+ code0 code1 code2 code3 code4 code5 outp outn q0 q1 q2 q3 q4 q5 q6 pulser_analog",
+        # the pulser without its static counter, which is off here and cost most of the run; the
+        # divide-by-two stays as the tap's load
+        "xdac iref bias_en code0 code1 code2 code3 code4 code5 vbp vbn vbx vdd 0 bias_dac",
+        "xhold vbp vbn vbx sample tail_enb vbp_h vbn_h vbx_h vdd 0 bias_hold",
+        "xseq on low tail_en tail_enb gate gateb out_en vdd 0 pulse_seq",
+        "xcore outp outn tapp tapn low gate gateb tail_en out_en vbn_h vbp_h vbx_h vdd 0 osc_core",
+        "xdiv tapp tapn low div_out vdd 0 cml_div2",
+        "Cdiv_out div_out 0 8f",
         "Cloadp outp 0 100f",
         "Cloadn outn 0 100f",
-        *(f"Cq{bit} q{bit} 0 2f" for bit in range(7)),
         ".option trtol=1",
         f".tran 10p {stop:.0f}n 0 2n",
         ".save v(on) v(outp) v(outn)",

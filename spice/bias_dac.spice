@@ -1,121 +1,66 @@
-* bias_dac: load bias DAC
+* bias_dac: load and tail bias DAC (written by scripts/bias_dac_netlist.py, edit that instead)
 .subckt bias_dac_inverter in out vdd vss
 XMp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L=0.15 leaks 25 nA/um at ff_hot
 XMn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 .ends bias_dac_inverter
 
-.subckt bias_dac IREF BIAS_EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 VBP VBN VDD VSS
+.subckt bias_dac IREF BIAS_EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 VBP VBN VBX VDD VSS
 
 * enable
 Xenable BIAS_EN enable_b VDD VSS bias_dac_inverter
-XMiref IREF BIAS_EN VBN VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.25 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ passes 20 uA at ss_cold with the pin below 1.3 V, 0.4 nA off at ff_hot
-XMvbn_off VBN enable_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L so it steals no IREF when off
+XMiref IREF BIAS_EN VBX VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.25 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ passes 20 uA at ss_cold with the pin below 1.3 V, 0.4 nA off at ff_hot
+XMvbx_off VBX enable_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L so it steals no IREF when off
+XMvbn_off VBN enable_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parks the tail bias when off
 XMgate_off dac_gate enable_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L so it steals no DAC current when off
 
 * start-up kick
-* XMkick charges VBN and the hold capacitor from VDD until VBN passes the detector trip, which the load current
-* sets about 0.1 V below the final VBN. Above the trip, kick sits near VSS and only IREF drives VBN.
-XMdetect kick VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the unit
+* XMkick charges VBX and its hold capacitor from VDD until VBX passes the detector trip, which the load current
+* sets about 0.1 V below the final VBX. Above the trip, kick sits near VSS and only IREF drives VBX.
+XMdetect kick VBX VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the unit
 XMload kick enable_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 8 uA, well under the unit current
 XMkick_off kick enable_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XMkick VDD kick VBN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ charges 9 pF to 0.8 V in about 100 ns
+XMkick VDD kick VBX VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ charges 8 pF to 0.8 V in about 100 ns
 
-* reference unit
-XMunit VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of every tail, keep as is
+* buffer bias unit
+XMunit VBX VBX VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of every tail, keep as is
 
 * copy to the DAC gate
-XMcopy mirror VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, 20 uA
+XMcopy mirror VBX VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, 20 uA
 XMmirror1 mirror mirror VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide for headroom of the copy
 XMmirror2 mirror mirror VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide for headroom of the copy
-XMsource1 dac_gate mirror VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 with the diode pair
-XMsource2 dac_gate mirror VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 with the diode pair
+XMsource dac_gate mirror VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the diode pair, 10 uA
 
-* DAC gate diode, 25 LSB sinks at 20 uA (0.8 uA each)
-* Every sink is the same small device, repeated, so the ratios hold without layout effects
+* offset, four buffer units (80 uA)
+XMoffset_on VBP VDD offset_mid VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ always on, matches the bit switches' drop
+XMoffset0 offset_mid VBX VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ puts code 0 under 3220 MHz at the fast corners
+XMoffset1 offset_mid VBX VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMoffset2 offset_mid VBX VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMoffset3 offset_mid VBX VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* DAC gate diode, 20 LSB sinks at 10 uA
+* Every sink is the same long device, repeated, so the ratios hold without layout effects
 * and each copy has its own mismatch. The diode is wired like a bit (sinks, then an on switch).
 XMdiode_on dac_gate VDD diode_mid VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ always on, matches the bit switches' drop
-XMdiode0 diode_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one LSB
-XMdiode1 diode_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdiode2 diode_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdiode3 diode_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdiode4 diode_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdiode5 diode_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdiode6 diode_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdiode7 diode_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdiode8 diode_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdiode9 diode_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdiode10 diode_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdiode11 diode_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdiode12 diode_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdiode13 diode_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdiode14 diode_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdiode15 diode_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdiode16 diode_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdiode17 diode_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdiode18 diode_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdiode19 diode_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdiode20 diode_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdiode21 diode_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdiode22 diode_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdiode23 diode_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdiode24 diode_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* offset, 54 LSB (about 41 uA)
-XMoffset_on VBP VDD offset_mid VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ always on
-XMoffset0 offset_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ puts code 0 below 3320 MHz at ff_cold
-XMoffset1 offset_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoffset2 offset_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoffset3 offset_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoffset4 offset_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoffset5 offset_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoffset6 offset_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoffset7 offset_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoffset8 offset_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoffset9 offset_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoffset10 offset_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoffset11 offset_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoffset12 offset_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoffset13 offset_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoffset14 offset_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoffset15 offset_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoffset16 offset_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoffset17 offset_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoffset18 offset_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoffset19 offset_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoffset20 offset_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoffset21 offset_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoffset22 offset_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoffset23 offset_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoffset24 offset_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoffset25 offset_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoffset26 offset_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoffset27 offset_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoffset28 offset_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoffset29 offset_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoffset30 offset_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoffset31 offset_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoffset32 offset_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoffset33 offset_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoffset34 offset_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoffset35 offset_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoffset36 offset_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoffset37 offset_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoffset38 offset_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoffset39 offset_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoffset40 offset_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoffset41 offset_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoffset42 offset_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoffset43 offset_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoffset44 offset_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoffset45 offset_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoffset46 offset_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoffset47 offset_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoffset48 offset_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoffset49 offset_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoffset50 offset_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoffset51 offset_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoffset52 offset_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoffset53 offset_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdiode0 diode_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ W=0.5 L=8 puts the midscale step within 0.4 LSB at 3 sigma
+XMdiode1 diode_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMdiode2 diode_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMdiode3 diode_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMdiode4 diode_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMdiode5 diode_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMdiode6 diode_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMdiode7 diode_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMdiode8 diode_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMdiode9 diode_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMdiode10 diode_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMdiode11 diode_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMdiode12 diode_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMdiode13 diode_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMdiode14 diode_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMdiode15 diode_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMdiode16 diode_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMdiode17 diode_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMdiode18 diode_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMdiode19 diode_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * code complements
 Xcode0 CODE0 code0_b VDD VSS bias_dac_inverter
@@ -128,83 +73,91 @@ Xcode5 CODE5 code5_b VDD VSS bias_dac_inverter
 * binary bits, 2^k LSB each
 XMbit0_on VBP CODE0 bit0_mid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ steers into the replica
 XMbit0_off VDD code0_b bit0_mid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ dumps to VDD, keeps the sinks in saturation
-XMbit0_0 bit0_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbit0_0 bit0_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMbit1_on VBP CODE1 bit1_mid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ steers into the replica
 XMbit1_off VDD code1_b bit1_mid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ dumps to VDD, keeps the sinks in saturation
-XMbit1_0 bit1_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit1_1 bit1_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbit1_0 bit1_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit1_1 bit1_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMbit2_on VBP CODE2 bit2_mid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ steers into the replica
 XMbit2_off VDD code2_b bit2_mid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ dumps to VDD, keeps the sinks in saturation
-XMbit2_0 bit2_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit2_1 bit2_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit2_2 bit2_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit2_3 bit2_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbit2_0 bit2_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit2_1 bit2_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit2_2 bit2_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit2_3 bit2_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMbit3_on VBP CODE3 bit3_mid VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ steers into the replica
 XMbit3_off VDD code3_b bit3_mid VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ dumps to VDD, keeps the sinks in saturation
-XMbit3_0 bit3_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit3_1 bit3_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit3_2 bit3_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit3_3 bit3_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit3_4 bit3_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit3_5 bit3_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit3_6 bit3_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit3_7 bit3_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbit3_0 bit3_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit3_1 bit3_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit3_2 bit3_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit3_3 bit3_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit3_4 bit3_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit3_5 bit3_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit3_6 bit3_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit3_7 bit3_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMbit4_on VBP CODE4 bit4_mid VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ steers into the replica
 XMbit4_off VDD code4_b bit4_mid VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ dumps to VDD, keeps the sinks in saturation
-XMbit4_0 bit4_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit4_1 bit4_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit4_2 bit4_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit4_3 bit4_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit4_4 bit4_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit4_5 bit4_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit4_6 bit4_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit4_7 bit4_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit4_8 bit4_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit4_9 bit4_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit4_10 bit4_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit4_11 bit4_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit4_12 bit4_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit4_13 bit4_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit4_14 bit4_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit4_15 bit4_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit5_on VBP CODE5 bit5_mid VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ steers into the replica
-XMbit5_off VDD code5_b bit5_mid VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ dumps to VDD, keeps the sinks in saturation
-XMbit5_0 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit5_1 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit5_2 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit5_3 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit5_4 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit5_5 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit5_6 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit5_7 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit5_8 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit5_9 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit5_10 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit5_11 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit5_12 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit5_13 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit5_14 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit5_15 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit5_16 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit5_17 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit5_18 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit5_19 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit5_20 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit5_21 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit5_22 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit5_23 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit5_24 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit5_25 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit5_26 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit5_27 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit5_28 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit5_29 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit5_30 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbit5_31 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbit4_0 bit4_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit4_1 bit4_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit4_2 bit4_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit4_3 bit4_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit4_4 bit4_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit4_5 bit4_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit4_6 bit4_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit4_7 bit4_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit4_8 bit4_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit4_9 bit4_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit4_10 bit4_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit4_11 bit4_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit4_12 bit4_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit4_13 bit4_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit4_14 bit4_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit4_15 bit4_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit5_on VBP CODE5 bit5_mid VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.30 ps=7.30 $ steers into the replica
+XMbit5_off VDD code5_b bit5_mid VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.30 ps=7.30 $ dumps to VDD, keeps the sinks in saturation
+XMbit5_0 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit5_1 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit5_2 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit5_3 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit5_4 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit5_5 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit5_6 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit5_7 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit5_8 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit5_9 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit5_10 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit5_11 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit5_12 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit5_13 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit5_14 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit5_15 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit5_16 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit5_17 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit5_18 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit5_19 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit5_20 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit5_21 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit5_22 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit5_23 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit5_24 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit5_25 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit5_26 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit5_27 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit5_28 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit5_29 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit5_30 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbit5_31 bit5_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* load replica
+* load replica and tail copy
+* The ring load is 11 replica fingers and the ring tail 60 units, so with four copies into a 15-unit diode
+* the load's saturation current is 0.69 of the tail current at every corner and code.
 XMreplica VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one finger of a ring load
+XMtail_copy0 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as XMreplica
+XMtail_copy1 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMtail_copy2 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMtail_copy3 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMtail_diode VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=15 ad=2.175 as=2.465 pd=19.35 ps=21.93 $ 15 tail units, drawn like a ring tail
 
 Cwire_VBP VBP VSS 20f $ wire estimate
 Cwire_VBN VBN VSS 20f $ wire estimate
+Cwire_VBX VBX VSS 20f $ wire estimate
 .ends bias_dac

@@ -1,5 +1,5 @@
 * bias_hold: sample and hold for the ring bias
-.subckt bias_hold VBP VBN SAMPLE TAIL_ENB VBP_H VBN_H VDD VSS
+.subckt bias_hold VBP VBN VBX SAMPLE TAIL_ENB VBP_H VBN_H VBX_H VDD VSS
 
 * switch drive
 * The PMOS dummies take a twice-inverted copy of SAMPLE so that they turn on only after the PMOS switches are off.
@@ -13,6 +13,12 @@ XMvbn_n VBN SAMPLE VBN_H VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1
 XMvbn_p VBN sample_b VBN_H VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold, off hard in hold because its gate is at VDD
 XMvbn_nd VBN_H sample_b VBN_H VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of the switch
 XMvbn_pd VBN_H sample_d VBN_H VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of the switch
+
+* VBX switch, same as the VBN switch
+XMvbx_n VBX SAMPLE VBX_H VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XMvbn_n
+XMvbx_p VBX sample_b VBX_H VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XMvbn_p
+XMvbx_nd VBX_H sample_b VBX_H VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of the switch
+XMvbx_pd VBX_H sample_d VBX_H VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of the switch
 
 * VBP switch
 XMvbp_n VBP SAMPLE VBP_H VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on resistance well below 1/gm of the replica
@@ -39,12 +45,27 @@ XCvbp3 VBP_H VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCvbp4 VBP_H VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCvbp5 VBP_H VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* tail enable cancellation, 3 x 20 fF
-* TAIL_ENB falls as the tails turn on and pulls back the charge the tail gates push onto VBN_H.
+* VBX hold, 10 x 0.81 pF
+XCvbx1 VBX_H VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCvbx2 VBX_H VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCvbx3 VBX_H VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCvbx4 VBX_H VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCvbx5 VBX_H VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCvbx6 VBX_H VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCvbx7 VBX_H VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCvbx8 VBX_H VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCvbx9 VBX_H VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCvbx10 VBX_H VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* tail enable cancellation, 20 fF for each 60 tail units on TAIL_EN
+* TAIL_ENB falls as the tails turn on and pulls back the charge the tail gates push onto the held nodes.
+* The XOR's 160 units switch on GATE and are not cancelled; they move only the output amplitude.
 XCcancel1 VBN_H TAIL_ENB sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCcancel2 VBN_H TAIL_ENB sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCcancel3 VBN_H TAIL_ENB sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCcancel4 VBX_H TAIL_ENB sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ tap and dummy, 40 units
 
 Cwire_VBN_H VBN_H VSS 100f $ wire estimate
 Cwire_VBP_H VBP_H VSS 100f $ wire estimate
+Cwire_VBX_H VBX_H VSS 100f $ wire estimate
 .ends bias_hold

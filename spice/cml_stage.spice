@@ -2,8 +2,8 @@
 .subckt cml_stage INP INN OUTP OUTN GATE GATEB TAIL_EN VBN VBP VDD VSS
 
 * loads on the held bias
-XLP OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=12 ad=5.22 as=6.09 pd=39.48 ps=46.06 $ 2.2 to 4.2 GHz at tt with the 1/12 replica
-XLN OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=12 ad=5.22 as=6.09 pd=39.48 ps=46.06 $ same as XLP
+XLP OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=33 l=0.15 nf=11 ad=4.785 as=5.655 pd=36.19 ps=42.77 $ 11 replica fingers, saturates at 0.69 of the tail
+XLN OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=33 l=0.15 nf=11 ad=4.785 as=5.655 pd=36.19 ps=42.77 $ same as XLP
 
 * input pair
 XIP OUTP INP pair VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ loop gain above 2 at 4.2 GHz, lvt for headroom at 1.7 V

@@ -1,5 +1,5 @@
 * Gated CML ring oscillator core
-.subckt osc_core OUTP OUTN TAPP TAPN DATA GATE GATEB TAIL_EN OUT_EN VBN_H VBP_H VDD VSS
+.subckt osc_core OUTP OUTN TAPP TAPN DATA GATE GATEB TAIL_EN OUT_EN VBN_H VBP_H VBX_H VDD VSS
 
 * ring
 X1 ring3p ring3n ring1p ring1n GATE GATEB TAIL_EN VBN_H VBP_H VDD VSS cml_stage
@@ -7,47 +7,64 @@ X2 ring1p ring1n ring2p ring2n VDD VSS TAIL_EN VBN_H VBP_H VDD VSS cml_stage
 X3 ring2p ring2n ring3p ring3n VDD VSS TAIL_EN VBN_H VBP_H VDD VSS cml_stage
 
 * output buffer
-XOUT ring1p ring1n data_buf datab_buf GATE OUTP OUTN VBN_H VDD VSS cml_xor
+* The buffers sit on VBX_H, which does not follow the code, so the output swing stays put.
+XOUT ring1p ring1n data_a data_b dump GATE OUTP OUTN VBX_H VDD VSS cml_xor
 
-* output short while OUT_EN is low
-* The XOR keeps its data state during a calibration run and its outputs are shorted instead,
-* so stage 1 sees the same quad bias as in a pulse and the counted frequency matches.
-XSHORT OUTP OUT_EN OUTN VDD sky130_fd_pr__pfet_01v8 w=180 l=0.15 nf=36 ad=26.1 as=27.55 pd=190.44 ps=201.02 $ residual under 10% of the pulse at ss_cold
-
-* data buffers
-XPDATAB datab DATA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the two buffers only
+* data steering, DATA and DATAB each ANDed with OUT_EN, the dump pair on its inverse
+XPDATAB datab DATA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives one NAND input
 XNDATAB datab DATA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same ratio as XPDATAB
-XPBUFA data_buf datab VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ about 50 fF of data switch gate
-XNBUFA data_buf datab VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ same ratio as XPBUFA
-XPBUFB datab_buf DATA VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ same as XPBUFA
-XNBUFB datab_buf DATA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ same as XNBUFA
+XPNANDA1 data_an DATA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives one inverter
+XPNANDA2 data_an OUT_EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XPNANDA1
+XNNANDA1 data_an DATA nanda_mid VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, twice the inverter NMOS
+XNNANDA2 nanda_mid OUT_EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ OUT_EN last in the stack, the later input
+XPBUFA data_a data_an VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ about 50 fF of data switch gate
+XNBUFA data_a data_an VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ same ratio as XPBUFA
+XPNANDB1 data_bn datab VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XPNANDA1
+XPNANDB2 data_bn OUT_EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XPNANDA1
+XNNANDB1 data_bn datab nandb_mid VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XNNANDA1
+XNNANDB2 nandb_mid OUT_EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XNNANDA2
+XPBUFB data_b data_bn VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ same as XPBUFA
+XNBUFB data_b data_bn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ same as XNBUFA
+XPDUMP dump OUT_EN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ same as XPBUFA
+XNDUMP dump OUT_EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ same as XNBUFA
 
 * tap buffer
 XTAPLP TAPP VSS VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ about 0.4 V swing at 0.4 mA
 XTAPLN TAPN VSS VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ same as XTAPLP
 XTAPIP TAPN ring2p tappair VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one finger, the 2 um lvt bin fails at ff
 XTAPIN TAPP ring2n tappair VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XTAPIP
-XTAPCP VSS ring2p VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=0.15 nf=4 ad=3.19 as=4.785 pd=23.16 ps=34.74 $ gate load, evens stage delays with the XOR quad
-XTAPCN VSS ring2n VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=0.15 nf=4 ad=3.19 as=4.785 pd=23.16 ps=34.74 $ same as XTAPCP
+XTAPCP VSS ring2p VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=32.9 ps=43.87 $ gate load, evens stage delays with the XOR quad and dump pair
+XTAPCN VSS ring2n VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=32.9 ps=43.87 $ same as XTAPCP
 XTAPTS tappair TAIL_EN taptail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ under 0.1 V at 0.4 mA
-XTAPTI taptail VBN_H VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=20 ad=2.9 as=3.19 pd=25.8 ps=28.38 $ 20 bias units, 0.4 mA
+XTAPTI taptail VBX_H VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=20 ad=2.9 as=3.19 pd=25.8 ps=28.38 $ 20 bias units, 0.4 mA
 
 * dummy buffer, same as the tap so stage 3 carries the stage 2 load
 XDUMLP dump VSS VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ same as XTAPLP
 XDUMLN dumn VSS VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ same as XTAPLP
 XDUMIP dumn ring3p dumpair VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XTAPIP
 XDUMIN dump ring3n dumpair VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XTAPIP
-XDUMCP VSS ring3p VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=0.15 nf=4 ad=3.19 as=4.785 pd=23.16 ps=34.74 $ same as XTAPCP
-XDUMCN VSS ring3n VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=0.15 nf=4 ad=3.19 as=4.785 pd=23.16 ps=34.74 $ same as XTAPCP
+XDUMCP VSS ring3p VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=32.9 ps=43.87 $ same as XTAPCP
+XDUMCN VSS ring3n VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=32.9 ps=43.87 $ same as XTAPCP
 XDUMTS dumpair TAIL_EN dumtail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ same as XTAPTS
-XDUMTI dumtail VBN_H VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=20 ad=2.9 as=3.19 pd=25.8 ps=28.38 $ same as XTAPTI
+XDUMTI dumtail VBX_H VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=20 ad=2.9 as=3.19 pd=25.8 ps=28.38 $ same as XTAPTI
 XDUMKP VSS dump VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ gate load, stands in for the divider and wire on the tap
 XDUMKN VSS dumn VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ same as XDUMKP
 
-* wire
-Cwire_TAPP TAPP VSS 20f $ wire estimate
-Cwire_TAPN TAPN VSS 20f $ wire estimate
-Cwire_VBN_H VBN_H VSS 15f $ wire estimate
-Cwire_VBP_H VBP_H VSS 15f $ wire estimate
+* wire estimates, until the layout replaces them
+Cwire_ring1p ring1p VSS 6f $ stage to stage and to the XOR quad, about 40 um
+Cwire_ring1n ring1n VSS 6f $ same as ring1p
+Cwire_ring2p ring2p VSS 6f $ same as ring1p
+Cwire_ring2n ring2n VSS 6f $ same as ring1p
+Cwire_ring3p ring3p VSS 6f $ feedback to stage 1, same length as the others
+Cwire_ring3n ring3n VSS 6f $ same as ring3p
+Cwire_OUTP OUTP VSS 10f $ XOR to the pins and the short switch
+Cwire_OUTN OUTN VSS 10f $ same as OUTP
+Cwire_TAPP TAPP VSS 20f $ to the divider
+Cwire_TAPN TAPN VSS 20f $ same as TAPP
+Cwire_dump dump VSS 4f $ dummy buffer output, stub
+Cwire_dumn dumn VSS 4f $ same as dump
+Cwire_VBN_H VBN_H VSS 15f $ tail gates
+Cwire_VBP_H VBP_H VSS 15f $ load gates
+Cwire_VBX_H VBX_H VSS 15f $ buffer tail gates
 
 .ends osc_core

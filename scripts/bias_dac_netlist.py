@@ -1,0 +1,99 @@
+"""Writes spice/bias_dac.spice: the repeated sinks of the load-bias DAC are listed one instance each."""
+
+from pathlib import Path
+
+SINK = "sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58"
+GATE_DIODE_UNITS = 20
+BITS = 6
+
+HEAD = """\
+* bias_dac: load and tail bias DAC (written by scripts/bias_dac_netlist.py, edit that instead)
+.subckt bias_dac_inverter in out vdd vss
+XMp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L=0.15 leaks 25 nA/um at ff_hot
+XMn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+.ends bias_dac_inverter
+
+.subckt bias_dac IREF BIAS_EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 VBP VBN VBX VDD VSS
+
+* enable
+Xenable BIAS_EN enable_b VDD VSS bias_dac_inverter
+XMiref IREF BIAS_EN VBX VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.25 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ passes 20 uA at ss_cold with the pin below 1.3 V, 0.4 nA off at ff_hot
+XMvbx_off VBX enable_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L so it steals no IREF when off
+XMvbn_off VBN enable_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parks the tail bias when off
+XMgate_off dac_gate enable_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L so it steals no DAC current when off
+
+* start-up kick
+* XMkick charges VBX and its hold capacitor from VDD until VBX passes the detector trip, which the load current
+* sets about 0.1 V below the final VBX. Above the trip, kick sits near VSS and only IREF drives VBX.
+XMdetect kick VBX VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the unit
+XMload kick enable_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 8 uA, well under the unit current
+XMkick_off kick enable_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMkick VDD kick VBX VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ charges 8 pF to 0.8 V in about 100 ns
+
+* buffer bias unit
+XMunit VBX VBX VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of every tail, keep as is
+
+* copy to the DAC gate
+XMcopy mirror VBX VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, 20 uA
+XMmirror1 mirror mirror VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide for headroom of the copy
+XMmirror2 mirror mirror VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide for headroom of the copy
+XMsource dac_gate mirror VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the diode pair, 10 uA
+
+* offset, four buffer units (80 uA)
+XMoffset_on VBP VDD offset_mid VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ always on, matches the bit switches' drop
+XMoffset0 offset_mid VBX VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ puts code 0 under 3220 MHz at the fast corners
+XMoffset1 offset_mid VBX VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMoffset2 offset_mid VBX VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMoffset3 offset_mid VBX VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+"""
+
+TAIL = """
+* load replica and tail copy
+* The ring load is 11 replica fingers and the ring tail 60 units, so with four copies into a 15-unit diode
+* the load's saturation current is 0.69 of the tail current at every corner and code.
+XMreplica VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one finger of a ring load
+XMtail_copy0 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as XMreplica
+XMtail_copy1 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMtail_copy2 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMtail_copy3 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMtail_diode VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=15 ad=2.175 as=2.465 pd=19.35 ps=21.93 $ 15 tail units, drawn like a ring tail
+
+Cwire_VBP VBP VSS 20f $ wire estimate
+Cwire_VBN VBN VSS 20f $ wire estimate
+Cwire_VBX VBX VSS 20f $ wire estimate
+.ends bias_dac
+"""
+
+
+def sink(name, drain):
+    return f"{name} {drain} dac_gate VSS VSS {SINK}"
+
+
+def netlist():
+    lines = [HEAD]
+    lines.append(f"* DAC gate diode, {GATE_DIODE_UNITS} LSB sinks at 10 uA")
+    lines.append("* Every sink is the same long device, repeated, so the ratios hold without layout effects")
+    lines.append("* and each copy has its own mismatch. The diode is wired like a bit (sinks, then an on switch).")
+    lines.append("XMdiode_on dac_gate VDD diode_mid VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ always on, matches the bit switches' drop")
+    for index in range(GATE_DIODE_UNITS):
+        comment = " $ W=0.5 L=8 puts the midscale step within 0.4 LSB at 3 sigma" if index == 0 else ""
+        lines.append(sink(f"XMdiode{index}", "diode_mid") + comment)
+    lines.append("")
+    lines.append("* code complements")
+    for bit in range(BITS):
+        lines.append(f"Xcode{bit} CODE{bit} code{bit}_b VDD VSS bias_dac_inverter")
+    lines.append("")
+    lines.append("* binary bits, 2^k LSB each")
+    for bit in range(BITS):
+        width = max(0.42, 0.42 * 2 ** max(0, bit - 2))
+        nodes = f"ad={0.29 * width:.3f} as={0.29 * width:.3f} pd={2 * width + 0.58:.2f} ps={2 * width + 0.58:.2f}"
+        lines.append(f"XMbit{bit}_on VBP CODE{bit} bit{bit}_mid VSS sky130_fd_pr__nfet_01v8 w={width:.2f} l=0.15 {nodes} $ steers into the replica")
+        lines.append(f"XMbit{bit}_off VDD code{bit}_b bit{bit}_mid VSS sky130_fd_pr__nfet_01v8 w={width:.2f} l=0.15 {nodes} $ dumps to VDD, keeps the sinks in saturation")
+        for index in range(2 ** bit):
+            lines.append(sink(f"XMbit{bit}_{index}", f"bit{bit}_mid"))
+    lines.append(TAIL)
+    return "\n".join(lines)
+
+
+if __name__ == "__main__":
+    Path(__file__).resolve().parent.parent.joinpath("spice", "bias_dac.spice").write_text(netlist())
