@@ -4,7 +4,7 @@ KIT_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 RTL = rtl/search.sv rtl/pulser_logic.sv
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup logic test tt signoff check clean
+.PHONY: all setup logic test tt signoff check clean sweeps crossings
 
 all: logic
 
@@ -55,6 +55,15 @@ signoff: logic
 	signoff run signoff/pulser.toml -j $(JOBS)
 
 check: test signoff
+
+# exploration sweeps behind the design notes, outside CI (about 15 CPU-minutes in all)
+CORNERS = tt ss_cold ss_hot ff_cold ff_hot
+sweeps:
+	@mkdir -p build/sweeps
+	for corner in $(CORNERS); do for candidate in "ratio 0.6" "ratio 0.75" "ratio 0.9" "swing 0.33"; do \
+		echo "$$corner $$candidate"; done; done | xargs -P $(JOBS) -L 1 sh -c '$(PYTHON) sweeps/bias_candidates.py $$0 $$1 $$2 > /dev/null'
+	for corner in $(CORNERS); do echo $$corner; done | xargs -P $(JOBS) -L 1 sh -c '$(PYTHON) sweeps/code_sweep.py $$0 > /dev/null'
+	$(PYTHON) sweeps/tables.py build/sweeps
 
 clean:
 	rm -rf build

@@ -3,7 +3,8 @@
 from pathlib import Path
 
 SINK = "sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58"
-GATE_DIODE_UNITS = 20
+REFERENCE = "sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+GATE_DIODE_UNITS = 19
 BITS = 6
 
 HEAD = """\
@@ -17,34 +18,43 @@ XMn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 
 * enable
 Xenable BIAS_EN enable_b VDD VSS bias_dac_inverter
-XMiref IREF BIAS_EN VBX VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.25 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ passes 20 uA at ss_cold with the pin below 1.3 V, 0.4 nA off at ff_hot
-XMvbx_off VBX enable_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L so it steals no IREF when off
+XMiref IREF BIAS_EN VBR VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.25 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ passes 20 uA at ss_cold with the pin below 1.3 V, 0.4 nA off at ff_hot
+XMvbr_off VBR enable_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L so it steals no IREF when off
+XMvbx_off VBX enable_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parks the buffer bias when off
 XMvbn_off VBN enable_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parks the tail bias when off
 XMgate_off dac_gate enable_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L so it steals no DAC current when off
 
-* start-up kick
-* XMkick charges VBX and its hold capacitor from VDD until VBX passes the detector trip, which the load current
-* sets about 0.1 V below the final VBX. Above the trip, kick sits near VSS and only IREF drives VBX.
-XMdetect kick VBX VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the unit
-XMload kick enable_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 8 uA, well under the unit current
-XMkick_off kick enable_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XMkick VDD kick VBX VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ charges 8 pF to 0.8 V in about 100 ns
+* reference diode, four long devices at 5 uA
+* The offset and both copies below are the same W=2 L=4 device, so the offset, which sets the
+* whole tuning range, matches IREF within about 1%; a single W=1 L=0.5 unit moved it by 6%.
+XMref0 VBR VBR VSS VSS {ref} $ 8 um2 for matching
+XMref1 VBR VBR VSS VSS {ref}
+XMref2 VBR VBR VSS VSS {ref}
+XMref3 VBR VBR VSS VSS {ref}
 
-* buffer bias unit
-XMunit VBX VBX VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of every tail, keep as is
+* offset, 15 reference devices (75 uA)
+XMoffset_on VBP VDD offset_mid VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ always on, matches the bit switches' drop
+{offset}
 
-* copy to the DAC gate
-XMcopy mirror VBX VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit, 20 uA
+* copy to the DAC gate, 20 uA halved by the mirror
+{copy_gate}
 XMmirror1 mirror mirror VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide for headroom of the copy
 XMmirror2 mirror mirror VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide for headroom of the copy
 XMsource dac_gate mirror VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the diode pair, 10 uA
 
-* offset, four buffer units (80 uA)
-XMoffset_on VBP VDD offset_mid VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ always on, matches the bit switches' drop
-XMoffset0 offset_mid VBX VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ puts code 0 under 3220 MHz at the fast corners
-XMoffset1 offset_mid VBX VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoffset2 offset_mid VBX VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMoffset3 offset_mid VBX VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* copy to the buffer bias, 20 uA into one tail unit
+{copy_buffer}
+XMbuffer_mirror buffer_mirror buffer_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XMmirror1
+XMbuffer_source VBX buffer_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1, 20 uA
+XMunit VBX VBX VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of every tail, keep as is
+
+* start-up kick
+* XMkick charges VBX and its hold capacitor from VDD until VBX passes the detector trip, which the load current
+* sets about 0.1 V below the final VBX. Above the trip, kick sits near VSS and only the copy drives VBX.
+XMdetect kick VBX VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the unit
+XMload kick enable_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 8 uA, well under the unit current
+XMkick_off kick enable_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMkick VDD kick VBX VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ charges 8 pF to 0.8 V in about 100 ns
 """
 
 TAIL = """
@@ -69,8 +79,13 @@ def sink(name, drain):
     return f"{name} {drain} dac_gate VSS VSS {SINK}"
 
 
+def repeated(prefix, drain, count):
+    return "\n".join(f"{prefix}{index} {drain} VBR VSS VSS {REFERENCE}" for index in range(count))
+
+
 def netlist():
-    lines = [HEAD]
+    lines = [HEAD.format(ref=REFERENCE, offset=repeated("XMoffset", "offset_mid", 15),
+                         copy_gate=repeated("XMcopy_gate", "mirror", 4), copy_buffer=repeated("XMcopy_buffer", "buffer_mirror", 4))]
     lines.append(f"* DAC gate diode, {GATE_DIODE_UNITS} LSB sinks at 10 uA")
     lines.append("* Every sink is the same long device, repeated, so the ratios hold without layout effects")
     lines.append("* and each copy has its own mismatch. The diode is wired like a bit (sinks, then an on switch).")

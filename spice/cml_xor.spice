@@ -18,8 +18,8 @@ XCP dumpn INP srcc VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.
 XCN dumpp INN srcc VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ same as XAP
 XLDP dumpp VSS VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9 $ same as XLP
 XLDN dumpn VSS VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9 $ same as XLP
-XCDP dumpp VSS sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ about 150 fF, count and pulse frequency within 0.3% at tt and ss_hot
-XCDN dumpn VSS sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ same as XCDP
+XCDP dumpp VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 200 fF, sets the count against the pulse frequency
+XCDN dumpn VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ same as XCDP
 
 * data switches
 XDA srca DATA steer VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ about 0.18 V at 3.2 mA

@@ -8,7 +8,7 @@ X3 ring2p ring2n ring3p ring3n VDD VSS TAIL_EN VBN_H VBP_H VDD VSS cml_stage
 
 * output buffer
 * The buffers sit on VBX_H, which does not follow the code, so the output swing stays put.
-XOUT ring1p ring1n data_a data_b dump GATE OUTP OUTN VBX_H VDD VSS cml_xor
+XOUT ring1p ring1n data_a data_b dump_en GATE OUTP OUTN VBX_H VDD VSS cml_xor
 
 * data steering, DATA and DATAB each ANDed with OUT_EN, the dump pair on its inverse
 XPDATAB datab DATA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives one NAND input
@@ -25,8 +25,8 @@ XNNANDB1 data_bn datab nandb_mid VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=
 XNNANDB2 nandb_mid OUT_EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XNNANDA2
 XPBUFB data_b data_bn VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ same as XPBUFA
 XNBUFB data_b data_bn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ same as XNBUFA
-XPDUMP dump OUT_EN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ same as XPBUFA
-XNDUMP dump OUT_EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ same as XNBUFA
+XPDUMP dump_en OUT_EN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ same as XPBUFA
+XNDUMP dump_en OUT_EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ same as XNBUFA
 
 * tap buffer
 XTAPLP TAPP VSS VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ about 0.4 V swing at 0.4 mA
