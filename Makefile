@@ -4,7 +4,7 @@ KIT_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 RTL = rtl/search.sv rtl/pulser_logic.sv
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup logic test tt signoff check clean
+.PHONY: all setup logic layout test tt signoff check clean
 
 all: logic
 
@@ -40,6 +40,19 @@ build/synth/standby_state.txt: build/synth/pulser_logic.spice benches/standby_st
 
 build/synth/standby_ic.spice: build/synth/standby_state.txt scripts/standby_ic.py
 	$(PYTHON) scripts/standby_ic.py build/synth/pulser_logic_flops.txt $< $@
+
+# drawn oscillator core, and its schematic for LVS without the wire estimates
+layout: build/layout/osc_core.gds build/layout/osc_core.spice
+
+build/layout/osc_core.gds: layout/osc_core.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > build/layout/magic.log 2>&1 </dev/null
+	@test -s $@ || { tail -5 build/layout/magic.log; exit 1; }
+
+build/layout/osc_core.spice: spice/osc_core.spice
+	@mkdir -p build/layout
+	grep -v '^Cwire_' $< > $@
 
 # measurement code and the logic's own test
 test: build/search_tb.vvp

@@ -1,0 +1,565 @@
+# Drawing helpers, in um
+
+set straps {}
+set vertical {}
+
+proc q {value} {
+    return [expr {round($value * 200) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [q [expr {min($x1, $x2)}]]um [q [expr {min($y1, $y2)}]]um [q [expr {max($x1, $x2)}]]um [q [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+
+proc via {layer x y half} {
+    set x [q $x]
+    set y [q $y]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc strap {net x1 y1 x2 y2} {
+    rect metal2 $x1 $y1 $x2 $y2
+    lappend ::straps [list $net metal2 $x1 $y1 $x2 $y2]
+}
+
+proc track {net y x1 x2} {
+    rect metal4 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+    lappend ::straps [list $net metal4 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]]
+}
+
+# Columns are drawn last, once every strap and track exists. A metal3 column drops a via
+# on every strap and track of its own net that lies wholly within its span, so two columns
+# of different nets must never overlap: that is checked here rather than left to LVS.
+proc column {net x y1 y2} {
+    if {$y1 > $y2} {lassign [list $y1 $y2] y2 y1}
+    foreach other $::vertical {
+        lassign $other name ox oy1 oy2
+        if {$name ne $net && abs($ox - $x) < 0.7 && $oy1 < $y2 + 0.5 && $oy2 > $y1 - 0.5} {
+            error "column $net at $x meets column $name at $ox"
+        }
+    }
+    lappend ::vertical [list $net $x $y1 $y2]
+}
+
+proc columns {} {
+    foreach column $::vertical {
+        lassign $column net x y1 y2
+        rect metal3 [expr {$x - 0.2}] [expr {$y1 - 0.1}] [expr {$x + 0.2}] [expr {$y2 + 0.1}]
+        foreach item $::straps {
+            lassign $item name layer sx1 sy1 sx2 sy2
+            if {$name ne $net || $sx1 > $x - 0.22 || $sx2 < $x + 0.22 || $sy1 < $y1 - 0.01 || $sy2 > $y2 + 0.01} {
+                continue
+            }
+            if {$layer eq "metal2"} {
+                via via2 $x [expr {($sy1 + $sy2) / 2}] 0.14
+            } else {
+                via via3 $x [expr {($sy1 + $sy2) / 2}] 0.16
+            }
+        }
+    }
+}
+
+proc label_net {name layer x1 y1 x2 y2} {
+    box values [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+    label $name c $layer
+    port make
+}
+
+# Device rows
+
+set generator {
+    nfet sky130_fd_pr__nfet_01v8
+    lvt sky130_fd_pr__nfet_01v8_lvt
+    pfet sky130_fd_pr__pfet_01v8
+}
+
+proc device {kind w l nf x y} {
+    set cell [magic::gencell_makecell sky130::[dict get $::generator $kind] w $w l $l nf $nf guard 0]
+    box values [q $x]um [q $y]um [q $x]um [q $y]um
+    getcell $cell child 0 0
+}
+
+# One row of generated devices. Each segment is one diffusion, given as its contact nets
+# left to right and its finger gates; fingers of different devices share the diffusion.
+# A finger whose gate and contacts are all one net is a dummy, tied on metal1 to its outer
+# contact. Source and drain nets get metal2 straps across the diffusion; gate nets get
+# tracks above and below, where the kit's generator alternates the poly contacts at
+# l = 0.15. A contact net that starts with ~ is a node inside a stack and gets no strap.
+proc row {kind w l xcentre ytop segments {order {}} {reach 0.6}} {
+    set pitch [expr {$l < 0.26 ? 0.48 : 0.79}]
+    set span [expr {-0.7}]
+    foreach segment $segments {
+        set nf [llength [lindex $segment 1]]
+        set span [expr {$span + $nf * ($nf == 1 && $l < 0.26 ? 0.44 : $pitch) + 0.7}]
+    }
+    set xleft [expr {$xcentre - $span / 2}]
+    set pmos [string equal $kind pfet]
+    set padlo [expr {$w / 2.0 + ($pmos ? 0.205 : 0.16)}]
+    set padhi [expr {$padlo + 0.23}]
+    set padhalf [expr {$l < 0.26 ? 0.145 : 0.23}]
+
+    # fingers and contacts
+    set contacts {}
+    set fingers {}
+    set placements {}
+    set cursor $xleft
+    foreach segment $segments {
+        lassign $segment nets gates
+        set nf [llength $gates]
+        set step [expr {$nf == 1 && $l < 0.26 ? 0.44 : $pitch}]
+        for {set k 0} {$k <= $nf} {incr k} {
+            lappend contacts [list [lindex $nets $k] [expr {$cursor + $k * $step}]]
+        }
+        for {set i 0} {$i < $nf} {incr i} {
+            set top [expr {$l >= 0.26 || $nf == 1 || $i % 2 == 1}]
+            set left [lindex $nets $i]
+            set right [lindex $nets [expr {$i + 1}]]
+            set gate [lindex $gates $i]
+            set dummy [expr {$gate eq $left && $gate eq $right}]
+            set outer [expr {$i == 0 ? $cursor : $cursor + $nf * $step}]
+            lappend fingers [list $gate [expr {$cursor + ($i + 0.5) * $step}] $top $dummy $outer [expr {$nf == 1}]]
+        }
+        lappend placements [list $nf [expr {$cursor + $nf * $step / 2}]]
+        set cursor [expr {$cursor + $nf * $step + 0.7}]
+    }
+    set xright [expr {$cursor - 0.7}]
+    if {[llength $reach] == 2} {
+        lassign $reach x1 x2
+    } else {
+        set x1 [expr {$xleft - $reach}]
+        set x2 [expr {$xright + $reach}]
+    }
+
+    # gate tracks
+    set above {}
+    set below {}
+    foreach finger $fingers {
+        lassign $finger gate x top dummy
+        if {$dummy} continue
+        if {$top && $gate ni $above} {lappend above $gate}
+        if {!$top && $gate ni $below} {lappend below $gate}
+    }
+    set y [expr {$ytop - $padhi - 0.5 * [llength $above]}]
+    set ybottom [expr {$y - $padhi - 0.5 * [llength $below]}]
+
+    foreach placement $placements {
+        lassign $placement nf x
+        device $kind $w $l $nf $x $y
+    }
+
+    foreach finger $fingers {
+        lassign $finger gate x top dummy outer single
+        if {$single && $l < 0.26} {
+            rect metal1 [expr {$x - $padhalf}] [expr {$y - $padhi - 0.07}] [expr {$x + $padhalf}] [expr {$y - $padlo}]
+        }
+        set sign [expr {$top ? 1 : -1}]
+        if {$dummy} {
+            rect metal1 [expr {$outer - 0.115}] [expr {$y + $sign * ($w / 2.0 - 0.05)}] [expr {$outer + 0.115}] [expr {$y + $sign * $padhi}]
+            rect metal1 [expr {min($outer - 0.115, $x - $padhalf)}] [expr {$y + $sign * $padlo}] \
+                [expr {max($outer + 0.115, $x + $padhalf)}] [expr {$y + $sign * $padhi}]
+            continue
+        }
+        set slot [lsearch [expr {$top ? $above : $below}] $gate]
+        set centre [q [expr {$y + $sign * ($padhi + 0.35 + 0.5 * $slot)}]]
+        rect metal1 [expr {$x - 0.13}] [expr {$y + $sign * $padlo}] [expr {$x + 0.13}] [expr {$centre + $sign * 0.16}]
+        via via1 $x $centre 0.13
+    }
+    foreach gate $above {
+        set centre [expr {$y + $padhi + 0.35 + 0.5 * [lsearch $above $gate]}]
+        strap $gate $x1 [expr {$centre - 0.15}] $x2 [expr {$centre + 0.15}]
+    }
+    foreach gate $below {
+        set centre [expr {$y - $padhi - 0.35 - 0.5 * [lsearch $below $gate]}]
+        strap $gate $x1 [expr {$centre - 0.15}] $x2 [expr {$centre + 0.15}]
+    }
+
+    # source and drain straps
+    if {$order eq {}} {
+        foreach contact $contacts {
+            set net [lindex $contact 0]
+            if {$net ni $order && [string index $net 0] ne "~"} {lappend order $net}
+        }
+    }
+    set count [llength $order]
+    set height [expr {min(1.0, ($w - 0.06 - 0.2 * ($count - 1)) / $count)}]
+    if {$height < 0.3} {error "row of width $w cannot hold $count straps"}
+    set top [expr {$y + $w / 2.0 - 0.03}]
+    foreach net $order {
+        strap $net $x1 [expr {$top - $height}] $x2 $top
+        set level($net) [q [expr {$top - $height / 2}]]
+        set top [expr {$top - $height - 0.2}]
+    }
+    foreach contact $contacts {
+        lassign $contact net x
+        if {[string index $net 0] eq "~"} continue
+        rect metal1 [expr {$x - 0.13}] [expr {$level($net) - 0.16}] [expr {$x + 0.13}] [expr {$level($net) + 0.16}]
+        via via1 $x $level($net) 0.13
+    }
+    return [list $x1 $ybottom $x2 $ytop $y]
+}
+
+# Substrate or well tie with a metal2 strap
+proc tie {kind net x1 x2 y} {
+    set diff [expr {$kind eq "p" ? "psd" : "nsd"}]
+    set contact [expr {$kind eq "p" ? "psc" : "nsc"}]
+    rect $diff $x1 $y $x2 [expr {$y + 0.66}]
+    rect $contact [expr {$x1 + 0.12}] [expr {$y + 0.12}] [expr {$x2 - 0.12}] [expr {$y + 0.54}]
+    rect li [expr {$x1 + 0.04}] [expr {$y + 0.12}] [expr {$x2 - 0.04}] [expr {$y + 0.54}]
+    rect mcon [expr {$x1 + 0.2}] [expr {$y + 0.165}] [expr {$x2 - 0.2}] [expr {$y + 0.495}]
+    rect metal1 [expr {$x1 + 0.14}] [expr {$y + 0.135}] [expr {$x2 - 0.14}] [expr {$y + 0.525}]
+    for {set x [expr {$x1 + 0.4}]} {$x < $x2 - 0.39} {set x [expr {$x + 1.0}]} {
+        via via1 $x [expr {$y + 0.33}] 0.13
+    }
+    strap $net [expr {$x1 + 0.2}] [expr {$y + 0.15}] [expr {$x2 - 0.2}] [expr {$y + 0.51}]
+}
+
+# Finger patterns
+
+# Two fingers around each drain, sources shared: map is letter -> {drain gate}.
+proc units {source pattern map} {
+    set nets [list $source]
+    set gates {}
+    foreach letter [split $pattern ""] {
+        lassign [dict get $map $letter] drain gate
+        lappend nets $drain $source
+        lappend gates $gate $gate
+    }
+    return [list $nets $gates]
+}
+
+proc dummies {segment net} {
+    lassign $segment nets gates
+    return [list [list $net {*}$nets $net] [list $net {*}$gates $net]]
+}
+
+# CML stage, nets as in cml_stage's ports; inner nets take the prefix
+proc stage {x y prefix inp inn outp outn gate gateb tail_en vbn vbp} {
+    set pair ${prefix}pair
+    set force ${prefix}force
+    set steer ${prefix}steer
+    set tail ${prefix}tail
+
+    # loads
+    # Eleven fingers a side leave a drain at each end of the shared diffusion, so the
+    # dummies stand in diffusions of their own.
+    tie n VDD [expr {$x - 7.4}] [expr {$x + 7.4}] [expr {$y - 0.66}]
+    lassign [units VDD BAABBABBAA [list A [list $outp $vbp] B [list $outn $vbp]]] nets gates
+    set main [list [list $outp {*}$nets $outn] [lrepeat 22 $vbp]]
+    set dummy {{VDD VDD} VDD}
+    set loads [row pfet 3 0.15 $x [expr {$y - 0.96}] [list $dummy $main $dummy] [list $outp VDD $outn]]
+    rect nwell [expr {$x - 7.8}] [expr {$y + 0.2}] [expr {$x + 7.8}] [expr {[lindex $loads 4] - 2.1}]
+
+    # input and forcing pairs
+    set map [list A [list $outp $inp] B [list $outn $inn]]
+    set input [row lvt 2 0.15 $x [expr {[lindex $loads 1] - 0.6}] \
+        [list [dummies [units $pair ABBAABBA $map] $pair]] [list $outp $pair $outn]]
+    set map [list A [list $outp VDD] B [list $outn VSS]]
+    set forcing [row lvt 2 0.15 $x [expr {[lindex $input 1] - 0.4}] \
+        [list [dummies [units $force ABBAABBA $map] $force]] [list $outp $force $outn] 1.4]
+    set top [expr {[lindex $forcing 1] - 0.96}]
+    tie p VSS [expr {$x - 7.4}] [expr {$x + 7.4}] $top
+
+    # steering pair, and the tail switch beside it, joined by a steer jog above both
+    set jog [expr {$top - 0.5}]
+    strap $steer [expr {$x - 2.7}] [expr {$jog - 0.18}] [expr {$x + 3.0}] [expr {$jog + 0.18}]
+    set steering [row lvt 6 0.15 [expr {$x - 3.3}] [expr {$jog - 0.5}] \
+        [list [list [list $pair $pair $steer $force $steer $pair $pair] [list $pair $gate $gateb $gateb $gate $pair]]] \
+        [list $pair $steer $force] 1.2]
+    set switch [row lvt 9 0.15 [expr {$x + 3.5}] [expr {$jog - 0.5}] \
+        [list [list [list $tail $steer $tail] [list $tail_en $tail_en]]] [list $steer $tail] 0.7]
+    set top [expr {min([lindex $steering 1], [lindex $switch 1]) - 0.4}]
+    tie p VSS [expr {$x - 7.4}] [expr {$x + 7.4}] [expr {$top - 0.66}]
+
+    # tail, 60 bias units in four rows
+    set top [expr {$top - 0.96}]
+    set first $top
+    foreach count {8 8 7 7} {
+        set pattern [string repeat A $count]
+        set units [row nfet 1 0.5 $x $top [list [dummies [units VSS $pattern [list A [list $tail $vbn]]] VSS]] [list $tail VSS]]
+        set top [expr {[lindex $units 1] - 0.4}]
+    }
+    tie p VSS [expr {$x - 7.4}] [expr {$x + 7.4}] [expr {$top - 0.66}]
+    set bottom [expr {$top - 0.66}]
+
+    # columns
+    column $outp [expr {$x - 1.0}] [lindex $forcing 1] [lindex $loads 3]
+    column $outn [expr {$x + 1.0}] [lindex $forcing 1] [lindex $loads 3]
+    column $inp [expr {$x - 2.2}] [lindex $input 1] [lindex $input 3]
+    column $inn [expr {$x + 2.2}] [lindex $input 1] [lindex $input 3]
+    column VDD [expr {$x + 3.4}] [lindex $forcing 1] [expr {$y + 1.0}]
+    column $vbp [expr {$x - 3.4}] [lindex $loads 1] [lindex $loads 3]
+    column $pair [expr {$x - 3.2}] [lindex $steering 1] [lindex $input 3]
+    column $force [expr {$x - 4.8}] [lindex $steering 1] [lindex $forcing 3]
+    column $steer [expr {$x - 2.4}] [lindex $steering 1] [expr {$jog + 0.2}]
+    column $steer [expr {$x + 2.7}] [lindex $switch 1] [expr {$jog + 0.2}]
+    column $gate [expr {$x - 5.6}] [lindex $steering 1] [expr {$gate eq "VDD" ? $y + 1.0 : [lindex $steering 3]}]
+    column $gateb [expr {$x - 4.0}] [expr {$gateb eq "VSS" ? $bottom : [lindex $steering 1]}] [lindex $steering 3]
+    column $tail_en [expr {$x + 4.3}] [lindex $switch 1] [lindex $switch 3]
+    column $tail [expr {$x + 3.5}] $top [lindex $switch 3]
+    column VSS [expr {$x + 5.3}] $bottom [lindex $forcing 3]
+    column VSS [expr {$x - 6.5}] $bottom [expr {[lindex $forcing 1] - 0.3}]
+    column $vbn [expr {$x - 1.0}] $top $first
+    return $bottom
+}
+
+# Output XOR with its dump pair, cml_xor's nets as in osc_core
+proc xor {x y} {
+    set span [list [expr {$x - 9.6}] [expr {$x + 9.6}]]
+
+    # loads, dump side on the left
+    tie n VDD [expr {$x - 9.6}] [expr {$x + 9.6}] [expr {$y - 0.66}]
+    set dump [dummies [units VDD ABBAABBA {A {dumpp VSS} B {dumpn VSS}}] VDD]
+    set out [dummies [units VDD ABBAABBA {A {OUTP VSS} B {OUTN VSS}}] VDD]
+    set loads [row pfet 3 0.15 $x [expr {$y - 0.96}] [list $dump $out] {dumpp dumpn VDD OUTP OUTN} $span]
+    rect nwell [expr {$x - 10.0}] [expr {$y + 0.2}] [expr {$x + 10.0}] [expr {[lindex $loads 4] - 2.1}]
+
+    # quad in common centroid, every device centred on the row's middle
+    set half {srca OUTN srcb OUTP srca OUTN srcb OUTP}
+    set nets [list {*}$half srca {*}[lreverse $half]]
+    set gates {ring1p ring1n ring1p ring1n ring1p ring1n ring1p ring1n ring1n ring1p ring1n ring1p ring1n ring1p ring1n ring1p}
+    set quad [dummies [list $nets $gates] srca]
+    set pair [dummies [units srcc ABBA {A {dumpn ring1p} B {dumpp ring1n}}] srcc]
+    set inputs [row lvt 5 0.15 $x [expr {[lindex $loads 1] - 0.6}] [list $pair $quad] \
+        {dumpp dumpn srcc srca srcb OUTP OUTN}]
+
+    # data switches and tail switch
+    set switches [dummies [units steer ABCCABBCA {A {srca data_a} B {srcb data_b} C {srcc dump}}] steer]
+    set tail [units tail AAAA {A {steer GATE}}]
+    set steering [row lvt 4 0.15 $x [expr {[lindex $inputs 1] - 0.8}] [list $switches $tail] \
+        {srcc srca srcb steer tail}]
+    set top [expr {[lindex $steering 1] - 0.96}]
+    tie p VSS [expr {$x - 9.6}] [expr {$x + 9.6}] $top
+
+    # tail, 160 bias units in eight rows
+    set top [expr {$top - 0.3}]
+    set first $top
+    for {set i 0} {$i < 8} {incr i} {
+        set units [row nfet 1 0.5 $x $top [list [dummies [units VSS AAAAAAAAAA {A {tail VBX_H}}] VSS]] {tail VSS} $span]
+        set top [expr {[lindex $units 1] - 0.4}]
+    }
+    tie p VSS [expr {$x - 9.6}] [expr {$x + 9.6}] [expr {$top - 0.66}]
+    set bottom [expr {$top - 0.66}]
+
+    # columns
+    column OUTP [expr {$x + 1.75}] [lindex $inputs 1] [lindex $loads 3]
+    column OUTN [expr {$x + 3.75}] [lindex $inputs 1] [lindex $loads 3]
+    column dumpp [expr {$x - 5.5}] [lindex $inputs 1] [lindex $loads 3]
+    column dumpn [expr {$x - 3.5}] [lindex $inputs 1] [lindex $loads 3]
+    column ring1p [expr {$x - 0.25}] [lindex $inputs 1] [lindex $inputs 3]
+    column ring1n [expr {$x + 5.75}] [lindex $inputs 1] [lindex $inputs 3]
+    column srcc [expr {$x - 2.4}] [lindex $steering 1] [lindex $inputs 3]
+    column srca [expr {$x - 1.3}] [lindex $steering 1] [lindex $inputs 3]
+    column srcb [expr {$x + 4.75}] [lindex $steering 1] [lindex $inputs 3]
+    column VDD [expr {$x + 0.0}] [lindex $loads 1] [expr {$y + 1.0}]
+    column VSS [expr {$x - 8.3}] $bottom [lindex $loads 3]
+    column VSS [expr {$x + 8.3}] $bottom [lindex $loads 3]
+    column data_a [expr {$x - 7.0}] [lindex $steering 1] [lindex $steering 3]
+    column data_b [expr {$x - 6.2}] [lindex $steering 1] [lindex $steering 3]
+    column dump [expr {$x - 5.4}] [lindex $steering 1] [lindex $steering 3]
+    column tail [expr {$x + 6.0}] $top [lindex $steering 3]
+    column GATE [expr {$x + 7.0}] [lindex $steering 1] [lindex $steering 3]
+    column VBX_H [expr {$x + 0.0}] $top $first
+    return $bottom
+}
+
+# Tap or dummy buffer: outputs, inputs, inner prefix, and the dummy's gate loads
+proc buffer {x y outp outn inp inn prefix {loaded 0}} {
+    set span [list [expr {$x - 5.3}] [expr {$x + 5.3}]]
+    set pair ${prefix}pair
+    set tail ${prefix}tail
+
+    # loads
+    tie n VDD [expr {$x - 5.3}] [expr {$x + 5.3}] [expr {$y - 0.66}]
+    set loads [dummies [units VDD AB [list A [list $outp VSS] B [list $outn VSS]]] VDD]
+    set loads [row pfet 3 0.15 $x [expr {$y - 0.96}] [list $loads] [list $outp VDD $outn] $span]
+    rect nwell [expr {$x - 5.7}] [expr {$y + 0.2}] [expr {$x + 5.7}] [expr {[lindex $loads 4] - 2.1}]
+
+    # input pair and tail switch, then gate loads
+    set input [list [list $outn $pair $outp] [list $inp $inn]]
+    set switch [list [list $tail $pair $tail] {TAIL_EN TAIL_EN}]
+    set inputs [row lvt 4 0.15 $x [expr {[lindex $loads 1] - 0.6}] [list $input $switch] [list $outn $pair $outp $tail] $span]
+    set last $inputs
+    if {$loaded} {
+        set gates [list VSS $outp $outn $outn $outp VSS]
+        set last [row nfet 7 0.15 $x [expr {[lindex $inputs 1] - 0.4}] [list [list [lrepeat 7 VSS] $gates]] VSS $span]
+    }
+    set gates [list VSS {*}[string map [list A $inp B $inn] {A B B A A B B A A B B A}] VSS]
+    set caps [row nfet 5 0.15 $x [expr {[lindex $last 1] - 0.4}] [list [list [lrepeat 15 VSS] $gates]] VSS $span]
+    set top [expr {[lindex $caps 1] - 0.96}]
+    tie p VSS [expr {$x - 5.3}] [expr {$x + 5.3}] $top
+
+    # tail, 20 bias units in two rows
+    set top [expr {$top - 0.3}]
+    set first $top
+    for {set i 0} {$i < 2} {incr i} {
+        set units [row nfet 1 0.5 $x $top [list [dummies [units VSS AAAAA [list A [list $tail VBX_H]]] VSS]] [list $tail VSS] $span]
+        set top [expr {[lindex $units 1] - 0.4}]
+    }
+    tie p VSS [expr {$x - 5.3}] [expr {$x + 5.3}] [expr {$top - 0.66}]
+    set bottom [expr {$top - 0.66}]
+
+    # columns
+    column $outp [expr {$x - 1.2}] [lindex $last 1] [lindex $loads 3]
+    column $outn [expr {$x + 1.2}] [lindex $last 1] [lindex $loads 3]
+    column $inp [expr {$x - 2.4}] [lindex $caps 1] [lindex $inputs 3]
+    column $inn [expr {$x + 2.4}] [lindex $caps 1] [lindex $inputs 3]
+    column VDD [expr {$x + 0.0}] [lindex $loads 1] [expr {$y + 1.0}]
+    column VSS [expr {$x - 4.8}] $bottom [lindex $loads 3]
+    column VSS [expr {$x + 4.8}] $bottom [lindex $loads 3]
+    column $tail [expr {$x + 3.6}] $top [lindex $inputs 3]
+    column TAIL_EN [expr {$x - 3.6}] [lindex $inputs 1] [lindex $inputs 3]
+    column VBX_H [expr {$x + 0.0}] $top $first
+    return $bottom
+}
+
+# Data steering gates, one row per strap set
+proc steering {x y} {
+    set span [list [expr {$x - 4.6}] [expr {$x + 4.6}]]
+    # NAND and buffer PMOS
+    tie n VDD [expr {$x - 4.6}] [expr {$x + 4.6}] [expr {$y - 0.66}]
+    set nand [row pfet 2 0.15 $x [expr {$y - 0.96}] \
+        {{{datab VDD data_an VDD data_bn VDD} {DATA DATA OUT_EN datab OUT_EN}}} {datab VDD data_an data_bn} $span]
+    set buffers [row pfet 2 0.15 $x [expr {[lindex $nand 1] - 0.3}] \
+        [list [units VDD ABC {A {data_a data_an} B {data_b data_bn} C {dump OUT_EN}}]] {VDD data_a data_b dump} $span]
+    rect nwell [expr {$x - 5.0}] [expr {$y + 0.2}] [expr {$x + 5.0}] [expr {[lindex $buffers 4] - 1.6}]
+
+    # NAND stacks, then the inverters' NMOS
+    set top [expr {[lindex $buffers 1] - 0.8}]
+    set stacks [row nfet 2 0.15 $x $top \
+        {{{data_an ~nanda VSS ~nandb data_bn} {DATA OUT_EN OUT_EN datab}}} {data_an VSS data_bn} $span]
+    set top [expr {[lindex $stacks 1] - 0.4}]
+    foreach segment {
+        {{datab VSS} DATA}
+        {{VSS data_a VSS} {data_an data_an}}
+        {{VSS data_b VSS} {data_bn data_bn}}
+        {{VSS dump VSS} {OUT_EN OUT_EN}}
+    } {
+        set inverter [row nfet 1 0.15 $x $top [list $segment] {} $span]
+        set top [expr {[lindex $inverter 1] - 0.4}]
+    }
+    tie p VSS [expr {$x - 4.6}] [expr {$x + 4.6}] [expr {$top - 0.66}]
+    set bottom [expr {$top - 0.66}]
+
+    # one column a net
+    set position [expr {$x - 4.05}]
+    foreach net {VDD DATA datab data_an OUT_EN data_bn data_a data_b dump VSS} {
+        column $net $position $bottom [expr {$y + ($net eq "VDD" ? 1.0 : 0.0)}]
+        set position [expr {$position + 0.9}]
+    }
+    return $bottom
+}
+
+# MIM capacitor, mirrored so that the bottom plate's metal4 tap faces left
+proc mim {x y} {
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 8.5 l 8.5]
+    box values [q $x]um [q $y]um [q $x]um [q $y]um
+    getcell $cell h child 0 0
+}
+
+# Substrate ring post, vertical
+proc post {x y1 y2} {
+    rect psd $x $y1 [expr {$x + 0.66}] $y2
+    rect psc [expr {$x + 0.12}] [expr {$y1 + 0.12}] [expr {$x + 0.54}] [expr {$y2 - 0.12}]
+    rect li [expr {$x + 0.12}] [expr {$y1 + 0.04}] [expr {$x + 0.54}] [expr {$y2 - 0.04}]
+    rect mcon [expr {$x + 0.165}] [expr {$y1 + 0.2}] [expr {$x + 0.495}] [expr {$y2 - 0.2}]
+    rect metal1 [expr {$x + 0.135}] [expr {$y1 + 0.14}] [expr {$x + 0.525}] [expr {$y2 - 0.14}]
+}
+
+# Top cell
+cellname create osc_core
+load osc_core
+
+set top 60
+set left -1.2
+set right 120.0
+set floor 10.0
+set ceiling 62.0
+
+# global tracks on metal4, drawn before the columns that drop onto them
+track VDD 60.8 [expr {$left + 0.8}] [expr {$right - 0.2}]
+track VSS 11.8 [expr {$left + 0.8}] [expr {$right - 0.2}]
+track ring1p 49.2 32.85 67.5
+track ring1n 50.0 38.85 71.9
+track ring2p 50.8 68.1 98.3
+track ring2n 51.6 70.1 103.1
+track ring3p 52.4 49.9 110.3
+track ring3n 53.2 54.3 115.1
+track VBP_H 56.0 48.7 83.3
+track VBN_H 22.0 51.1 85.7
+track VBX_H 33.5 33.1 100.7
+track VBX_H 26.5 33.1 112.7
+track TAIL_EN 40.5 56.4 109.1
+track GATE 37.0 40.1 47.1
+track data_a 37.0 6.65 26.7
+track data_b 37.8 7.55 27.5
+track dump 43.0 8.45 111.5
+track dumpp 46.5 21.2 28.2
+track dumpn 47.3 22.2 30.2
+track dumpp 29.9 8.0 21.8
+
+# blocks
+set logic [steering 5.6 $top]
+set xor [xor 33.4 $top]
+set stage1 [stage 52.4 $top x1_ ring3p ring3n ring1p ring1n GATE GATEB TAIL_EN VBN_H VBP_H]
+set stage2 [stage 69.4 $top x2_ ring1p ring1n ring2p ring2n VDD VSS TAIL_EN VBN_H VBP_H]
+set stage3 [stage 86.4 $top x3_ ring2p ring2n ring3p ring3n VDD VSS TAIL_EN VBN_H VBP_H]
+set tap [buffer 100.4 $top TAPP TAPN ring2p ring2n tap]
+set dummy [buffer 112.4 $top dump dumn ring3p ring3n dum 1]
+
+# dump capacitors below the steering gates, bottom plates down to the VSS track
+mim 6.0 22.9
+mim 17.6 22.9
+rect metal4 8.0 26.5 9.0 30.1
+column dumpp 21.5 29.6 47.0
+column dumpn 22.5 28.8 47.8
+via via3 22.5 29.0 0.16
+rect metal4 21.6 26.7 22.7 29.2
+rect metal4 0.84 11.6 1.32 19.5
+rect metal4 12.44 11.6 12.92 19.0
+
+# one well under the top rows
+rect nwell 23.4 54.4 118.1 60.2
+
+# links to the global tracks
+column TAIL_EN 96.8 40.2 46.9
+column TAIL_EN 108.8 40.2 46.9
+
+# The steering gates' VSS joins the ring on metal1: a column down to the VSS track
+# would pass too near the capacitors.
+rect metal1 [expr {$left + 0.2}] [expr {$logic + 0.135}] 1.3 [expr {$logic + 0.525}]
+foreach {x bottom} [list 25.1 $xor 41.7 $xor \
+        45.9 $stage1 57.7 $stage1 \
+        62.9 $stage2 74.7 $stage2 65.4 $stage2 \
+        79.9 $stage3 91.7 $stage3 82.4 $stage3 \
+        95.6 $tap 105.2 $tap 107.6 $dummy 117.2 $dummy] {
+    column VSS $x [expr {$floor + 0.1}] $bottom
+}
+
+# substrate ring
+tie p VSS $left $right $floor
+tie p VSS $left $right $ceiling
+post $left $floor [expr {$ceiling + 0.66}]
+post [expr {$right - 0.66}] $floor [expr {$ceiling + 0.66}]
+
+columns
+
+# ports
+label_net OUTP metal3 35.0 56.0 35.3 56.4
+label_net OUTN metal3 37.0 56.0 37.3 56.4
+label_net TAPP metal3 99.05 56.0 99.35 56.4
+label_net TAPN metal3 101.45 56.0 101.75 56.4
+label_net DATA metal3 2.3 40.0 2.6 40.4
+label_net OUT_EN metal3 5.0 40.0 5.3 40.4
+label_net GATEB metal3 48.25 38.0 48.55 38.4
+label_net GATE metal4 43.0 36.8 43.4 37.2
+label_net TAIL_EN metal4 60.0 40.3 60.4 40.7
+label_net VBN_H metal4 60.0 21.8 60.4 22.2
+label_net VBP_H metal4 60.0 55.8 60.4 56.2
+label_net VBX_H metal4 60.0 33.3 60.4 33.7
+label_net VDD metal4 60.0 60.6 60.4 61.0
+label_net VSS metal4 60.0 11.6 60.4 12.0
+
+file mkdir build/layout
+gds write build/layout/osc_core.gds
+quit -noprompt
