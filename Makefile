@@ -54,6 +54,9 @@ build/layout/osc_core.spice: spice/osc_core.spice
 	@mkdir -p build/layout
 	grep -v '^Cwire_' $< > $@
 
+doc/img/osc_core_layout.png: build/layout/osc_core.gds scripts/layout_png.py
+	QT_QPA_PLATFORM=offscreen klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@
+
 # measurement code and the logic's own test
 test: build/search_tb.vvp
 	$(PYTHON) -m pytest -q tests

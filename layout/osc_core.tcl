@@ -3,18 +3,18 @@
 set straps {}
 set vertical {}
 
-proc q {value} {
+proc rounded {value} {
     return [expr {round($value * 200) / 200.0}]
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [q [expr {min($x1, $x2)}]]um [q [expr {min($y1, $y2)}]]um [q [expr {max($x1, $x2)}]]um [q [expr {max($y1, $y2)}]]um
+    box values [rounded [expr {min($x1, $x2)}]]um [rounded [expr {min($y1, $y2)}]]um [rounded [expr {max($x1, $x2)}]]um [rounded [expr {max($y1, $y2)}]]um
     paint $layer
 }
 
 proc via {layer x y half} {
-    set x [q $x]
-    set y [q $y]
+    set x [rounded $x]
+    set y [rounded $y]
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
@@ -60,8 +60,8 @@ proc columns {} {
     }
 }
 
-proc label_net {name layer x1 y1 x2 y2} {
-    box values [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+proc port_label {name layer x1 y1 x2 y2} {
+    box values [rounded $x1]um [rounded $y1]um [rounded $x2]um [rounded $y2]um
     label $name c $layer
     port make
 }
@@ -76,7 +76,7 @@ set generator {
 
 proc device {kind w l nf x y} {
     set cell [magic::gencell_makecell sky130::[dict get $::generator $kind] w $w l $l nf $nf guard 0]
-    box values [q $x]um [q $y]um [q $x]um [q $y]um
+    box values [rounded $x]um [rounded $y]um [rounded $x]um [rounded $y]um
     getcell $cell child 0 0
 }
 
@@ -87,17 +87,19 @@ proc device {kind w l nf x y} {
 # tracks above and below, where the kit's generator alternates the poly contacts at
 # l = 0.15. A contact net that starts with ~ is a node inside a stack and gets no strap.
 proc row {kind w l xcentre ytop segments {order {}} {reach 0.6}} {
+    # contact pitch and gate pads as the kit's generator draws them
     set pitch [expr {$l < 0.26 ? 0.48 : 0.79}]
+    set pmos [string equal $kind pfet]
+    set padnear [expr {$w / 2.0 + ($pmos ? 0.205 : 0.16)}]
+    set padfar [expr {$padnear + 0.23}]
+    set padhalf [expr {$l < 0.26 ? 0.145 : 0.23}]
+
     set span [expr {-0.7}]
     foreach segment $segments {
         set nf [llength [lindex $segment 1]]
         set span [expr {$span + $nf * ($nf == 1 && $l < 0.26 ? 0.44 : $pitch) + 0.7}]
     }
     set xleft [expr {$xcentre - $span / 2}]
-    set pmos [string equal $kind pfet]
-    set padlo [expr {$w / 2.0 + ($pmos ? 0.205 : 0.16)}]
-    set padhi [expr {$padlo + 0.23}]
-    set padhalf [expr {$l < 0.26 ? 0.145 : 0.23}]
 
     # fingers and contacts
     set contacts {}
@@ -140,8 +142,8 @@ proc row {kind w l xcentre ytop segments {order {}} {reach 0.6}} {
         if {$top && $gate ni $above} {lappend above $gate}
         if {!$top && $gate ni $below} {lappend below $gate}
     }
-    set y [expr {$ytop - $padhi - 0.5 * [llength $above]}]
-    set ybottom [expr {$y - $padhi - 0.5 * [llength $below]}]
+    set y [expr {$ytop - $padfar - 0.5 * [llength $above]}]
+    set ybottom [expr {$y - $padfar - 0.5 * [llength $below]}]
 
     foreach placement $placements {
         lassign $placement nf x
@@ -150,27 +152,29 @@ proc row {kind w l xcentre ytop segments {order {}} {reach 0.6}} {
 
     foreach finger $fingers {
         lassign $finger gate x top dummy outer single
+
+        # A single finger's bottom pad carries nothing: widen it to metal1's minimum area.
         if {$single && $l < 0.26} {
-            rect metal1 [expr {$x - $padhalf}] [expr {$y - $padhi - 0.07}] [expr {$x + $padhalf}] [expr {$y - $padlo}]
+            rect metal1 [expr {$x - $padhalf}] [expr {$y - $padfar - 0.07}] [expr {$x + $padhalf}] [expr {$y - $padnear}]
         }
         set sign [expr {$top ? 1 : -1}]
         if {$dummy} {
-            rect metal1 [expr {$outer - 0.115}] [expr {$y + $sign * ($w / 2.0 - 0.05)}] [expr {$outer + 0.115}] [expr {$y + $sign * $padhi}]
-            rect metal1 [expr {min($outer - 0.115, $x - $padhalf)}] [expr {$y + $sign * $padlo}] \
-                [expr {max($outer + 0.115, $x + $padhalf)}] [expr {$y + $sign * $padhi}]
+            rect metal1 [expr {$outer - 0.115}] [expr {$y + $sign * ($w / 2.0 - 0.05)}] [expr {$outer + 0.115}] [expr {$y + $sign * $padfar}]
+            rect metal1 [expr {min($outer - 0.115, $x - $padhalf)}] [expr {$y + $sign * $padnear}] \
+                [expr {max($outer + 0.115, $x + $padhalf)}] [expr {$y + $sign * $padfar}]
             continue
         }
         set slot [lsearch [expr {$top ? $above : $below}] $gate]
-        set centre [q [expr {$y + $sign * ($padhi + 0.35 + 0.5 * $slot)}]]
-        rect metal1 [expr {$x - 0.13}] [expr {$y + $sign * $padlo}] [expr {$x + 0.13}] [expr {$centre + $sign * 0.16}]
+        set centre [rounded [expr {$y + $sign * ($padfar + 0.35 + 0.5 * $slot)}]]
+        rect metal1 [expr {$x - 0.13}] [expr {$y + $sign * $padnear}] [expr {$x + 0.13}] [expr {$centre + $sign * 0.16}]
         via via1 $x $centre 0.13
     }
     foreach gate $above {
-        set centre [expr {$y + $padhi + 0.35 + 0.5 * [lsearch $above $gate]}]
+        set centre [expr {$y + $padfar + 0.35 + 0.5 * [lsearch $above $gate]}]
         strap $gate $x1 [expr {$centre - 0.15}] $x2 [expr {$centre + 0.15}]
     }
     foreach gate $below {
-        set centre [expr {$y - $padhi - 0.35 - 0.5 * [lsearch $below $gate]}]
+        set centre [expr {$y - $padfar - 0.35 - 0.5 * [lsearch $below $gate]}]
         strap $gate $x1 [expr {$centre - 0.15}] $x2 [expr {$centre + 0.15}]
     }
 
@@ -187,9 +191,10 @@ proc row {kind w l xcentre ytop segments {order {}} {reach 0.6}} {
     set top [expr {$y + $w / 2.0 - 0.03}]
     foreach net $order {
         strap $net $x1 [expr {$top - $height}] $x2 $top
-        set level($net) [q [expr {$top - $height / 2}]]
+        set level($net) [rounded [expr {$top - $height / 2}]]
         set top [expr {$top - $height - 0.2}]
     }
+    # A via1 is wider than the generator's metal1 strip, so each gets its own enclosure.
     foreach contact $contacts {
         lassign $contact net x
         if {[string index $net 0] eq "~"} continue
@@ -453,7 +458,7 @@ proc steering {x y} {
 # MIM capacitor, mirrored so that the bottom plate's metal4 tap faces left
 proc mim {x y} {
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 8.5 l 8.5]
-    box values [q $x]um [q $y]um [q $x]um [q $y]um
+    box values [rounded $x]um [rounded $y]um [rounded $x]um [rounded $y]um
     getcell $cell h child 0 0
 }
 
@@ -545,20 +550,20 @@ post [expr {$right - 0.66}] $floor [expr {$ceiling + 0.66}]
 columns
 
 # ports
-label_net OUTP metal3 35.0 56.0 35.3 56.4
-label_net OUTN metal3 37.0 56.0 37.3 56.4
-label_net TAPP metal3 99.05 56.0 99.35 56.4
-label_net TAPN metal3 101.45 56.0 101.75 56.4
-label_net DATA metal3 2.3 40.0 2.6 40.4
-label_net OUT_EN metal3 5.0 40.0 5.3 40.4
-label_net GATEB metal3 48.25 38.0 48.55 38.4
-label_net GATE metal4 43.0 36.8 43.4 37.2
-label_net TAIL_EN metal4 60.0 40.3 60.4 40.7
-label_net VBN_H metal4 60.0 21.8 60.4 22.2
-label_net VBP_H metal4 60.0 55.8 60.4 56.2
-label_net VBX_H metal4 60.0 33.3 60.4 33.7
-label_net VDD metal4 60.0 60.6 60.4 61.0
-label_net VSS metal4 60.0 11.6 60.4 12.0
+port_label OUTP metal3 35.0 56.0 35.3 56.4
+port_label OUTN metal3 37.0 56.0 37.3 56.4
+port_label TAPP metal3 99.05 56.0 99.35 56.4
+port_label TAPN metal3 101.45 56.0 101.75 56.4
+port_label DATA metal3 2.3 40.0 2.6 40.4
+port_label OUT_EN metal3 5.0 40.0 5.3 40.4
+port_label GATEB metal3 48.25 38.0 48.55 38.4
+port_label GATE metal4 43.0 36.8 43.4 37.2
+port_label TAIL_EN metal4 60.0 40.3 60.4 40.7
+port_label VBN_H metal4 60.0 21.8 60.4 22.2
+port_label VBP_H metal4 60.0 55.8 60.4 56.2
+port_label VBX_H metal4 60.0 33.3 60.4 33.7
+port_label VDD metal4 60.0 60.6 60.4 61.0
+port_label VSS metal4 60.0 11.6 60.4 12.0
 
 file mkdir build/layout
 gds write build/layout/osc_core.gds
