@@ -4,7 +4,7 @@ KIT_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 RTL = rtl/search.sv rtl/pulser_logic.sv
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup logic test tt signoff check clean sweeps crossings
+.PHONY: all setup logic layout test tt signoff check clean sweeps crossings
 
 all: logic
 
@@ -41,6 +41,18 @@ build/synth/standby_state.txt: build/synth/pulser_logic.spice benches/standby_st
 build/synth/standby_ic.spice: build/synth/standby_state.txt scripts/standby_ic.py
 	$(PYTHON) scripts/standby_ic.py build/synth/pulser_logic_flops.txt $< $@
 
+# drawn oscillator core
+layout: build/layout/osc_core.gds
+
+build/layout/osc_core.gds: layout/osc_core.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > build/layout/magic.log 2>&1 </dev/null
+	@test -s $@ || { tail -5 build/layout/magic.log; exit 1; }
+
+doc/img/osc_core_layout.png: build/layout/osc_core.gds scripts/layout_png.py
+	QT_QPA_PLATFORM=offscreen klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@
+
 # measurement code and the logic's own test
 test: build/search_tb.vvp
 	$(PYTHON) -m pytest -q tests
@@ -51,7 +63,8 @@ test: build/search_tb.vvp
 tt: logic
 	signoff sim signoff/pulser.toml system --corner tt
 
-signoff: logic
+signoff: logic layout
+	signoff run signoff/osc_core.toml -j $(JOBS)
 	signoff run signoff/pulser.toml -j $(JOBS)
 
 check: test signoff

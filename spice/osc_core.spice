@@ -50,21 +50,5 @@ XDUMTI dumtail VBX_H VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=20 ad=2.9 as=
 XDUMKP VSS dump VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ gate load, stands in for the divider and wire on the tap
 XDUMKN VSS dumn VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ same as XDUMKP
 
-* wire estimates, until the layout replaces them
-Cwire_ring1p ring1p VSS 6f $ stage to stage and to the XOR quad, about 40 um
-Cwire_ring1n ring1n VSS 6f $ same as ring1p
-Cwire_ring2p ring2p VSS 6f $ same as ring1p
-Cwire_ring2n ring2n VSS 6f $ same as ring1p
-Cwire_ring3p ring3p VSS 6f $ feedback to stage 1, same length as the others
-Cwire_ring3n ring3n VSS 6f $ same as ring3p
-Cwire_OUTP OUTP VSS 10f $ XOR to the pins and the short switch
-Cwire_OUTN OUTN VSS 10f $ same as OUTP
-Cwire_TAPP TAPP VSS 20f $ to the divider
-Cwire_TAPN TAPN VSS 20f $ same as TAPP
-Cwire_dump dump VSS 4f $ dummy buffer output, stub
-Cwire_dumn dumn VSS 4f $ same as dump
-Cwire_VBN_H VBN_H VSS 15f $ tail gates
-Cwire_VBP_H VBP_H VSS 15f $ load gates
-Cwire_VBX_H VBX_H VSS 15f $ buffer tail gates
 
 .ends osc_core

@@ -16,4 +16,8 @@ xcnt div_out CNT_EN DIV_RST Q0 Q1 Q2 Q3 Q4 Q5 Q6 VDD VSS static_div
 
 * wiring between blocks
 Cwire_div_out div_out VSS 8f $ wire estimate, 50 um
+Cwire_tapp tapp VSS 20f $ wire estimate, core to divider
+Cwire_tapn tapn VSS 20f $ same as tapp
+Cwire_outp OUTP VSS 10f $ wire estimate, core to the pins
+Cwire_outn OUTN VSS 10f $ same as outp
 .ends
