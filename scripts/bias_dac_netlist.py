@@ -4,7 +4,7 @@ from pathlib import Path
 
 SINK = "sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58"
 REFERENCE = "sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58"
-GATE_DIODE_UNITS = 19
+GATE_DIODE_UNITS = 18
 BITS = 6
 
 HEAD = """\
@@ -32,7 +32,7 @@ XMref1 VBR VBR VSS VSS {ref}
 XMref2 VBR VBR VSS VSS {ref}
 XMref3 VBR VBR VSS VSS {ref}
 
-* offset, 15 reference devices (75 uA)
+* offset, 16 reference devices (80 uA)
 XMoffset_on VBP VDD offset_mid VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ always on, matches the bit switches' drop
 {offset}
 
@@ -84,7 +84,7 @@ def repeated(prefix, drain, count):
 
 
 def netlist():
-    lines = [HEAD.format(ref=REFERENCE, offset=repeated("XMoffset", "offset_mid", 15),
+    lines = [HEAD.format(ref=REFERENCE, offset=repeated("XMoffset", "offset_mid", 16),
                          copy_gate=repeated("XMcopy_gate", "mirror", 4), copy_buffer=repeated("XMcopy_buffer", "buffer_mirror", 4))]
     lines.append(f"* DAC gate diode, {GATE_DIODE_UNITS} LSB sinks at 10 uA")
     lines.append("* Every sink is the same long device, repeated, so the ratios hold without layout effects")

@@ -22,7 +22,7 @@ XMref1 VBR VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 p
 XMref2 VBR VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMref3 VBR VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* offset, 15 reference devices (75 uA)
+* offset, 16 reference devices (80 uA)
 XMoffset_on VBP VDD offset_mid VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ always on, matches the bit switches' drop
 XMoffset0 offset_mid VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMoffset1 offset_mid VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -39,6 +39,7 @@ XMoffset11 offset_mid VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.5
 XMoffset12 offset_mid VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMoffset13 offset_mid VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMoffset14 offset_mid VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMoffset15 offset_mid VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * copy to the DAC gate, 20 uA halved by the mirror
 XMcopy_gate0 mirror VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -66,7 +67,7 @@ XMload kick enable_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0
 XMkick_off kick enable_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMkick VDD kick VBX VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ charges 8 pF to 0.8 V in about 100 ns
 
-* DAC gate diode, 19 LSB sinks at 10 uA
+* DAC gate diode, 18 LSB sinks at 10 uA
 * Every sink is the same long device, repeated, so the ratios hold without layout effects
 * and each copy has its own mismatch. The diode is wired like a bit (sinks, then an on switch).
 XMdiode_on dac_gate VDD diode_mid VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ always on, matches the bit switches' drop
@@ -88,7 +89,6 @@ XMdiode14 diode_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 
 XMdiode15 diode_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMdiode16 diode_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMdiode17 diode_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMdiode18 diode_mid dac_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * code complements
 Xcode0 CODE0 code0_b VDD VSS bias_dac_inverter

@@ -51,4 +51,13 @@ XDUMKP VSS dump VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06
 XDUMKN VSS dumn VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ same as XDUMKP
 
 
+* wire estimates, from the drawn core's ring routing target
+Cwire_ring1p ring1p VSS 12f $ stage to stage and to the XOR quad
+Cwire_ring1n ring1n VSS 12f $ same as ring1p
+Cwire_ring2p ring2p VSS 12f $ same as ring1p
+Cwire_ring2n ring2n VSS 12f $ same as ring1p
+Cwire_ring3p ring3p VSS 12f $ feedback to stage 1, folded to the same length
+Cwire_ring3n ring3n VSS 12f $ same as ring3p
+Cwire_dump dump VSS 4f $ dummy buffer output, stub
+Cwire_dumn dumn VSS 4f $ same as dump
 .ends osc_core
