@@ -75,7 +75,7 @@ set generator {
 }
 
 proc device {kind w l nf x y} {
-    set cell [magic::gencell_makecell sky130::[dict get $::generator $kind] w $w l $l nf $nf guard 0]
+    set cell [magic::gencell_makecell sky130::[dict get $::generator $kind] w $w l $l nf $nf guard 0 viasrc 0 viadrn 0]
     box values [rounded $x]um [rounded $y]um [rounded $x]um [rounded $y]um
     getcell $cell child 0 0
 }
@@ -86,7 +86,11 @@ proc device {kind w l nf x y} {
 # contact. Source and drain nets get metal2 straps across the diffusion; gate nets get
 # tracks above and below, where the kit's generator alternates the poly contacts at
 # l = 0.15. A contact net that starts with ~ is a node inside a stack and gets no strap.
-proc row {kind w l xcentre ytop segments {order {}} {reach 0.6}} {
+# The generator draws no metal1 on the contacts: each takes one mcon under its strap, which
+# keeps the comb of metal1 strips off the ring. Ring straps and tracks are narrow and end
+# at their own contacts and fingers, or at inner from the centre where a column waits, and
+# rows with ring gates space their tracks wider.
+proc row {kind w l xcentre ytop segments {order {}} {reach 0.6} {inner 0}} {
     # contact pitch and gate pads as the kit's generator draws them
     set pitch [expr {$l < 0.26 ? 0.48 : 0.79}]
     set pmos [string equal $kind pfet]
@@ -142,12 +146,45 @@ proc row {kind w l xcentre ytop segments {order {}} {reach 0.6}} {
         if {$top && $gate ni $above} {lappend above $gate}
         if {!$top && $gate ni $below} {lappend below $gate}
     }
-    set y [expr {$ytop - $padfar - 0.5 * [llength $above]}]
-    set ybottom [expr {$y - $padfar - 0.5 * [llength $below]}]
+    set stride [expr {[lsearch -glob [concat $above $below] ring*] < 0 ? 0.5 : 0.8}]
+    set y [expr {$ytop - $padfar - $stride * [llength $above]}]
+    set ybottom [expr {$y - $padfar - $stride * [llength $below]}]
 
     foreach placement $placements {
         lassign $placement nf x
         device $kind $w $l $nf $x $y
+    }
+
+    # source and drain straps
+    if {$order eq {}} {
+        foreach contact $contacts {
+            set net [lindex $contact 0]
+            if {$net ni $order && [string index $net 0] ne "~"} {lappend order $net}
+        }
+    }
+    set share [expr {min(1.2, ($w + 0.14) / [llength $order])}]
+    if {$share < 0.5} {error "row of width $w cannot hold [llength $order] straps"}
+    set top [expr {$y + $w / 2.0 - 0.03}]
+    foreach net $order {
+        set level($net) [rounded [expr {$top - ($share - 0.2) / 2}]]
+        if {[string match ring* $net]} {
+            set xs {}
+            foreach contact $contacts {
+                if {[lindex $contact 0] eq $net} {lappend xs [lindex $contact 1]}
+            }
+            lassign [ends $xs 0.2 $xcentre $inner] sx1 sx2
+            strap $net $sx1 [expr {$level($net) - 0.15}] $sx2 [expr {$level($net) + 0.15}]
+        } else {
+            strap $net $x1 [expr {$top - $share + 0.2}] $x2 $top
+        }
+        set top [expr {$top - $share}]
+    }
+    foreach contact $contacts {
+        lassign $contact net x
+        if {[string index $net 0] eq "~"} continue
+        rect metal1 [expr {$x - 0.13}] [expr {$level($net) - 0.16}] [expr {$x + 0.13}] [expr {$level($net) + 0.16}]
+        via mcon $x $level($net) 0.085
+        via via1 $x $level($net) 0.13
     }
 
     foreach finger $fingers {
@@ -159,49 +196,39 @@ proc row {kind w l xcentre ytop segments {order {}} {reach 0.6}} {
         }
         set sign [expr {$top ? 1 : -1}]
         if {$dummy} {
-            rect metal1 [expr {$outer - 0.115}] [expr {$y + $sign * ($w / 2.0 - 0.05)}] [expr {$outer + 0.115}] [expr {$y + $sign * $padfar}]
+            rect metal1 [expr {$outer - 0.115}] $level($gate) [expr {$outer + 0.115}] [expr {$y + $sign * $padfar}]
             rect metal1 [expr {min($outer - 0.115, $x - $padhalf)}] [expr {$y + $sign * $padnear}] \
                 [expr {max($outer + 0.115, $x + $padhalf)}] [expr {$y + $sign * $padfar}]
             continue
         }
         set slot [lsearch [expr {$top ? $above : $below}] $gate]
-        set centre [rounded [expr {$y + $sign * ($padfar + 0.35 + 0.5 * $slot)}]]
+        set centre [rounded [expr {$y + $sign * ($padfar + 0.35 + $stride * $slot)}]]
         rect metal1 [expr {$x - 0.13}] [expr {$y + $sign * $padnear}] [expr {$x + 0.13}] [expr {$centre + $sign * 0.16}]
         via via1 $x $centre 0.13
     }
-    foreach gate $above {
-        set centre [expr {$y + $padfar + 0.35 + 0.5 * [lsearch $above $gate]}]
-        strap $gate $x1 [expr {$centre - 0.15}] $x2 [expr {$centre + 0.15}]
-    }
-    foreach gate $below {
-        set centre [expr {$y - $padfar - 0.35 - 0.5 * [lsearch $below $gate]}]
-        strap $gate $x1 [expr {$centre - 0.15}] $x2 [expr {$centre + 0.15}]
-    }
-
-    # source and drain straps
-    if {$order eq {}} {
-        foreach contact $contacts {
-            set net [lindex $contact 0]
-            if {$net ni $order && [string index $net 0] ne "~"} {lappend order $net}
+    foreach side {1 -1} gates [list $above $below] {
+        foreach gate $gates {
+            set centre [expr {$y + $side * ($padfar + 0.35 + $stride * [lsearch $gates $gate])}]
+            set gx1 $x1
+            set gx2 $x2
+            if {[string match ring* $gate]} {
+                set xs {}
+                foreach finger $fingers {
+                    if {[lindex $finger 0] eq $gate} {lappend xs [lindex $finger 1]}
+                }
+                lassign [ends $xs 0.35 $xcentre $inner] gx1 gx2
+            }
+            strap $gate $gx1 [expr {$centre - 0.15}] $gx2 [expr {$centre + 0.15}]
         }
     }
-    set count [llength $order]
-    set height [expr {min(1.0, ($w - 0.06 - 0.2 * ($count - 1)) / $count)}]
-    if {$height < 0.3} {error "row of width $w cannot hold $count straps"}
-    set top [expr {$y + $w / 2.0 - 0.03}]
-    foreach net $order {
-        strap $net $x1 [expr {$top - $height}] $x2 $top
-        set level($net) [rounded [expr {$top - $height / 2}]]
-        set top [expr {$top - $height - 0.2}]
-    }
-    # A via1 is wider than the generator's metal1 strip, so each gets its own enclosure.
-    foreach contact $contacts {
-        lassign $contact net x
-        if {[string index $net 0] eq "~"} continue
-        rect metal1 [expr {$x - 0.13}] [expr {$level($net) - 0.16}] [expr {$x + 0.13}] [expr {$level($net) + 0.16}]
-        via via1 $x $level($net) 0.13
-    }
+
     return [list $x1 $ybottom $x2 $ytop $y]
+}
+
+proc ends {xs margin xcentre inner} {
+    set low [expr {min([tcl::mathfunc::min {*}$xs] - $margin, $xcentre - $inner)}]
+    set high [expr {max([tcl::mathfunc::max {*}$xs] + $margin, $xcentre + $inner)}]
+    return [list $low $high]
 }
 
 # Substrate or well tie with a metal2 strap
@@ -288,10 +315,10 @@ proc stage {x y prefix inp inn outp outn gate gateb tail_en vbn vbp} {
     set bottom [expr {$top - 0.66}]
 
     # columns
-    column $outp [expr {$x - 1.0}] [lindex $forcing 1] [lindex $loads 3]
-    column $outn [expr {$x + 1.0}] [lindex $forcing 1] [lindex $loads 3]
+    column $outp [expr {$x + 1.0}] [lindex $forcing 1] [lindex $loads 3]
+    column $outn [expr {$x + 2.2}] [lindex $forcing 1] [lindex $loads 3]
     column $inp [expr {$x - 2.2}] [lindex $input 1] [lindex $input 3]
-    column $inn [expr {$x + 2.2}] [lindex $input 1] [lindex $input 3]
+    column $inn [expr {$x - 1.0}] [lindex $input 1] [lindex $input 3]
     column VDD [expr {$x + 3.4}] [lindex $forcing 1] [expr {$y + 1.0}]
     column $vbp [expr {$x - 3.4}] [lindex $loads 1] [lindex $loads 3]
     column $pair [expr {$x - 3.2}] [lindex $steering 1] [lindex $input 3]
@@ -383,14 +410,14 @@ proc buffer {x y outp outn inp inn prefix {loaded 0}} {
     # input pair and tail switch, then gate loads
     set input [list [list $outn $pair $outp] [list $inp $inn]]
     set switch [list [list $tail $pair $tail] {TAIL_EN TAIL_EN}]
-    set inputs [row lvt 4 0.15 $x [expr {[lindex $loads 1] - 0.6}] [list $input $switch] [list $outn $pair $outp $tail] $span]
+    set inputs [row lvt 4 0.15 $x [expr {[lindex $loads 1] - 0.6}] [list $input $switch] [list $outn $pair $outp $tail] $span 2.7]
     set last $inputs
     if {$loaded} {
         set gates [list VSS $outp $outn $outn $outp VSS]
         set last [row nfet 7 0.15 $x [expr {[lindex $inputs 1] - 0.4}] [list [list [lrepeat 7 VSS] $gates]] VSS $span]
     }
     set gates [list VSS {*}[string map [list A $inp B $inn] {A B B A A B B A A B B A}] VSS]
-    set caps [row nfet 5 0.15 $x [expr {[lindex $last 1] - 0.4}] [list [list [lrepeat 15 VSS] $gates]] VSS $span]
+    set caps [row nfet 5 0.15 $x [expr {[lindex $last 1] - 0.4}] [list [list [lrepeat 15 VSS] $gates]] VSS $span 2.7]
     set top [expr {[lindex $caps 1] - 0.96}]
     tie p VSS [expr {$x - 5.3}] [expr {$x + 5.3}] $top
 
@@ -484,17 +511,17 @@ set ceiling 62.0
 # global tracks on metal4, drawn before the columns that drop onto them
 track VDD 60.8 [expr {$left + 0.8}] [expr {$right - 0.2}]
 track VSS 11.8 [expr {$left + 0.8}] [expr {$right - 0.2}]
-track ring1p 49.2 32.85 67.5
-track ring1n 50.0 38.85 71.9
-track ring2p 50.8 68.1 98.3
-track ring2n 51.6 70.1 103.1
-track ring3p 52.4 49.9 110.3
-track ring3n 53.2 54.3 115.1
+track ring1p 51.9 32.85 67.5
+track ring1n 53.35 38.85 68.7
+track ring2p 51.9 70.1 110.3
+track ring2n 53.35 71.3 115.1
+track ring3p 49.0 49.9 98.3
+track ring3n 50.45 51.1 103.1
 track VBP_H 56.0 48.7 83.3
 track VBN_H 22.0 51.1 85.7
-track VBX_H 33.5 33.1 100.7
-track VBX_H 26.5 33.1 112.7
-track TAIL_EN 40.5 56.4 109.1
+track VBX_H 33.5 33.1 112.7
+track VBX_H 24.3 33.1 100.7
+track TAIL_EN 39.8 56.4 109.1
 track GATE 37.0 40.1 47.1
 track data_a 37.0 6.65 26.7
 track data_b 37.8 7.55 27.5
@@ -509,8 +536,8 @@ set xor [xor 33.4 $top]
 set stage1 [stage 52.4 $top x1_ ring3p ring3n ring1p ring1n GATE GATEB TAIL_EN VBN_H VBP_H]
 set stage2 [stage 69.4 $top x2_ ring1p ring1n ring2p ring2n VDD VSS TAIL_EN VBN_H VBP_H]
 set stage3 [stage 86.4 $top x3_ ring2p ring2n ring3p ring3n VDD VSS TAIL_EN VBN_H VBP_H]
-set tap [buffer 100.4 $top TAPP TAPN ring2p ring2n tap]
-set dummy [buffer 112.4 $top dump dumn ring3p ring3n dum 1]
+set dummy [buffer 100.4 $top dump dumn ring3p ring3n dum 1]
+set tap [buffer 112.4 $top TAPP TAPN ring2p ring2n tap]
 
 # dump capacitors below the steering gates, bottom plates down to the VSS track
 mim 6.0 22.9
@@ -527,8 +554,8 @@ rect metal4 12.44 11.6 12.92 19.0
 rect nwell 23.4 54.4 118.1 60.2
 
 # links to the global tracks
-column TAIL_EN 96.8 40.2 46.9
-column TAIL_EN 108.8 40.2 46.9
+column TAIL_EN 96.8 39.5 46.9
+column TAIL_EN 108.8 39.5 46.9
 
 # The steering gates' VSS joins the ring on metal1: a column down to the VSS track
 # would pass too near the capacitors.
@@ -537,7 +564,7 @@ foreach {x bottom} [list 25.1 $xor 41.7 $xor \
         45.9 $stage1 57.7 $stage1 \
         62.9 $stage2 74.7 $stage2 65.4 $stage2 \
         79.9 $stage3 91.7 $stage3 82.4 $stage3 \
-        95.6 $tap 105.2 $tap 107.6 $dummy 117.2 $dummy] {
+        95.6 $dummy 105.2 $dummy 107.6 $tap 117.2 $tap] {
     column VSS $x [expr {$floor + 0.1}] $bottom
 }
 
@@ -552,13 +579,13 @@ columns
 # ports
 port_label OUTP metal3 35.0 56.0 35.3 56.4
 port_label OUTN metal3 37.0 56.0 37.3 56.4
-port_label TAPP metal3 99.05 56.0 99.35 56.4
-port_label TAPN metal3 101.45 56.0 101.75 56.4
+port_label TAPP metal3 111.05 56.0 111.35 56.4
+port_label TAPN metal3 113.45 56.0 113.75 56.4
 port_label DATA metal3 2.3 40.0 2.6 40.4
 port_label OUT_EN metal3 5.0 40.0 5.3 40.4
 port_label GATEB metal3 48.25 38.0 48.55 38.4
 port_label GATE metal4 43.0 36.8 43.4 37.2
-port_label TAIL_EN metal4 60.0 40.3 60.4 40.7
+port_label TAIL_EN metal4 60.0 39.6 60.4 40.0
 port_label VBN_H metal4 60.0 21.8 60.4 22.2
 port_label VBP_H metal4 60.0 55.8 60.4 56.2
 port_label VBX_H metal4 60.0 33.3 60.4 33.7
