@@ -225,6 +225,7 @@ proc row {kind w l xcentre ytop segments {order {}} {reach 0.6} {inner 0}} {
     return [list $x1 $ybottom $x2 $ytop $y]
 }
 
+# Ends of a ring strap or track
 proc ends {xs margin xcentre inner} {
     set low [expr {min([tcl::mathfunc::min {*}$xs] - $margin, $xcentre - $inner)}]
     set high [expr {max([tcl::mathfunc::max {*}$xs] + $margin, $xcentre + $inner)}]
@@ -511,12 +512,12 @@ set ceiling 62.0
 # global tracks on metal4, drawn before the columns that drop onto them
 track VDD 60.8 [expr {$left + 0.8}] [expr {$right - 0.2}]
 track VSS 11.8 [expr {$left + 0.8}] [expr {$right - 0.2}]
-track ring1p 51.9 32.85 67.5
+track ring1p 51.5 32.85 67.5
 track ring1n 53.35 38.85 68.7
-track ring2p 51.9 70.1 110.3
+track ring2p 51.5 70.1 110.3
 track ring2n 53.35 71.3 115.1
-track ring3p 49.0 49.9 98.3
-track ring3n 50.45 51.1 103.1
+track ring3p 47.8 49.9 98.3
+track ring3n 49.65 51.1 103.1
 track VBP_H 56.0 48.7 83.3
 track VBN_H 22.0 51.1 85.7
 track VBX_H 33.5 33.1 112.7
