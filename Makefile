@@ -82,5 +82,15 @@ sweeps:
 	for corner in $(CORNERS); do echo $$corner; done | xargs -P $(JOBS) -L 1 sh -c '$(PYTHON) sweeps/code_sweep.py $$0 > /dev/null'
 	$(PYTHON) sweeps/tables.py build/sweeps
 
+# the supply and passives crossings that the corners leave out, outside CI; printed figures land in build/crossings
+CROSSINGS = ss_cold:vdd=1.9 ss_hot:vdd=1.9 ff_hot:vdd=1.7 ff_cold:vdd=1.7
+crossings: logic
+	@mkdir -p build/crossings
+	for crossing in $(CROSSINGS); do for bench in pulse divider; do \
+		signoff sim signoff/pulser.toml $$bench --corner $${crossing%%:*} --at $${crossing#*:} --samples 0 \
+			> build/crossings/$$bench.$${crossing%%:*}.$${crossing#*=}.txt 2>&1; done; done
+	for corner in ss_1v9_cold ss_1v9_hot ff_1v7_hot ff_1v7_cold ss_passives_low ff_passives_high; do echo $$corner; done \
+		| xargs -P $(JOBS) -L 1 sh -c '$(PYTHON) sweeps/code_sweep.py $$0 0 63 > build/crossings/code.$$0.txt'
+
 clean:
 	rm -rf build

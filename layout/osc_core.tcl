@@ -344,7 +344,7 @@ proc xor {x y} {
     tie n VDD [expr {$x - 9.6}] [expr {$x + 9.6}] [expr {$y - 0.66}]
     set dump [dummies [units VDD ABBAABBA {A {dumpp VSS} B {dumpn VSS}}] VDD]
     set out [dummies [units VDD ABBAABBA {A {OUTP VSS} B {OUTN VSS}}] VDD]
-    set loads [row pfet 3 0.15 $x [expr {$y - 0.96}] [list $dump $out] {dumpp dumpn VDD OUTP OUTN} $span]
+    set loads [row pfet 3 0.18 $x [expr {$y - 0.96}] [list $dump $out] {dumpp dumpn VDD OUTP OUTN} $span]
     rect nwell [expr {$x - 10.0}] [expr {$y + 0.2}] [expr {$x + 10.0}] [expr {[lindex $loads 4] - 2.1}]
 
     # quad in common centroid, every device centred on the row's middle

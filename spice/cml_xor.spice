@@ -2,8 +2,8 @@
 .subckt cml_xor INP INN DATA DATAB DUMP TAIL_EN OUTP OUTN VBN VDD VSS
 
 * loads
-XLP OUTP VSS VDD VDD sky130_fd_pr__pfet_01v8 w=21 l=0.15 nf=7 ad=3.045 as=3.915 pd=23.04 ps=29.62 $ about 270 ohm, keeps 0.8 Vpp at 4.4 GHz ss_hot; w=28 gave 0.79
-XLN OUTN VSS VDD VDD sky130_fd_pr__pfet_01v8 w=21 l=0.15 nf=7 ad=3.045 as=3.915 pd=23.04 ps=29.62 $ same as XLP
+XLP OUTP VSS VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.18 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9 $ about 270 ohm, L=0.18 for the swing at 4.3 GHz ss_hot
+XLN OUTN VSS VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.18 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9 $ same as XLP
 
 * quad on the ring
 XAP OUTN INP srca VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ largest quad the ring drives at 4.2 GHz
@@ -16,8 +16,8 @@ XBN OUTN INN srcb VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.3
 * so the ring sees one conducting pair and its Miller load in a count as in a pulse, and the outputs sit at VDD.
 XCP dumpn INP srcc VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ same as XAP
 XCN dumpp INN srcc VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ same as XAP
-XLDP dumpp VSS VDD VDD sky130_fd_pr__pfet_01v8 w=21 l=0.15 nf=7 ad=3.045 as=3.915 pd=23.04 ps=29.62 $ same as XLP
-XLDN dumpn VSS VDD VDD sky130_fd_pr__pfet_01v8 w=21 l=0.15 nf=7 ad=3.045 as=3.915 pd=23.04 ps=29.62 $ same as XLP
+XLDP dumpp VSS VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.18 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9 $ same as XLP
+XLDN dumpn VSS VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.18 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9 $ same as XLP
 XCDP dumpp VSS sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ about 150 fF, sets the count against the pulse frequency
 XCDN dumpn VSS sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ same as XCDP
 

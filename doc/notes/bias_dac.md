@@ -1,22 +1,34 @@
 # bias_dac
 
-The 20 uA reference enters at IREF and flows into one unit nfet (W=1 L=0.5) whose gate and drain are VBN, so every ring tail that is a whole number of this unit mirrors it. A second unit copies the 20 uA into a 1:1 PMOS mirror, which feeds the DAC gate diode (dac_gate), 25 LSB sinks in parallel. Every sink in the DAC is the same nfet (W=1 L=2.5, about 0.8 uA), repeated: 25 in the gate diode, 54 in the offset and 2^k in bit k. The sinks of one bit share a steering pair that sends their current into VBP when the code bit is high and to VDD when it is low, so the sinks stay in saturation. VBP is the gate and drain of the load replica, one pfet W=3 L=0.15, which is one finger of a ring load.
+The DAC sets the ring's tail current and the strength of its PMOS loads together, so that their ratio is the same at every corner and code. The 20 uA reference enters at IREF and flows into a diode of four long nfets (W=2 L=4, VBR). From VBR, 16 of the same devices sink the 80 uA offset, four more copy 20 uA into a PMOS mirror that feeds the DAC gate diode with 10 uA, and four more copy 20 uA into the buffer bias unit (one W=1 L=0.5 tail unit, VBX). VBX biases only the output XOR and the tap and dummy buffers, which therefore do not follow the code.
 
-Repeating one device keeps the ratios free of layout effects and gives every copy its own mismatch draw. A first version with one multi-finger device per bit read 15% high on a 12-finger device against 12 single ones, so it was dropped (doc/notes/failure_dac_fingers.md).
+The binary bits are repeated sinks of one long device (W=0.5 L=8). The gate diode holds 18 of them at 10 uA, so the LSB is 0.556 uA, and bit k holds 2^k. A bit's sinks share a steering pair that sends their current into the DAC node when the bit is high and to VDD when it is low, so the sinks stay in saturation.
 
-When BIAS_EN is low, the lvt nfet in series with IREF opens, VBN and dac_gate are pulled to VSS and every current stops. The source feeding IREF then floats up to VDD and carries only leakage. A start-up kick (XMkick) pulls VBN up from VDD until a unit-sized detector sees VBN within about 0.1 V of its final value, because IREF alone charges the 8 pF on VBN_H at only 2.5 V/us.
+The DAC current I_dac (80 uA at code 0, 115 uA at code 63) is drawn from one finger of a ring load (W=3 L=0.15), diode-connected, whose gate is VBP. Four more such fingers on VBP source 4 x I_dac into a diode of 15 tail units (VBN). A ring tail is 60 units and a ring load 11 fingers, so the tail carries about 16 x I_dac and the load saturates at about 0.69 of it.
 
 | Port | Direction | Level |
 | --- | --- | --- |
-| IREF | in | 20 uA sunk from the reference mirror, pin sits at 0.93 V (tt) to 1.04 V (ss_cold) |
+| IREF | in | 20 uA sunk from the reference mirror |
 | BIAS_EN, CODE0..CODE5 | in | CMOS from the logic, CODE0 is the LSB |
-| VBP, VBN | out | to bias_hold |
+| VBP, VBN, VBX | out | to bias_hold |
 | VDD, VSS | supply | 1.7 to 1.9 V |
 
-The figures below are from an operating-point run at tt (schematic, an exploration deck outside the repository with the IREF mirror of benches/bench_lib.spice), reading the replica's drain current.
+spice/bias_dac.spice is written by scripts/bias_dac_netlist.py, because it lists every repeated sink.
 
-| Code | 0 | 1 | 2 | 31 | 32 | 62 | 63 |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| I_dac (uA) | 41.14 | 41.90 | 42.65 | 64.48 | 65.23 | 87.66 | 88.41 |
+## Why the copies are short-channel
 
-The LSB is 0.75 uA and the offset 54.6 LSB, so the first step is 1.8% in current. The frequency steps that result are given by the tuning bench. The midscale step (31 to 32) is 0.75 uA, as the others. Mismatch has not been run on the DAC alone; the tuning bench's mismatch rows carry it.
+The four copies have their drains at VBN (about 0.9 V), not at their gates, so with L=0.15 their current departs from I_dac by channel-length modulation. At 1.7 V they carry less and at 1.9 V more, which raises the load ratio at the slow corners and lowers it at the fast ones. We tried long-channel copies (a W=64 L=0.5 DAC load with four copies, keeping the short finger only for VBP) to take this tilt out. The ratio then held within 2% everywhere, but the frequency at code 0 spread from 2470 MHz (ss_cold) to 3334 MHz (ff_hot), against 2843 to 3074 MHz with the short copies (`python3 sweeps/code_sweep.py CORNER`, schematic). The tilt is what lets the ring track process, so it stays. The crossings at 1.9 V with slow devices and at 1.7 V with fast ones check it (doc/notes/crossings.md).
+
+## Sizing from the kit's mismatch
+
+The midscale step (code 31 to 32) swaps 31 sinks for 32 other ones, so its error is the sum of 63 independent sink errors, sqrt(63) = 7.9 times one sink's. The step budget leaves about 0.5% of frequency above the nominal midscale step of 0.3% to 0.5%, which is about 1 LSB of current, so at 3 sigma one sink may vary by at most 1 / (3 x 7.9) = 4.2%. A 60-device Monte Carlo of the kit's mismatch models at tt (one operating point, all devices at the same gate voltage) gave these current spreads near the LSB current:
+
+| Sink | 0.43 uA | 0.8 uA |
+| --- | --- | --- |
+| W=1 L=2.5 (first cut) | 4.7% | 3.8% |
+| W=0.5 L=8 | 2.1% | 1.5% |
+| W=1 L=8 | 1.3% | 0.9% |
+
+W=0.5 L=8 at 0.556 uA gives about 1.8%, so the midscale error is 0.14 LSB at one sigma and 0.43 LSB at three, within the budget with room for the ring's own mismatch. The W=1 L=2.5 sink of the first cut gave 0.34 LSB at one sigma, which is why step_max_mc failed there. The offset first came from four W=1 L=0.5 units on VBX. Such a unit varies by about 6%, and the offset sets the whole range, so code 0 moved by up to 12% between mismatch samples and span_low_mc failed (3329 MHz in sample 7). The offset and the copies are now W=2 L=4 devices.
+
+The figures in this note are from the schematic: the mismatch table from an exploration deck of 60 parallel sinks in the kit's mismatch mode, and the currents and frequencies from `sweeps/code_sweep.py` and the tuning bench.

@@ -1,32 +1,34 @@
 # Oscillator core
 
-The core is a three-stage CML ring (`cml_stage`) with an output XOR (`cml_xor`) on stage 1, a tap buffer on stage 2 and a dummy buffer on stage 3. Each stage has triode PMOS loads on the held bias VBP_H, an lvt input pair, and a forcing pair that holds OUTP low while GATE is low. Only stage 1 is gated, so when GATE rises the ring always starts from the same state. The XOR (3.2 mA, about 200 ohm PMOS loads with grounded gates) carries the ring on its upper quad and DATA on the lower pair. The tap and dummy buffers are 0.4 mA pairs padded with gate-only devices, which keeps the three stage delays within 1% of each other (39.4, 39.5 and 39.5 ps at tt, code 63). The dummy outputs carry gate loads in place of the divider and wire on the tap.
+The core is a three-stage CML ring (`cml_stage`) with an output XOR (`cml_xor`) on stage 1, a tap buffer on stage 2 and a dummy buffer on stage 3. Each stage has PMOS loads (11 fingers of W=3 L=0.15) on the held bias VBP_H, an lvt input pair, and a forcing pair that holds OUTP low while GATE is low. Only stage 1 is gated, so the ring always starts from the same state. The ring tails (60 units) sit on VBN_H, and both VBN_H and VBP_H follow the code (doc/notes/bias_dac.md). The load saturates below its tail current, so the on side of each stage is pulled well down and the ring swings about 1.3 V differential.
 
-During a calibration run (OUT_EN low) the XOR keeps its data state and a 180 um PMOS (XSHORT) shorts OUTP to OUTN. We tried the other option first, turning both data switches on so the two paths cancel, but the idle half of the quad then adds gate capacitance to stage 1 and the ring ran 2.6% slower than in a pulse. With the short, the calibration and pulse frequencies agree within 0.2%, the resolution of the bench, at the cost of about 8% output amplitude.
+The XOR, the tap buffer and the dummy buffer sit on VBX_H, which does not follow the code, so the output swing stays put over the tuning range. The XOR (3.2 mA, PMOS loads of 21 um with grounded gates, about 270 ohm) carries the ring on its upper quad and DATA on the lower switches. A third pair on the ring, the dump pair, has its own loads and a 150 fF MIM capacitor on each drain. While OUT_EN is low (a count) the tail current flows through the dump pair, so the ring still sees one conducting pair with a swinging drain, and the outputs sit at VDD with no differential signal. While OUT_EN is high, DATA and its complement, each ANDed with OUT_EN, pick the quad's half.
 
-Each stage tail is 60 bias units (1.2 mA), not the 20 units first planned. With 0.4 mA the ring could not drive the quad of the XOR above 0.35 Vpp at 4.2 GHz (see failure_ring_drive.md). The core therefore draws 5.4 to 8.1 mA, above the 5.5 mA target.
+The tap and dummy buffers are 0.4 mA pairs with gate pads (W=30 nfets), which keep the three stage delays within 1.5% of each other (56.5, 55.9 and 55.7 ps at tt, code 32). The dummy outputs carry gate loads in place of the divider and wire on the tap.
 
 | Port | Direction | Level | Driven by |
 |---|---|---|---|
-| OUTP, OUTN | out | CML, about 1.0 Vpp differential into 100 fF per side | to the pulse driver |
+| OUTP, OUTN | out | CML, about 1.3 Vpp differential into 100 fF per side | to the pulse driver |
 | TAPP, TAPN | out | CML, 0.3 to 0.5 V single-ended below VDD | to the divide-by-two |
 | DATA | in | CMOS, static during a pulse | digital |
 | GATE, GATEB, TAIL_EN, OUT_EN | in | CMOS | pulse_seq |
-| VBN_H, VBP_H | in | held bias, about 0.95 V and 0.6 to 0.8 V | bias_hold |
+| VBN_H, VBP_H | in | held ring bias, about 0.9 V and 0.5 to 1.0 V | bias_hold |
+| VBX_H | in | held buffer bias, about 0.9 V | bias_hold |
 
 ## Results
 
-These come from an exploration pulse testbench that is not part of the repository. It uses ideal bias, made by 20 uA into a unit diode and I_dac into the replica, with 1 uF on both nodes. ON and RUN have 70 ps edges through 100 ohm, and the outputs are loaded with 100 fF. Codes 0 and 63 are 40 uA and 87.25 uA (see tuning_sweep.md). Each run takes 4.2 to 5.6 s of CPU.
+From `python3 sweeps/code_sweep.py CORNER` (schematic with 12 fF of estimated wiring on each ring node, bias live from the DAC, a pulse from the ON edge and then a count on RUN):
 
-| Corner, code | f (MHz) | OUTP-OUTN (Vpp) | ON to 80% (ps) | ON off to 10% (ps) | Core current (mA) | Residual, RUN only |
-|---|---|---|---|---|---|---|
-| tt, 0 | 2160 | 0.91 | 640 | 226 | 5.94 | 35 mV, 7.8% |
-| tt, 63 | 4223 | 0.94 | 524 | 186 | 7.97 | 39 mV, 8.3% |
-| ss_cold, 0 | 1661 | 1.20 | 822 | 252 | 5.36 | 46 mV, 7.7% |
-| ss_cold, 63 | 3987 | 1.10 | 650 | 230 | 7.70 | 50 mV, 9.2% |
-| ff_cold, 0 | 3284 | 0.78 | 496 | 156 | 6.84 | 31 mV, 7.9% |
-| ff_cold, 63 | 4611 | 0.84 | 432 | 178 | 8.10 | 33 mV, 7.9% |
+| Corner | Code 0 (MHz) | Code 63 (MHz) | Output at code 0 / 63 (Vpp) | Count against pulse (%) |
+|---|---|---|---|---|
+| tt | 2842 | 3858 | 1.48 / 1.30 | -0.35 to -0.15 |
+| ss_cold | 2961 | 4105 | 1.70 / 1.34 | +0.13 to +0.39 |
+| ss_hot | 3074 | 4356 | 1.32 / 0.92 | -0.09 to +0.67 |
+| ff_cold | 2980 | 3822 | 1.33 / 1.26 | -0.48 to -0.21 |
+| ff_hot | 3016 | 3968 | 1.28 / 1.17 | -0.55 to -0.13 |
 
-The residual is the peak of |OUTP-OUTN| with RUN high and ON low, relative to the peak pulse amplitude. It includes the step when GATE rises, which is no larger than the steady residual. Note that the rise time includes 136 ps from ON to TAIL_EN and 210 ps from TAIL_EN to GATE at tt. DATA low gives the exact inverse of DATA high at the same frequency. Amplitude at ff_cold code 0 is 0.78 Vpp, just under the 0.8 Vpp that the swing row asks for at both ends of the code range, so that row stays open.
+The count against pulse column is the frequency while RUN alone holds the tails on, as in a search, against the frequency in a pulse, over codes 0, 1, 31, 32, 62 and 63. It enters the search error directly, since the search counts in the first mode and the pulse runs in the second. The old short switch gave -0.36 to -0.65% in the same deck.
 
-All figures in this note come from schematic simulations of this repository's SPICE netlists, or of exploration decks built on them; none comes from a layout or the model.
+The first layout of the core was far slower than the schematic (doc/notes/failure_ring_wiring.md), and the drawn core is described in doc/notes/osc_core_layout.md.
+
+All figures in this note come from schematic simulations of this repository's SPICE netlists; none comes from a layout or the model.
