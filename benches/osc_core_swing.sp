@@ -44,7 +44,7 @@ xdgateb gateb_in gateb vdrv 0 bench_drive
 xdouten outen_in out_en vdrv 0 bench_drive
 xddata data_in data vdrv 0 bench_drive
 
-xdut outp outn tapp tapn data gate gateb tail_en out_en vbn vbp vbx vdd 0 osc_core
+xdut outp outn tapp tapn data gate gateb gate tail_en out_en vbn vbp vbx vdd 0 osc_core
 Cloadp outp 0 100f
 Cloadn outn 0 100f
 Ctapp tapp 0 20f

@@ -30,7 +30,7 @@ Cready ready 0 5f
 Crange range_err 0 5f
 
 * bias as held after the search
-.ic v(xtop.vbn_h)=0.91 v(xtop.vbp_h)=0.72 v(xtop.vbx_h)=0.89
+.ic v(xtop.vbn_h)=0.92 v(xtop.vbp_h)=0.98 v(xtop.vbx_h)=0.89
 
 * Only the supply and two logic outputs are kept, since the mapped logic has thousands of nodes.
 .tran 50p 260n

@@ -358,7 +358,7 @@ proc xor {x y} {
 
     # data switches and tail switch
     set switches [dummies [units steer ABCCABBCA {A {srca data_a} B {srcb data_b} C {srcc dump_en}}] steer]
-    set tail [units tail AAAA {A {steer GATE}}]
+    set tail [units tail AAAA {A {steer XOR_EN}}]
     set steering [row lvt 4 0.15 $x [expr {[lindex $inputs 1] - 0.8}] [list $switches $tail] \
         {srcc srca srcb steer tail}]
     set top [expr {[lindex $steering 1] - 0.96}]
@@ -391,7 +391,7 @@ proc xor {x y} {
     column data_b [expr {$x - 6.2}] [lindex $steering 1] [lindex $steering 3]
     column dump_en [expr {$x - 5.4}] [lindex $steering 1] [lindex $steering 3]
     column tail [expr {$x + 6.0}] $top [lindex $steering 3]
-    column GATE [expr {$x + 7.0}] [lindex $steering 1] [lindex $steering 3]
+    column XOR_EN [expr {$x + 7.0}] [lindex $steering 1] [lindex $steering 3]
     column VBX_H [expr {$x + 0.0}] $top $first
     return $bottom
 }
@@ -523,7 +523,8 @@ track VBN_H 22.0 51.1 85.7
 track VBX_H 33.5 33.1 112.7
 track VBX_H 24.3 33.1 100.7
 track TAIL_EN 39.8 56.4 109.1
-track GATE 37.0 40.1 47.1
+track XOR_EN 37.0 40.1 42.3
+track GATE 37.0 43.3 47.1
 track data_a 37.0 6.65 26.7
 track data_b 37.8 7.55 27.5
 track dump_en 43.0 8.45 28.6
@@ -585,7 +586,8 @@ port_label TAPN metal3 113.45 56.0 113.75 56.4
 port_label DATA metal3 2.3 40.0 2.6 40.4
 port_label OUT_EN metal3 5.0 40.0 5.3 40.4
 port_label GATEB metal3 48.25 38.0 48.55 38.4
-port_label GATE metal4 43.0 36.8 43.4 37.2
+port_label GATE metal4 44.0 36.8 44.4 37.2
+port_label XOR_EN metal4 41.0 36.8 41.4 37.2
 port_label TAIL_EN metal4 60.0 39.6 60.4 40.0
 port_label VBN_H metal4 60.0 21.8 60.4 22.2
 port_label VBP_H metal4 60.0 55.8 60.4 56.2

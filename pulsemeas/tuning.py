@@ -85,8 +85,8 @@ def deck(header, netlist):
         # divide-by-two stays as the tap's load
         "xdac iref bias_en code0 code1 code2 code3 code4 code5 vbp vbn vbx vdd 0 bias_dac",
         "xhold vbp vbn vbx sample tail_enb vbp_h vbn_h vbx_h vdd 0 bias_hold",
-        "xseq on low tail_en tail_enb gate gateb out_en vdd 0 pulse_seq",
-        "xcore outp outn tapp tapn low gate gateb tail_en out_en vbn_h vbp_h vbx_h vdd 0 osc_core",
+        "xseq on low tail_en tail_enb gate gateb xor_en out_en vdd 0 pulse_seq",
+        "xcore outp outn tapp tapn low gate gateb xor_en tail_en out_en vbn_h vbp_h vbx_h vdd 0 osc_core",
         "xdiv tapp tapn low div_out vdd 0 cml_div2",
         "Cdiv_out div_out 0 8f",
         "Cloadp outp 0 100f",

@@ -1,5 +1,5 @@
 * Gated CML ring oscillator core
-.subckt osc_core OUTP OUTN TAPP TAPN DATA GATE GATEB TAIL_EN OUT_EN VBN_H VBP_H VBX_H VDD VSS
+.subckt osc_core OUTP OUTN TAPP TAPN DATA GATE GATEB XOR_EN TAIL_EN OUT_EN VBN_H VBP_H VBX_H VDD VSS
 
 * ring
 X1 ring3p ring3n ring1p ring1n GATE GATEB TAIL_EN VBN_H VBP_H VDD VSS cml_stage
@@ -8,7 +8,7 @@ X3 ring2p ring2n ring3p ring3n VDD VSS TAIL_EN VBN_H VBP_H VDD VSS cml_stage
 
 * output buffer
 * The buffers sit on VBX_H, which does not follow the code, so the output swing stays put.
-XOUT ring1p ring1n data_a data_b dump_en GATE OUTP OUTN VBX_H VDD VSS cml_xor
+XOUT ring1p ring1n data_a data_b dump_en XOR_EN OUTP OUTN VBX_H VDD VSS cml_xor
 
 * data steering, DATA and DATAB each ANDed with OUT_EN, the dump pair on its inverse
 XPDATAB datab DATA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives one NAND input

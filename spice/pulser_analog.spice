@@ -7,8 +7,8 @@ xdac IREF BIAS_EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 vbp vbn vbx VDD VSS bias_d
 xhold vbp vbn vbx SAMPLE tail_enb vbp_h vbn_h vbx_h VDD VSS bias_hold
 
 * ring and output
-xseq ON RUN tail_en tail_enb gate gateb out_en VDD VSS pulse_seq
-xcore OUTP OUTN tapp tapn DATA gate gateb tail_en out_en vbn_h vbp_h vbx_h VDD VSS osc_core
+xseq ON RUN tail_en tail_enb gate gateb xor_en out_en VDD VSS pulse_seq
+xcore OUTP OUTN tapp tapn DATA gate gateb xor_en tail_en out_en vbn_h vbp_h vbx_h VDD VSS osc_core
 
 * frequency counter
 xdiv tapp tapn DIV_EN div_out VDD VSS cml_div2

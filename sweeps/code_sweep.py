@@ -1,6 +1,7 @@
 """Ring frequency in a pulse and in a count, and the output swing, against code on live bias.
 
-Usage: python3 sweeps/code_sweep.py CORNER [CODE ...]; writes build/sweeps/code_CORNER.txt.
+Usage: python3 sweeps/code_sweep.py CORNER [--extracted] [CODE ...]; writes build/sweeps/code_CORNER.txt
+(code_CORNER_extracted.txt with the core from `signoff extract signoff/osc_core.toml osc_core`).
 """
 
 import subprocess
@@ -61,22 +62,32 @@ end
 """
 
 
-def main(corner, codes):
-    folder = ROOT / "build" / "sweeps" / f"code_{corner}"
+def main(corner, codes, extracted=False):
+    name = f"code_{corner}_extracted" if extracted else f"code_{corner}"
+    folder = ROOT / "build" / "sweeps" / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header(corner))
-    cells = "\n".join(f".include {ROOT}/spice/{cell}.spice" for cell in CELLS)
+    paths = [ROOT / "spice" / f"{cell}.spice" for cell in CELLS]
+    if extracted:
+        core = ROOT / "build" / "extracted" / "osc_core.spice"
+        if not core.is_file():
+            sys.exit(f"{core}: no extracted core; run signoff extract signoff/osc_core.toml osc_core")
+        paths = [core if path.stem == "osc_core" else path for path in paths if path.stem not in ("cml_stage", "cml_xor")]
+    cells = "\n".join(f".include {path}" for path in paths)
     (folder / "sweep.sp").write_text(DECK.format(cells=cells, root=ROOT, codes=" ".join(codes)))
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     done = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, capture_output=True, text=True)
     rows = [line.split()[1:] for line in done.stdout.splitlines() if line.startswith("ROW")]
     if done.returncode != 0 or len(rows) != len(codes):
         sys.exit(f"code sweep at {corner}: ngspice failed or gave {len(rows)} of {len(codes)} rows; see {folder}")
-    lines = [f"# {corner}: code, pulse MHz, count MHz, count against pulse %, output Vpp, output during count Vpp"]
+    lines = [f"# {name}: code, pulse MHz, count MHz, count against pulse %, output Vpp, output during count Vpp"]
     lines += [" ".join(row) for row in rows]
-    (ROOT / "build" / "sweeps" / f"code_{corner}.txt").write_text("\n".join(lines) + "\n")
+    (ROOT / "build" / "sweeps" / f"{name}.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2:] or ["0", "1", "31", "32", "62", "63"])
+    arguments = sys.argv[2:]
+    extracted = "--extracted" in arguments
+    codes = [argument for argument in arguments if argument != "--extracted"]
+    main(sys.argv[1], codes or ["0", "1", "31", "32", "62", "63"], extracted)

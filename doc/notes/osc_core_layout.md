@@ -41,4 +41,6 @@ Each run takes 16 to 19 s. I_dac is the same at every corner, so the ring runs a
 
 ## Open
 
-In `spice/osc_core.spice` the dummy buffer's positive output and the dump pair's switch drive are both named `dump`, so they are one net, and the layout follows the schematic. In the swing bench at tt on the schematic, that node swings between 0.39 and 0.80 V during a pulse, where it should rest at VSS while OUT_EN is high. Giving the dummy buffer's output its own name in the schematic, and in the buffer's call at the end of `layout/osc_core.tcl`, would separate the two.
+Extracted, the ring is still too slow for the pulser's rows. With the DAC as it is, `python3 sweeps/code_sweep.py` on the extracted core gave 2197 to 2420 MHz at code 0 and 2913 to 3424 MHz at code 63 over the five corners, so code 63 stays under 3670 MHz at tt, ff_cold and ff_hot. Raising the DAC current by 30% lifted ff_cold's code 63 only to 3602 MHz, and at ss_hot the ring then stopped oscillating at code 63. The pulser's rows marked extracted are therefore still judged on the schematic core, with 12 fF of wiring on each ring node, and signoff/pending says so. Closing the gap needs a smaller ring (less device capacitance per unit of current) or a tighter drawn core, not more current.
+
+The dump-pair enable was named like the dummy buffer's output in the first version of the schematic, which joined the two nets (failure_dump_net.md). It is dump_en in both now.
