@@ -7,7 +7,13 @@ X2 ring1p ring1n ring2p ring2n VDD VSS TAIL_EN VBN_H VBP_H VDD VSS cml_stage
 X3 ring2p ring2n ring3p ring3n VDD VSS TAIL_EN VBN_H VBP_H VDD VSS cml_stage
 
 * output buffer
-XOUT ring1p ring1n data_buf datab_buf GATE OUTP OUTN VBN_H VDD VSS cml_xor
+XOUT ring1p ring1n data_buf datab_buf xor_en OUTP OUTN VBN_H VDD VSS cml_xor
+
+* output buffer enable
+* The XOR tail follows GATEB through one inverter, so it turns on about 0.1 ns after GATE at ss_cold.
+* On GATE itself it passed the forced stage 1 state to the output as a static step, up to 90% of the swing at ff_hot.
+XPXOREN xor_en GATEB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ about 60 fF of XOR tail switch and wire
+XNXOREN xor_en GATEB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ release edge only
 
 * output short while OUT_EN is low
 * The XOR keeps its data state during a calibration run and its outputs are shorted instead,
@@ -49,5 +55,6 @@ Cwire_TAPP TAPP VSS 20f $ wire estimate
 Cwire_TAPN TAPN VSS 20f $ wire estimate
 Cwire_VBN_H VBN_H VSS 15f $ wire estimate
 Cwire_VBP_H VBP_H VSS 15f $ wire estimate
+Cwire_xor_en xor_en VSS 5f $ wire estimate
 
 .ends osc_core

@@ -1,40 +1,41 @@
 * Pulse sequencer for the gated ring
 .subckt pulse_seq ON RUN TAIL_EN TAIL_ENB GATE GATEB OUT_EN VDD VSS
 
-* tail enable, ON or RUN
-XPNOR1 nor_mid ON VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ series pair, drives XPTEN in about 30 ps
-XPNOR2 run_or RUN nor_mid VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ same as XPNOR1
-XNNOR1 run_or ON VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ single device per input
-XNNOR2 run_or RUN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XNNOR1
-XPTEN TAIL_EN run_or VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ about 140 fF of tail switch gates and wire
-XNTEN TAIL_EN run_or VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 4 um fingers, the 1.5 um and 3 um bins fail
-XPTENB TAIL_ENB TAIL_EN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ about 80 fF of cancelling capacitors and wire
-XNTENB TAIL_ENB TAIL_EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ half of the PMOS
+* input inverters
+XPONN on_n ON VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ release edge of TAIL_EN and OUT_EN
+XNONN on_n ON VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ start edge into about 95 fF, 16 um on ON in all
+XPRUNN run_n RUN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ calibration only, not timed
+XNRUNN run_n RUN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ calibration only, not timed
 
-* start delay, about two ring stage delays
-XPDLY1 delay1 TAIL_EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, delay only
-XNDLY1 delay1 TAIL_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half of the PMOS
-XPDLY2 delay2 delay1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, delay only
-XNDLY2 delay2 delay1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half of the PMOS
+* tail enable
+XPTEN1 TAIL_EN on_n VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ about 160 fF of tail switch gates and wire
+XPTEN2 TAIL_EN run_n VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ calibration only, not timed
+XNTEN1 TAIL_EN on_n tail_stack VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ release edge, late input next to the output
+XNTEN2 tail_stack run_n VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ static during a pulse, wide for low series resistance
+XPTENB TAIL_ENB TAIL_EN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 80 fF of cancelling capacitors and wire, one finger since 2 um fingers are 35% weak at ff
+XNTENB TAIL_ENB TAIL_EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ falls about 75 ps behind TAIL_EN at ss_cold
 
-* gate, rises late and falls with TAIL_EN
-XPNAND1 gate_n TAIL_EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the two gate inverters
-XPNAND2 gate_n delay2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XPNAND1
-XNNAND1 gate_n TAIL_EN nand_mid VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ series pair, twice the single NMOS
-XNNAND2 nand_mid delay2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ same as XNNAND1
-XPGATE GATE gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ about 85 fF, stage 1 switch and XOR tail switch
-XNGATE GATE gate_n VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ half of the PMOS
+* settling delay
+XPSETTLING settling TAIL_EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ release edge only
+XNSETTLING settling TAIL_EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum load on TAIL_EN
+XPSETTLED settled settling VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the settling delay
+XNSETTLED settled settling VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ release edge only
+
+* gate
+XPNAND1 gate_n TAIL_EN VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ release edge, GATE falls with TAIL_EN
+XPNAND2 gate_n settled VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ not timed
+XNNAND1 gate_n settled nand_stack VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ late input next to the output
+XNNAND2 nand_stack TAIL_EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XNNAND1
+* A faster GATE edge shrinks the first ring half-cycle, and at ss_cold code 0 it then misses 80% of the final swing.
+XPGATE GATE gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 50 fF, held to a 0.2 ns edge at ss_cold
+XNGATE GATE gate_n VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ release edge
 * GATEB falls one inverter after GATE rises, so the stage 1 tail always has a path.
-XPGATEB1 gateb_mid gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives XPGATEB2 only
-XNGATEB1 gateb_mid gate_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of the PMOS
-XPGATEB2 GATEB gateb_mid VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 30 fF, stage 1 forcing switch
-XNGATEB2 GATEB gateb_mid VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half of the PMOS
+XPGATEB GATEB GATE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ release edge only
+XNGATEB GATEB GATE VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ about 55 fF, stage 1 forcing switch and the XOR enable inverter
 
 * output enable
-XPOEN1 on_n ON VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ fanout of six into XPOEN2
-XNOEN1 on_n ON VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ half of the PMOS
-XPOEN2 OUT_EN on_n VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ about 350 fF, mostly the output short switch
-XNOEN2 OUT_EN on_n VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ half of the PMOS
+XPOEN OUT_EN on_n VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ about 350 fF, the short is open before the XOR turns on
+XNOEN OUT_EN on_n VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ release edge, closes the short
 
 * wire
 Cwire_TAIL_EN TAIL_EN VSS 15f $ wire estimate
