@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by reading the requirements and the plan and
-working concrete cases through them. A second reading of the plan added the cases marked R. Each
-row gives the failing case, how serious it was, what changed, and the test or run that now covers
-it. Runs are named by their sign-off row or bench; a row listed in ``signoff/pending`` is run and
+working concrete cases through them. A second reading of the plan added the cases marked R. Rows 12
+to 15 come from the review of the first cut, and the rows marked B from the review of the changed
+bias, which worked the new plan through its worst corners before it was built. Each row gives the
+failing case, how serious it was, what changed, and the test or run that now covers it. Runs are named by their sign-off row or bench; a row listed in ``signoff/pending`` is run and
 printed but not yet met.
 
 .. list-table::
@@ -95,15 +96,18 @@ printed but not yet met.
        hold capacitors.
      - serious
      - Every sample, in the search and on RESAMPLE, is 48 cycles. bias_dac has a start-up kick
-       that charges VBN_H from 0 V. With the first DAC version the hold settled within 0.04%
-       in 768 ns at ss_hot (doc/notes/bias_hold.md); this has not been rerun on the present DAC.
-     - A bench from fully leaked held nodes is pending.
+       that charges VBX_H from 0 V, and VBN_H and VBP_H charge from the DAC's copies.
+     - ``leaked_hold_shift`` and ``leaked_hold_swing``: the system bench pulls all three held
+       nodes to VSS after its first pulse, issues one RESAMPLE through the logic and measures the
+       next pulse, at every corner.
    * - R2
      - The output buffer sent a continuous carrier during every search.
      - serious
-     - A PMOS switch shorts OUTP to OUTN while ON is low, and the buffer's tail stays on during
-       RUN as the ring's load.
-     - ``system_quiet``: the differential output during the search on the whole circuit.
+     - While OUT_EN is low the buffer's tail current flows through a dump pair on the ring with
+       its own loads, so the outputs sit at VDD and the ring keeps its load. The first fix, a
+       180 um PMOS short, was removed because its capacitance cost output swing.
+     - ``system_quiet`` at every corner: the differential output during the search on the
+       whole circuit.
    * - R3
      - Stop taken on half-cycle peaks passes a static or slowly decaying output.
      - serious
@@ -124,3 +128,55 @@ printed but not yet met.
        the first request synchroniser holds its state, so a short first clock after wake-up
        changes nothing else.
      - A gate-level sweep of RESAMPLE's phase is pending.
+   * - 12
+     - With fixed 1.2 mA tails and loads biased from a replica carrying only the DAC current, the
+       channel needed 47 uA at ff_cold and 81 uA at ss_cold, and no 6-bit DAC could meet the step
+       row.
+     - serious
+     - The DAC current sets the tails and the loads together (doc/notes/bias_dac.md). The channel
+       now needs 84 to 98 uA over the corners, within a ratio of 1.17.
+     - ``step_max``, ``step_min``, ``span_low`` and ``span_high`` and their mismatch twins on the
+       tuning bench; the five-corner sweeps of ``make sweeps`` (doc/notes/tuning_sweep.md).
+   * - 13
+     - The start budget lost 0.35 ns to gate latency before the output moved.
+     - serious
+     - Two gates from ON to the tails, GATE about two stage delays later, and the XOR enabled one
+       inverter after GATEB (doc/notes/pulse_seq.md).
+     - ``start`` at codes 0 and 63 at every corner; the crossings (doc/notes/crossings.md).
+   * - 14
+     - The quiet output during a search was judged at tt only, and read 46 mV at ss_cold.
+     - moderate
+     - The row holds at every corner, and the dump pair leaves the outputs at VDD during a count.
+     - ``system_quiet`` at every corner.
+   * - 15
+     - A clean-clone CI took about 36,000 core-seconds, beyond a 2-core machine's 120 minutes.
+     - serious
+     - The tuning bench leaves out the static counter (half its CPU) and keeps the ring on 3 ns per
+       code, and the standby bench keeps only the supply current and stops at 260 ns. trtol=1
+       stays, since without it the tuning frequencies moved by up to 4.6%.
+     - CPU time of each bench in the README, from the sign-off run.
+   * - B1
+     - The four tail copies are L=0.15 with their drains at VBN rather than at their gates, so the
+       tail carries 0.8 to 1.15 times the intended current over the corners and the load ratio
+       runs from 0.65 to 0.94.
+     - serious
+     - The five-corner sweep was redone on the drawn bias chain rather than ideal sources, and it
+       includes the copies' error. A long-channel copy was built and tried: the ratio then held
+       within 2%, but the corners spread to a ratio of about 1.5 in channel current, because the
+       copies' supply-dependent error is what pulls the corners together. The short copies stay,
+       and the XOR loads were narrowed so that the swing holds at ss_hot code 63
+       (doc/notes/failure_long_copy.md).
+     - ``swing`` at code 63 at every corner; the supply crossings (doc/notes/crossings.md).
+   * - B2
+     - VBX_H, charged by 20 uA through a small switch, may not settle within the first 768 ns
+       sample after the hold capacitors leak to 0 V.
+     - moderate
+     - VBX has the start-up kick that VBN had before, and its switch is the 4 um transmission gate
+       of the VBN switch.
+     - ``leaked_hold_shift`` and ``leaked_hold_swing`` on the system bench, every corner.
+   * - B3
+     - The current and energy budgets were not redone for the new bias: the pulse draws about
+       8 to 10 mA, and a sample draws 0.35 to 0.5 mA.
+     - minor
+     - The budgets in the README and the datasheet give the present figures.
+     - ``energy`` at tt.

@@ -4,12 +4,12 @@
 * input inverters
 XPONN on_n ON VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ release edge of TAIL_EN and OUT_EN
 XNONN on_n ON VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ start edge into about 95 fF, 16 um on ON in all
-XPRUNN run_n RUN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ calibration only, not timed
-XNRUNN run_n RUN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ calibration only, not timed
+XPRUNN run_n RUN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ window close, follows RUN's fall
+XNRUNN run_n RUN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ring start in a count, against the counter's window
 
 * tail enable
 XPTEN1 TAIL_EN on_n VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ about 160 fF of tail switch gates and wire
-XPTEN2 TAIL_EN run_n VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ calibration only, not timed
+XPTEN2 TAIL_EN run_n VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ a late ring start in a count is lost from the count
 XNTEN1 TAIL_EN on_n tail_stack VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ release edge, late input next to the output
 XNTEN2 tail_stack run_n VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ static during a pulse, wide for low series resistance
 XPTENB TAIL_ENB TAIL_EN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 80 fF of cancelling capacitors and wire, one finger since 2 um fingers are 35% weak at ff
@@ -17,8 +17,8 @@ XNTENB TAIL_ENB TAIL_EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 
 
 * settling delay
 XPSETTLING settling TAIL_EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ release edge only
-XNSETTLING settling TAIL_EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum load on TAIL_EN
-XPSETTLED settled settling VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the settling delay
+XNSETTLING settling TAIL_EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ start edge, small against the 160 fF on TAIL_EN
+XPSETTLED settled settling VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ start edge
 XNSETTLED settled settling VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ release edge only
 
 * gate
@@ -26,8 +26,7 @@ XPNAND1 gate_n TAIL_EN VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 a
 XPNAND2 gate_n settled VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ not timed
 XNNAND1 gate_n settled nand_stack VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ late input next to the output
 XNNAND2 nand_stack TAIL_EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XNNAND1
-* A faster GATE edge shrinks the first ring half-cycle, and at ss_cold code 0 it then misses 80% of the final swing.
-XPGATE GATE gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 50 fF, held to a 0.2 ns edge at ss_cold
+XPGATE GATE gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ about 50 fF, GATE 0.23 ns after ON at ss_cold
 XNGATE GATE gate_n VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ release edge
 * GATEB falls one inverter after GATE rises, so the stage 1 tail always has a path.
 XPGATEB GATEB GATE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ release edge only

@@ -7,3 +7,5 @@ The first half-cycle is always the one in which stage 1 OUTP rises, and that is 
 We drive GATE with a 3 um PMOS, which gives a 227 ps edge (10% to 90%) at ss_cold. The first half-cycle now reaches 84% to 86% of the final amplitude in the budget deck and 89% to 91% in the bench run at ss_cold code 0. The slower edge costs 20 to 35 ps from GATE to the 80% point.
 
 These figures come from ss_cold code 0 runs of a copy of the pulse bench run deck with the sequencer and ring nodes saved, and from `signoff sim signoff/pulser.toml pulse`, all on the schematic.
+
+With the present core, whose code 0 runs at about 2.96 GHz at ss_cold instead of 1.64 GHz, the first half-cycle no longer sits near the 80% line, and GATE is driven by a 6 um PMOS again. Start at ss_cold code 0 went from 0.618 ns to 0.497 ns, and the output stays at 0% of the final amplitude until ring1's first zero crossing at ss_cold and ff_hot (`signoff sim signoff/pulser.toml pulse --corner ss_cold --samples 0`, schematic, with ring1, GATE and XOR_EN saved in a copy of the bench).
