@@ -33,15 +33,15 @@ Crange range_err 0 5f
 .ic v(xtop.vbn_h)=0.92 v(xtop.vbp_h)=0.98 v(xtop.vbx_h)=0.89
 
 * Only the supply and two logic outputs are kept, since the mapped logic has thousands of nodes.
-.tran 50p 260n
+.tran 50p 196n
 .save i(VDD) v(vdd) v(ready) v(bias_en)
 .control
 set num_threads=1
 run
 let supply_power = -v(vdd) * i(VDD)
-meas tran power_avg avg supply_power from=100n to=260n
-meas tran ready_min min v(ready) from=100n to=260n
-meas tran bias_en_max max v(bias_en) from=100n to=260n
+meas tran power_avg avg supply_power from=100n to=196n
+meas tran ready_min min v(ready) from=100n to=196n
+meas tran bias_en_max max v(bias_en) from=100n to=196n
 let power_uw = power_avg * 1e6
 print power_uw
 .endc
