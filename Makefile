@@ -80,6 +80,7 @@ sweeps:
 	for corner in $(CORNERS); do for candidate in "ratio 0.6" "ratio 0.75" "ratio 0.9" "swing 0.33"; do \
 		echo "$$corner $$candidate"; done; done | xargs -P $(JOBS) -L 1 sh -c '$(PYTHON) sweeps/bias_candidates.py $$0 $$1 $$2 > /dev/null'
 	for corner in $(CORNERS); do echo $$corner; done | xargs -P $(JOBS) -L 1 sh -c '$(PYTHON) sweeps/code_sweep.py $$0 > /dev/null'
+	$(PYTHON) sweeps/sink_mismatch.py > /dev/null
 	$(PYTHON) sweeps/tables.py build/sweeps
 
 # the supply and passives crossings that the corners leave out, outside CI; printed figures land in build/crossings

@@ -15,8 +15,8 @@ XMvbn_off VBN enable_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as
 XMgate_off dac_gate enable_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L so it steals no DAC current when off
 
 * reference diode, four long devices at 5 uA
-* The offset and both copies below are the same W=2 L=4 device, so the offset, which sets the
-* whole tuning range, matches IREF within about 1%; a single W=1 L=0.5 unit moved it by 6%.
+* The offset and both copies below are the same W=2 L=4 device, because the offset sets the whole
+* tuning range and a few W=1 L=0.5 units moved it by up to 12% between mismatch samples.
 XMref0 VBR VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 um2 for matching
 XMref1 VBR VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMref2 VBR VBR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

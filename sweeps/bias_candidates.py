@@ -49,7 +49,7 @@ Vgateb gateb 0 pwl(0 {{vdd}} 0.5n {{vdd}} 0.55n 0)
 Vtail tail_en 0 pwl(0 0 0.2n 0 0.25n {{vdd}})
 Voutput out_en 0 {{vdd}}
 Vdata data 0 {{vdd}}
-Xcore outp outn tapp tapn data gate gateb tail_en out_en vbn vbp vbx vdd 0 osc_core
+Xcore outp outn tapp tapn data gate gateb gate tail_en out_en vbn vbp vbx vdd 0 osc_core
 Cloadp outp 0 100f
 Cloadn outn 0 100f
 Ctapp tapp 0 20f

@@ -1,14 +1,15 @@
 # Pulser: gated CML ring for an impulse-radio UWB transmitter
 
-The pulser is the pulse oscillator of an impulse-radio UWB transmitter for a wearable patch, in SKY130 at 1.8 V. A three-stage CML ring with PMOS active loads runs on the 3494.4 MHz channel only while ON is high. Its first stage is a gated cell, so every pulse starts from the same state and stops almost at once, and an XOR output buffer swaps the output phases on DATA for BPSK. A 6-bit current-steering DAC sets the load bias, which is sampled onto MIM capacitors and held, so the DAC and the reference current are off between pulses. At power-up a binary search in SystemVerilog finds its own code by counting divided ring edges against REFCLK.
+The pulser is the pulse oscillator of an impulse-radio UWB transmitter for a wearable patch, in SKY130 at 1.8 V. A three-stage CML ring with PMOS active loads runs on the 3494.4 MHz channel only while ON is high. Its first stage is a gated cell, so every pulse starts from the same state and stops almost at once, and an XOR output buffer swaps the output phases on DATA for BPSK. A 6-bit current-steering DAC sets the ring's tail current and the strength of its loads together, so their ratio, and with it the frequency at a given code, follows process and temperature. The bias is sampled onto MIM capacitors and held, so the DAC and the reference current are off between pulses. At power-up a binary search in SystemVerilog finds its own code by counting divided ring edges against REFCLK.
 
 ```
- IREF, BIAS_EN, CODE[5:0]        SAMPLE                 VBP_H, VBN_H
+ IREF, BIAS_EN, CODE[5:0]        SAMPLE                 VBN_H, VBP_H, VBX_H
         |                          |                        |
-   [bias_dac] --VBP, VBN--> [bias_hold] -------------------+
+   [bias_dac] --VBN, VBP, VBX--> [bias_hold] ---------------+
                                                             |
- ON, RUN --> [pulse_seq] --TAIL_EN, GATE, OUT_EN--> [osc_core: 3 x cml_stage, cml_xor,
- DATA ---------------------------------------------->  tap and dummy buffers] --> OUTP, OUTN
+ ON, RUN --> [pulse_seq] --TAIL_EN, GATE, XOR_EN,    [osc_core: 3 x cml_stage, cml_xor
+                           OUT_EN------------------>  with dump pair, tap and dummy
+ DATA ---------------------------------------------->  buffers] --> OUTP, OUTN
                                                             | tap
  DIV_EN, DIV_RST, CNT_EN --------------------> [cml_div2] -> [static_div] -> Q[6:0]
                                                                               |
@@ -18,31 +19,49 @@ The pulser is the pulse oscillator of an impulse-radio UWB transmitter for a wea
 
 ## Results
 
-All figures come from one run of `signoff run signoff/pulser.toml` on 2026-12-21, on the schematic (SPICE netlists with junction areas and estimated wire loads), at five corners and with eight mismatch samples at tt. doc/results.md lists every row and doc/datasheet.md gives them by corner. signoff/pending gives the reason for each row that is not met. The whole circuit finds its code on transistors at every corner.
+All figures come from one run of `make signoff` on 2026-12-22 (`signoff run` on signoff/osc_core.toml and signoff/pulser.toml), on the schematic (SPICE netlists with junction areas and estimated wire loads, 12 fF on each ring node), at five corners and with eight mismatch samples at tt. doc/results.md lists every row and doc/datasheet.md gives them by corner. signoff/pending gives the reason for each row that is not met.
 
 | Figure | Limit | Typical (tt) | Worst over the corners | Status |
 |---|---|---|---|---|
-| Frequency error after a 32 ns search, whole circuit | 5% | 0.85% (code 43) | 1.74% at ff_hot | met |
-| Output during the search (ON low) | 40 mV | 37.5 mV | tt only | met |
-| Frequency at code 0 | at most 3320 MHz | 2154 MHz | 3059 MHz at ff_cold | met |
-| Frequency at code 63 | at least 3670 MHz | 4390 MHz | 3953 MHz at ss_cold | met |
-| Largest step per code | 1.5% | 1.36% | 2.04% at ss_hot, 2.20% in mismatch | open |
-| Smallest step per code | at least 0 | 0.96% | 0.30% at ff_cold | met |
-| ON edge to 80% amplitude, codes 0 and 63 | 0.5 ns | 0.66, 0.54 ns | 0.85 ns at ss_cold code 0 | open |
-| Release to below 10%, static level included | 0.5 ns | 0.23, 0.20 ns | 0.27 ns at ss_cold code 0 | met |
-| Differential swing into 100 fF per side | 0.8 Vpp | 0.88, 0.81 Vpp | 0.62 Vpp at ff_hot code 63 | open |
-| Correlation of the DATA 0 and DATA 1 pulses | -0.9 | -0.998, -0.993 | -0.969 at ff_hot code 63 | met |
-| Energy of a 3 ns pulse with wake-up | 100 pJ | 33.6, 40.6 pJ | tt only | met |
-| Standby power, logic and held bias (ff_hot) | 5 uW | | 1.99 uW | met |
-| Divider count against the ring's period, 32 ns | 1.5 counts | 1.12, 0.85 | 1.59 at ff_hot code 0 | open |
+| Frequency error after a 32 ns search, whole circuit | 5% | 2.28% (code 34) | 2.28% at tt | met |
+| Output during the search (ON low) | 40 mV | under 0.001 mV | under 0.001 mV | met |
+| Pulse after a resample from fully leaked hold, change and swing | 0.5%, 0.8 Vpp | 0.0004%, 1.41 Vpp | 0.034% at ss_hot, 1.20 Vpp at ff_hot | met |
+| Frequency at code 0 | at most 3320 MHz | 2863 MHz | 3092 MHz at ss_hot | met |
+| Frequency at code 63 | at least 3670 MHz | 3875 MHz | 3835 MHz at ff_cold | met |
+| Largest step per code | 1.5% | 0.58% | 0.65% at ss_cold, 0.80% in mismatch | met |
+| Smallest step per code | above 0 | 0.41% | 0.35% at ff_cold, 0.19% in mismatch | met |
+| ON edge to 80% amplitude, codes 0 and 63 | 0.5 ns | 0.41, 0.37 ns | 0.497 ns at ss_cold code 0 | met |
+| Release to below 10%, static level included | 0.5 ns | 0.29, 0.28 ns | 0.36 ns at ss_hot code 0 | met |
+| Differential swing into 100 fF per side | 0.8 Vpp | 1.52, 1.32 Vpp | 0.89 Vpp at ss_hot code 63 | met |
+| Correlation of the DATA 0 and DATA 1 pulses | -0.9 | -0.952, -0.964 | -0.950 in mismatch | met |
+| Energy of a 3 ns pulse with wake-up | 100 pJ | 40.5, 46.5 pJ | tt only | met |
+| Standby power, logic and held bias (ff_hot) | 5 uW | | 3.67 uW | met |
+| Divider count against the ring's period, 32 ns | 1.5 counts | 1.40, 1.03 | 1.52 at ff_hot code 0 | open |
+| osc_core drawn: DRC, LVS, swing on the extracted core | 0 errors, match, 0.8 Vpp | | 1.22 Vpp at ff_hot | met |
 
-The plots below are drawn by scripts/plots.py from the same run.
+The rows marked extracted in the specification still run on the schematic core. The drawn osc_core passes DRC, LVS, its own swing row and its planted fault, but extracted its ring nets carry 34 to 38 fF each and it runs about 23% slower than the schematic, below the 3670 MHz span at code 63 (doc/notes/osc_core_layout.md). The 2 us search on the model, the model's agreement, the logic bench and the flow are not built yet. signoff/pending lists all of them.
 
 ![Frequency against code](doc/img/tuning.png)
 
 ![Pulses for DATA 0 and DATA 1](doc/img/pulse.png)
 
-The 2 us search on the model, the model's agreement, the logic bench and the flow are not built yet, and no block is laid out; signoff/pending lists them.
+The drawn core is 121.5 x 52.9 um (6426 um2), drawn by layout/osc_core.tcl from the kit's device generators.
+
+![osc_core layout](doc/img/osc_core_layout.png)
+
+### CPU time of the sign-off
+
+Each figure is the wall time of each run in the same `make signoff` run on 8 cores, one ngspice thread per run, eight runs at a time (run folders under build/signoff). The whole run took 8,461 core-seconds (8,403 s user and 58 s system) and 24.5 minutes. On 2 cores it would take about 71 minutes.
+
+| Bench | Runs | CPU per run (s) | CPU in all (s) |
+|---|---|---|---|
+| tuning (all 64 codes on held bias) | 13 | 257 | 3336 |
+| system (32 ns search, a pulse, a resample from leaked hold, a second pulse) | 5 | 460 to 670 | 2974 |
+| standby (ff_hot, logic as mapped kit cells) | 1 | 1027 | 1027 |
+| divider | 10 | 55 | 551 |
+| pulse | 26 | 13 | 344 |
+| planted fault (correlation at every corner) | 10 | 13 | about 150 |
+| osc_core.toml (DRC, LVS, extraction, swing at five corners, layout fault) | | | about 60 |
 
 ## Using it
 
@@ -51,9 +70,11 @@ Two commands do everything on a fresh machine, from a clone of this repository:
 | Command | What it does |
 |---|---|
 | `make setup tt` | installs what is missing, builds the logic, and runs the whole circuit (a 32 ns search on transistors with the logic in Icarus, then one pulse) at the typical corner |
-| `make setup check` | installs what is missing, builds everything, runs the measurement and logic tests, then `signoff run` on every configuration in `signoff/` |
+| `make setup check` | installs what is missing, builds everything (logic and layout), runs the measurement and logic tests, then `signoff run` on every configuration in `signoff/` |
 
-The project needs these tools on the PATH: `signoff` (the sign-off command of this machine), ngspice 45 with d_cosim and Icarus Verilog's `ivlng`, Icarus Verilog, Yosys with `read_slang`, and Python 3 with NumPy, SciPy and pytest (`scripts/setup.sh` installs the Python packages). The SKY130 kit is read from `$PDK_ROOT`. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+Outside CI, `make sweeps` reruns the exploration sweeps behind the design notes (about 15 CPU-minutes) and `make crossings` runs the pulse and divider benches at the supply and passives crossings (doc/notes/crossings.md).
+
+The project needs these tools on the PATH: `signoff` (the sign-off command of this machine), ngspice 45 with d_cosim and Icarus Verilog's `ivlng`, Icarus Verilog, Yosys with `read_slang`, Magic and Netgen (for the layout and its LVS), and Python 3 with NumPy, SciPy and pytest (`scripts/setup.sh` installs the Python packages). The SKY130 kit is read from `$PDK_ROOT`. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Pins
 
@@ -75,16 +96,18 @@ The project needs these tools on the PATH: `signoff` (the sign-off command of th
 
 At power-up the search tries codes from bit 5 down. Each step samples the bias at the trial code for 48 REFCLK cycles, opens the sample switches, turns the DAC and IREF off, and runs the ring on the held bias for WINDOW cycles while the static counter counts divide-by-two edges. RUN, DIV_EN and CNT_EN fall on the same REFCLK edge, so the count is frozen, and it is read four cycles later as 128 times the falling edges of Q[6] plus Q[6:0]. A count at or below TARGET keeps the trial bit. After six steps the nearer of the two bracketing codes is kept, the bias is sampled again at it, and READY rises. A RESAMPLE pulls READY low at once, even with the clock stopped, and samples the bias again at the held code; one that arrives while busy is served afterwards.
 
-A pulse is ON high on the held bias. TAIL_EN turns every tail on at once, GATE releases the first stage a little later, and OUT_EN opens the output short. While ON is low and the ring runs for a count, a PMOS switch shorts OUTP to OUTN, so the output stays quiet during a search.
+A pulse is ON high on the held bias. TAIL_EN turns every tail on two gates after ON, GATE releases the first stage about two stage delays later, OUT_EN steers the output buffer from its dump pair to its data pair, and XOR_EN turns the buffer's tail on just before the first ring transition. While ON is low and the ring runs for a count, the buffer's current flows through the dump pair, which loads the ring as the data pair does, and the outputs sit at VDD, so the output stays quiet during a search.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| spice/ | one block a file, and `pulser_analog.spice`, the analog top that the benches include |
+| spice/ | one block a file, and `pulser_analog.spice`, the analog top that the benches include (`bias_dac.spice` is written by scripts/bias_dac_netlist.py) |
+| layout/ | the Magic script that draws osc_core |
+| sweeps/ | the exploration sweeps behind the design notes |
 | rtl/ | the search logic and its clock gate |
 | benches/ | ngspice decks of the sign-off benches and the bench sources |
 | pulsemeas/ | measurement code run after the benches, with its tests in tests/ |
-| scripts/ | logic mapping onto kit cells, netlist conversion and the standby initial state |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| scripts/ | logic mapping onto kit cells, netlist conversion, the standby initial state, the DAC netlist, the layout picture and the results table |
+| signoff/ | the sign-off configurations (pulser.toml, and osc_core.toml for the drawn core), the locked limits and the pending list |
 | doc/ | design review, design notes and the notes on design failures |

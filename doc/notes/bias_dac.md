@@ -21,14 +21,15 @@ The four copies have their drains at VBN (about 0.9 V), not at their gates, so w
 
 ## Sizing from the kit's mismatch
 
-The midscale step (code 31 to 32) swaps 31 sinks for 32 other ones, so its error is the sum of 63 independent sink errors, sqrt(63) = 7.9 times one sink's. The step budget leaves about 0.5% of frequency above the nominal midscale step of 0.3% to 0.5%, which is about 1 LSB of current, so at 3 sigma one sink may vary by at most 1 / (3 x 7.9) = 4.2%. A 60-device Monte Carlo of the kit's mismatch models at tt (one operating point, all devices at the same gate voltage) gave these current spreads near the LSB current:
+The midscale step (code 31 to 32) swaps 31 sinks for 32 other ones, so its error is the sum of 63 independent sink errors, sqrt(63) = 7.9 times one sink's. The 1.2% step target leaves about 0.7% of frequency above the nominal midscale step of about 0.5%, which is about 1.4 LSB of current, so at 3 sigma one sink may vary by at most 1.4 / (3 x 7.9) = 5.9%. `python3 sweeps/sink_mismatch.py` puts 60 copies of a sink at one gate voltage in the kit's mismatch mode (tt, one seed) and gives their current spread:
 
-| Sink | 0.43 uA | 0.8 uA |
-| --- | --- | --- |
-| W=1 L=2.5 (first cut) | 4.7% | 3.8% |
-| W=0.5 L=8 | 2.1% | 1.5% |
-| W=1 L=8 | 1.3% | 0.9% |
+| Sink | Gate (V) | Mean current (uA) | Spread, one sigma |
+| --- | --- | --- | --- |
+| W=1 L=2.5 (first cut) | 0.7 | 0.96 | 3.8% |
+| W=0.5 L=8 | 0.8 | 0.43 | 2.1% |
+| W=0.5 L=8 | 0.9 | 0.80 | 1.5% |
+| W=1 L=8 | 0.8 | 0.88 | 1.2% |
 
-W=0.5 L=8 at 0.556 uA gives about 1.8%, so the midscale error is 0.14 LSB at one sigma and 0.43 LSB at three, within the budget with room for the ring's own mismatch. The W=1 L=2.5 sink of the first cut gave 0.34 LSB at one sigma, which is why step_max_mc failed there. The offset first came from four W=1 L=0.5 units on VBX. Such a unit varies by about 6%, and the offset sets the whole range, so code 0 moved by up to 12% between mismatch samples and span_low_mc failed (3329 MHz in sample 7). The offset and the copies are now W=2 L=4 devices.
+W=0.5 L=8 at 0.556 uA gives about 1.8%, so the midscale error is 0.14 LSB at one sigma and 0.43 LSB at three, within the budget with room for the ring's own mismatch. The W=1 L=2.5 sink of the first cut gave 0.34 LSB at one sigma, which is why step_max_mc failed there. The offset first came from four W=1 L=0.5 units on VBX. Such a small unit varies by several percent, and the offset sets the whole range, so code 0 moved by up to 12% between mismatch samples and span_low_mc failed (3329 MHz in sample 7). The offset and the copies are now W=2 L=4 devices, and the eight samples of the sign-off run keep code 0 between 2768 and 3022 MHz (failure_offset_mismatch.md).
 
-The figures in this note are from the schematic: the mismatch table from an exploration deck of 60 parallel sinks in the kit's mismatch mode, and the currents and frequencies from `sweeps/code_sweep.py` and the tuning bench.
+The figures in this note are from the schematic: the mismatch table from `sweeps/sink_mismatch.py`, the frequencies from `sweeps/code_sweep.py` and the tuning bench of the sign-off run.
