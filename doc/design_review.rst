@@ -134,7 +134,7 @@ printed but not yet met.
        row.
      - serious
      - The DAC current sets the tails and the loads together (doc/notes/bias_dac.md). The channel
-       now needs 84 to 98 uA over the corners, within a ratio of 1.17.
+       now needs 91 to 102 uA over the corners, within a ratio of 1.12.
      - ``step_max``, ``step_min``, ``span_low`` and ``span_high`` and their mismatch twins on the
        tuning bench; the five-corner sweeps of ``make sweeps`` (doc/notes/tuning_sweep.md).
    * - 13

@@ -19,7 +19,7 @@ def candidate_table(folder, kind, value):
         cells = []
         for corner in CORNERS:
             values = results[corner].get(current, [])
-            cells.append(f"{float(values[0]):.0f} / {float(values[1]):.2f}" if len(values) == 2 else "stops")
+            cells.append(f"{float(values[0]):.0f} / {float(values[1]):.2f}" if len(values) == 2 else "none")
         lines.append(f"| {current} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 

@@ -13,14 +13,67 @@ We took the ratio candidate. A lower ratio gives more swing and spreads the corn
 
 ## Candidates
 
-{candidates}
+Ratio 0.6, with each cell the ring frequency in MHz and the output swing in Vpp, and none where the ring made fewer than nine cycles between 2 and 6 ns (under about 2.2 GHz, or no oscillation):
+
+| Tail current | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 0.8m | none | none | none | 2292 / 1.59 | 2101 / 1.62 |
+| 1.0m | none | none | none | 2549 / 1.64 | 2384 / 1.64 |
+| 1.2m | 2220 / 2.08 | none | 2074 / 1.97 | 2773 / 1.69 | 2645 / 1.65 |
+| 1.4m | 2438 / 2.08 | 2181 / 2.42 | 2366 / 1.92 | 2973 / 1.72 | 2890 / 1.65 |
+| 1.6m | 2653 / 2.06 | 2431 / 2.38 | 2704 / 1.85 | 3160 / 1.75 | 3120 / 1.64 |
+| 1.8m | 2875 / 2.04 | 2706 / 2.33 | 3095 / 1.74 | 3339 / 1.77 | 3341 / 1.63 |
+| 2.0m | 3109 / 2.01 | 3017 / 2.26 | 3498 / 1.63 | 3516 / 1.77 | 3558 / 1.61 |
+
+Ratio 0.75:
+
+| Tail current | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 0.8m | 2093 / 2.14 | none | 2116 / 1.96 | 2432 / 1.74 | 2423 / 1.59 |
+| 1.0m | 2479 / 2.10 | 2336 / 2.38 | 2528 / 1.86 | 2761 / 1.79 | 2836 / 1.58 |
+| 1.2m | 2847 / 2.04 | 2709 / 2.30 | 2935 / 1.75 | 3085 / 1.79 | 3223 / 1.56 |
+| 1.4m | 3202 / 1.98 | 3074 / 2.22 | 3369 / 1.61 | 3407 / 1.76 | 3589 / 1.53 |
+| 1.6m | 3550 / 1.91 | 3445 / 2.11 | 3862 / 1.43 | 3722 / 1.73 | 3940 / 1.50 |
+| 1.8m | 3901 / 1.83 | 3853 / 1.98 | 4429 / 1.20 | 4031 / 1.70 | 4281 / 1.45 |
+| 2.0m | 4258 / 1.74 | 4317 / 1.81 | 5095 / 0.89 | 4334 / 1.66 | 4618 / 1.41 |
+
+Ratio 0.9:
+
+| Tail current | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 0.8m | 2591 / 1.90 | 2523 / 2.15 | 2838 / 1.48 | 2687 / 1.69 | 2891 / 1.33 |
+| 1.0m | 3125 / 1.80 | 3073 / 2.01 | 3428 / 1.31 | 3175 / 1.66 | 3444 / 1.28 |
+| 1.2m | 3633 / 1.69 | 3608 / 1.85 | 4014 / 1.12 | 3651 / 1.62 | 3962 / 1.24 |
+| 1.4m | 4122 / 1.57 | 4144 / 1.68 | 4648 / 0.88 | 4112 / 1.56 | 4452 / 1.18 |
+| 1.6m | 4600 / 1.45 | 4694 / 1.48 | 5423 / 0.39 | 4557 / 1.50 | 4918 / 1.12 |
+| 1.8m | 5074 / 1.33 | 5287 / 1.25 | 5671 / 0.00 | 4987 / 1.44 | 5371 / 1.05 |
+| 2.0m | 5564 / 1.19 | 5998 / 0.92 | none | 5405 / 1.37 | 5820 / 0.97 |
+
+Swing 0.33 (an output swing near zero means the ring had stopped):
+
+| Tail current | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 0.8m | 4794 / 0.34 | 4854 / 0.11 | 4291 / 0.00 | 4541 / 0.68 | 4538 / 0.42 |
+| 1.0m | 5499 / 0.02 | 5343 / 0.00 | none | 5589 / 0.51 | 5425 / 0.07 |
+| 1.2m | 5867 / 0.00 | 5590 / 0.00 | none | 6603 / 0.19 | 5852 / 0.00 |
+| 1.4m | none | none | none | 7042 / 0.00 | none |
+| 1.6m | none | none | none | none | none |
+| 1.8m | none | none | none | none | none |
+| 2.0m | none | none | none | none | none |
 
 ## The drawn bias
 
 `python3 sweeps/code_sweep.py CORNER` runs the pulser's own bias chain and core at a few codes, with the bias live from the DAC, 12 fF of estimated wiring on each ring node and 100 fF per output side. The pulse frequency is taken from ring1 while ON is high, and the count frequency while RUN alone holds the tails on, as in a search. Each cell gives the pulse frequency in MHz, the count against the pulse frequency in percent and the output swing in Vpp.
 
-{codes}
+| Code | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 0 | 2841 / -0.55 / 1.54 | 2959 / +0.42 / 1.82 | 3070 / +0.21 / 1.38 | 2979 / -0.35 / 1.27 | 3017 / -0.48 / 1.24 |
+| 1 | 2859 / -0.59 / 1.54 | 2978 / +0.43 / 1.81 | 3091 / +0.15 / 1.38 | 2991 / -0.31 / 1.27 | 3032 / -0.46 / 1.24 |
+| 31 | 3345 / -0.29 / 1.43 | 3524 / +0.56 / 1.60 | 3674 / +0.52 / 1.19 | 3380 / -0.27 / 1.25 | 3475 / -0.21 / 1.20 |
+| 32 | 3361 / -0.28 / 1.43 | 3544 / +0.51 / 1.60 | 3685 / +0.59 / 1.18 | 3393 / -0.27 / 1.25 | 3490 / -0.24 / 1.20 |
+| 62 | 3840 / -0.08 / 1.34 | 4086 / +0.60 / 1.41 | 4329 / +0.81 / 0.96 | 3808 / -0.14 / 1.21 | 3950 / -0.08 / 1.14 |
+| 63 | 3856 / -0.08 / 1.34 | 4104 / +0.55 / 1.40 | 4351 / +0.84 / 0.95 | 3822 / -0.14 / 1.21 | 3966 / -0.07 / 1.14 |
 
-The channel falls between codes 21 and 41 at every corner, so the channel's DAC current lies within a ratio of about 1.12 over the corners, and d ln f / d ln I runs from about 0.67 (ff_cold) to 0.95 (ss_hot) over the whole range. The tuning bench gives the same picture on held bias for all 64 codes (doc/results.md).
+The channel falls between about codes 20 and 40 at every corner (the whole-circuit search kept codes 20 to 35), so the channel's DAC current, 91 to 102 uA, lies within a ratio of about 1.12 over the corners, and d ln f / d ln I runs from about 0.67 (ff_cold) to 0.95 (ss_hot) over the whole range. The tuning bench gives the same picture on held bias for all 64 codes (doc/results.md).
 
 All figures in this note come from schematic simulations: the candidates with ideal bias sources, the code sweep with the drawn bias chain.
