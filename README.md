@@ -37,7 +37,7 @@ All figures come from one run of `make signoff` on 2026-12-22 (`signoff run` on 
 | Energy of a 3 ns pulse with wake-up | 100 pJ | 40.5, 46.5 pJ | tt only | met |
 | Standby power, logic and held bias (ff_hot) | 5 uW | | 3.67 uW | met |
 | Divider count against the ring's period, 32 ns | 1.5 counts | 1.40, 1.03 | 1.52 at ff_hot code 0 | open |
-| osc_core drawn: DRC, LVS, swing on the extracted core | 0 errors, match, 0.8 Vpp | | 1.22 Vpp at ff_hot | met |
+| osc_core drawn: DRC, LVS, swing on the extracted core | 0 errors, match, 0.8 Vpp | 1.79 Vpp | 1.39 Vpp at ff_hot | met |
 
 The rows marked extracted in the specification still run on the schematic core. The drawn osc_core passes DRC, LVS, its own swing row and its planted fault, but extracted its ring nets carry 34 to 38 fF each and it runs about 23% slower than the schematic, below the 3670 MHz span at code 63 (doc/notes/osc_core_layout.md). The 2 us search on the model, the model's agreement, the logic bench and the flow are not built yet. signoff/pending lists all of them.
 

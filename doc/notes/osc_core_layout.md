@@ -31,13 +31,13 @@ With the bias of the swing bench below, at tt, the extracted ring now runs at 2.
 
 | Corner | Swing (Vpp) |
 |---|---|
-| tt | 1.44 |
-| ss_cold | 1.76 |
-| ss_hot | 1.30 |
-| ff_cold | 1.33 |
-| ff_hot | 1.22 |
+| tt | 1.79 |
+| ss_cold | 2.17 |
+| ss_hot | 1.61 |
+| ff_cold | 1.52 |
+| ff_hot | 1.39 |
 
-Each run takes 16 to 19 s. I_dac is the same at every corner, so the ring runs at a different frequency at each: 2.25 GHz at ss_cold, 2.52 GHz at tt and 2.85 GHz at ff_hot.
+These come from the clean-clone CI run of 2026-12-22 (`signoff run signoff/osc_core.toml`, extracted layout), with the XOR loads at W=24 L=0.18. Each run takes 16 to 19 s. I_dac is the same at every corner, so the ring runs at a different frequency at each: 2.25 GHz at ss_cold, 2.52 GHz at tt and 2.85 GHz at ff_hot in an earlier extracted run of the same bench, before the XOR loads moved to L=0.18. The tap outputs carry 20 fF each in place of the divider.
 
 ## Open
 

@@ -65,6 +65,10 @@ In every run the output stays within 13% of the final amplitude until the first 
 
 Correlation at code 63 is lower than before. The second pulse (DATA 1) runs about 0.5% slower than the first (DATA 0) in both versions (4545 and 4521 MHz at ss_hot code 63), so the two pulses drift apart during the pulse. With the earlier start, the shift that best aligns them grows from 4 ps to 12 ps at ss_hot code 63. We have not found whether DATA or the order of the pulses sets this frequency step, and the sequencer does not change it.
 
+## Pulse bench with the present core
+
+With the present core the settling inverters are wider (4 um NMOS, 8 um PMOS) and GATE is driven by a 6 um PMOS again, since the first half-cycle no longer sits near the 80% line (failure_gate_edge.md). The RUN path to TAIL_EN was widened too (4 um inverter, 16 um PMOS), because a late ring start in a count is lost from the count. In the sign-off run of 2026-12-22 (schematic) start is 0.41 / 0.37 ns at tt, 0.50 / 0.44 ns at ss_cold, 0.48 / 0.44 ns at ss_hot and 0.35 / 0.31 ns at ff_cold for codes 0 / 63, and stop is at most 0.36 ns. doc/datasheet.md gives every corner.
+
 ## Checks
 
 All the device geometries here were run through an operating point at the five corners. PMOS with 2 um fingers carry 35% less current per um than their neighbours at ff, so single 4 um fingers are used in their place.
