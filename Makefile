@@ -41,12 +41,8 @@ build/synth/standby_state.txt: build/synth/pulser_logic.spice benches/standby_st
 build/synth/standby_ic.spice: build/synth/standby_state.txt scripts/standby_ic.py
 	$(PYTHON) scripts/standby_ic.py build/synth/pulser_logic_flops.txt $< $@
 
-# drawn oscillator core, and its schematic for LVS without the wire estimates
-layout: build/layout/osc_core.gds build/layout/osc_core.spice
-
-build/layout/osc_core.spice: spice/osc_core.spice
-	@mkdir -p build/layout
-	grep -v '^Cwire_' $< > $@
+# drawn oscillator core
+layout: build/layout/osc_core.gds
 
 build/layout/osc_core.gds: layout/osc_core.tcl
 	@mkdir -p build/layout

@@ -1,5 +1,4 @@
 * divider: ring on held bias into the dividers, count against the ring's own period
-.include $ROOT/spice/osc_core.spice
 .include $ROOT/spice/pulser_analog.spice
 .include $ROOT/benches/bench_lib.spice
 

@@ -1,7 +1,7 @@
 * osc_core swing: channel bias at I_dac, 100 fF per side, one pulse with DATA high
 .include $ROOT/benches/bench_lib.spice
 
-.param vdd=1.8 idac=98u
+.param vdd=1.8 idac=128u
 VDD vdd 0 {vdd}
 VREF vref 0 {vdd}
 VDRV vdrv 0 {vdd}
@@ -13,16 +13,16 @@ XPD gate gate VREF VREF sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 
 XPM OUT gate VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 .ends
 
-* held bias as the DAC makes it: four I_dac into 15 tail units, I_dac out of one load
-* replica, 20 uA into one buffer unit; the hold capacitors are 8 pF
+* held bias as the DAC makes it: four I_dac into three tail fingers, I_dac out of one load
+* replica, 100 uA into one buffer tail finger; the hold capacitors are 8 pF
 xsrcn vbn vdd vref 0 swing_source iset={4 * idac}
-XDN vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=15 ad=2.175 as=2.465 pd=19.35 ps=21.93
+XDN vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
 xsrcp sink vdd vref 0 swing_source iset={idac}
 XSD sink sink 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=5 ad=0.725 as=0.87 pd=6.45 ps=7.74
 XSM vbp sink 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=5 ad=0.725 as=0.87 pd=6.45 ps=7.74
 XDP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsrcx vbx vdd vref 0 swing_source iset=20u
-XDX vbx vbx 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsrcx vbx vdd vref 0 swing_source iset=100u
+XDX vbx vbx 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Choldn vbn 0 8p
 Choldp vbp 0 8p
 Choldx vbx 0 8p

@@ -1,5 +1,4 @@
 * pulse: bias sampled at a code and held 1 us, then 3 ns pulses with DATA 0 and DATA 1
-.include $ROOT/spice/osc_core.spice
 .include $ROOT/spice/pulser_analog.spice
 .include $ROOT/benches/bench_lib.spice
 

@@ -1,5 +1,4 @@
 * standby: pulser idle after a search, REFCLK running, logic as mapped kit cells
-.include $ROOT/spice/osc_core.spice
 .include $ROOT/spice/pulser_analog.spice
 .include $ROOT/benches/bench_lib.spice
 .include $ROOT/build/synth/pulser_logic.spice

@@ -1,5 +1,4 @@
 * system: 32 ns search on transistors with the logic in Icarus, a pulse, then a pulse after a resample from leaked hold
-.include $ROOT/spice/osc_core.spice
 .include $ROOT/spice/pulser_analog.spice
 .include $ROOT/benches/bench_lib.spice
 

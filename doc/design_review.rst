@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn, by reading the requirements and the plan and
 working concrete cases through them. A second reading of the plan added the cases marked R. Rows 12
 to 15 come from the review of the first cut, and the rows marked B from the review of the changed
-bias, which worked the new plan through its worst corners before it was built. Each row gives the
+bias, which worked the new plan through its worst corners before it was built. The rows marked C
+come from the review of the output XOR with the ring on its lower pair, made the same way from the
+specification and the changed plan, with the reviewer's own rebuilt circuit. Each row gives the
 failing case, how serious it was, what changed, and the test or run that now covers it. Runs are named by their sign-off row or bench; a row listed in ``signoff/pending`` is run and
 printed but not yet met.
 
@@ -180,3 +182,40 @@ printed but not yet met.
      - minor
      - The budgets in the README and the datasheet give the present figures.
      - ``energy`` at tt.
+   * - C1
+     - With the dump pair draining into VDD, the lower pair's drains sit differently in a count and in
+       a pulse, and ring1 ran about 1% faster in a pulse at ss_cold in the reviewer's circuit. The
+       count calibrates the pulse, so this goes straight into the search error.
+     - serious
+     - The dump pair drains into loads of its own with 150 fF capacitors, as the outputs do. In the
+       schematic code sweep (an exploration deck) a second pulse 10 ns after the first is 1.15%
+       slower at ss_cold code 0, as slow as the count, so what remains there comes from the live bias
+       recovering after the first pulse, not from the XOR's mode.
+     - ``system`` and ``leaked_hold_shift`` at every corner (search, then a pulse, on transistors).
+   * - C2
+     - Ring1 peaks near VDD while the quad's gates sit at the rail, so the lower pair has almost no
+       drain voltage and never saturates.
+     - moderate
+     - The lower pair is regular-threshold (its drains then sit about 0.15 V higher above its
+       sources) and the quad is W=30. At ss_hot code 63 on the extracted core the swing rose from
+       0.77 to 0.87 Vpp at 4.1 GHz. Source followers in front of the lower pair were tried and
+       dropped: at ss_hot they shifted ring1 down by 0.8 V, which left the tail no room.
+     - ``swing`` at codes 0 and 63 at every corner, extracted.
+   * - C3
+     - OUT_EN is not defined in the changed plan.
+     - minor
+     - OUT_EN comes from pulse_seq (ON through its input inverter and one more), so the quad is on
+       for exactly the ON time and the dump pair for the rest.
+     - ``start`` and ``system_quiet``.
+   * - C4
+     - The stop budget still assumes a 200 ohm load where the XOR's load is about 270 ohm.
+     - minor
+     - None needed: 2.3 R C is about 0.11 ns, within the 0.5 ns row.
+     - ``stop`` at codes 0 and 63 at every corner, extracted.
+   * - C5
+     - The W=3 forcing pair holds ring1 at a smaller forced difference, which leaves less of the start
+       budget after GATE.
+     - minor
+     - Kept, since its drain capacitance sits on every ring node; start is judged on the extracted
+       core.
+     - ``start`` at codes 0 and 63 at every corner, extracted.

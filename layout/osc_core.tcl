@@ -274,13 +274,9 @@ proc stage {x y prefix inp inn outp outn gate gateb tail_en vbn vbp} {
     set tail ${prefix}tail
 
     # loads
-    # Eleven fingers a side leave a drain at each end of the shared diffusion, so the
-    # dummies stand in diffusions of their own.
     tie n VDD [expr {$x - 7.4}] [expr {$x + 7.4}] [expr {$y - 0.66}]
-    lassign [units VDD BAABBABBAA [list A [list $outp $vbp] B [list $outn $vbp]]] nets gates
-    set main [list [list $outp {*}$nets $outn] [lrepeat 22 $vbp]]
-    set dummy {{VDD VDD} VDD}
-    set loads [row pfet 3 0.15 $x [expr {$y - 0.96}] [list $dummy $main $dummy] [list $outp VDD $outn]]
+    set main [dummies [units VDD BAABBAABBA [list A [list $outp $vbp] B [list $outn $vbp]]] VDD]
+    set loads [row pfet 3 0.15 $x [expr {$y - 0.96}] [list $main] [list $outp VDD $outn]]
     rect nwell [expr {$x - 7.8}] [expr {$y + 0.2}] [expr {$x + 7.8}] [expr {[lindex $loads 4] - 2.1}]
 
     # input and forcing pairs
@@ -288,8 +284,9 @@ proc stage {x y prefix inp inn outp outn gate gateb tail_en vbn vbp} {
     set input [row lvt 2 0.15 $x [expr {[lindex $loads 1] - 0.6}] \
         [list [dummies [units $pair ABBAABBA $map] $pair]] [list $outp $pair $outn]]
     set map [list A [list $outp VDD] B [list $outn VSS]]
-    set forcing [row lvt 2 0.15 $x [expr {[lindex $input 1] - 0.4}] \
-        [list [dummies [units $force ABBAABBA $map] $force]] [list $outp $force $outn] 1.4]
+    set forcing [row lvt 1.5 0.15 $x [expr {[lindex $input 1] - 0.4}] \
+        [list [dummies [units $force AB $map] $force]] [list $outp $force $outn] \
+        [list [expr {$x - 5.1}] [expr {$x + 5.6}]] 2.5]
     set top [expr {[lindex $forcing 1] - 0.96}]
     tie p VSS [expr {$x - 7.4}] [expr {$x + 7.4}] $top
 
@@ -304,14 +301,12 @@ proc stage {x y prefix inp inn outp outn gate gateb tail_en vbn vbp} {
     set top [expr {min([lindex $steering 1], [lindex $switch 1]) - 0.4}]
     tie p VSS [expr {$x - 7.4}] [expr {$x + 7.4}] [expr {$top - 0.66}]
 
-    # tail, 60 bias units in four rows
+    # tail, twelve fingers
     set top [expr {$top - 0.96}]
     set first $top
-    foreach count {8 8 7 7} {
-        set pattern [string repeat A $count]
-        set units [row nfet 1 0.5 $x $top [list [dummies [units VSS $pattern [list A [list $tail $vbn]]] VSS]] [list $tail VSS]]
-        set top [expr {[lindex $units 1] - 0.4}]
-    }
+    set units [row nfet 5 0.5 $x $top [list [dummies [units VSS AAAAAA [list A [list $tail $vbn]]] VSS]] [list $tail VSS]]
+    set top [expr {[lindex $units 1] - 0.4}]
+    puts "stage tail [lindex $units 3] [lindex $units 1]"
     tie p VSS [expr {$x - 7.4}] [expr {$x + 7.4}] [expr {$top - 0.66}]
     set bottom [expr {$top - 0.66}]
 
@@ -347,52 +342,52 @@ proc xor {x y} {
     set loads [row pfet 3 0.18 $x [expr {$y - 0.96}] [list $dump $out] {dumpp dumpn VDD OUTP OUTN} $span]
     rect nwell [expr {$x - 10.0}] [expr {$y + 0.2}] [expr {$x + 10.0}] [expr {[lindex $loads 4] - 2.1}]
 
-    # quad in common centroid, every device centred on the row's middle
-    set half {srca OUTN srcb OUTP srca OUTN srcb OUTP}
-    set nets [list {*}$half srca {*}[lreverse $half]]
-    set gates {ring1p ring1n ring1p ring1n ring1p ring1n ring1p ring1n ring1n ring1p ring1n ring1p ring1n ring1p ring1n ring1p}
-    set quad [dummies [list $nets $gates] srca]
-    set pair [dummies [units srcc ABBA {A {dumpn ring1p} B {dumpp ring1n}}] srcc]
-    set inputs [row lvt 5 0.15 $x [expr {[lindex $loads 1] - 0.6}] [list $pair $quad] \
-        {dumpp dumpn srcc srca srcb OUTP OUTN}]
+    # quad and dump pair on the data levels, one diffusion for each lower drain
+    set left [dummies [units left ABCCBA {A {OUTN data_a} B {OUTP data_b} C {dumpn dump_en}}] left]
+    set right [dummies [units right ABCCBA {A {OUTP data_a} B {OUTN data_b} C {dumpp dump_en}}] right]
+    set quad [row lvt 7.5 0.15 $x [expr {[lindex $loads 1] - 0.6}] [list $left $right] \
+        {dumpp dumpn left right OUTP OUTN} $span]
 
-    # data switches and tail switch
-    set switches [dummies [units steer ABCCABBCA {A {srca data_a} B {srcb data_b} C {srcc dump_en}}] steer]
-    set tail [units tail AAAA {A {steer XOR_EN}}]
-    set steering [row lvt 4 0.15 $x [expr {[lindex $inputs 1] - 0.8}] [list $switches $tail] \
-        {srcc srca srcb steer tail}]
-    set top [expr {[lindex $steering 1] - 0.96}]
+    set top [expr {[lindex $quad 1] - 0.96}]
     tie p VSS [expr {$x - 9.6}] [expr {$x + 9.6}] $top
 
-    # tail, 160 bias units in eight rows
+    # lower pair on the ring, and the tail switch
+    set pair [dummies [units pair ABBAAB {A {left ring1p} B {right ring1n}}] pair]
+    set switch [units tail AAAA {A {pair XOR_EN}}]
+    set lower [row nfet 5 0.15 $x [expr {$top - 0.3}] [list $pair $switch] \
+        {left right pair tail} $span 6.1]
+    set top [expr {[lindex $lower 1] - 0.96}]
+    tie p VSS [expr {$x - 9.6}] [expr {$x + 9.6}] $top
+
+    # tail, 40 fingers in two rows
     set top [expr {$top - 0.3}]
     set first $top
-    for {set i 0} {$i < 8} {incr i} {
-        set units [row nfet 1 0.5 $x $top [list [dummies [units VSS AAAAAAAAAA {A {tail VBX_H}}] VSS]] {tail VSS} $span]
+    for {set i 0} {$i < 2} {incr i} {
+        set units [row nfet 5 0.5 $x $top [list [dummies [units VSS AAAAAAAAAA {A {tail VBX_H}}] VSS]] {tail VSS} $span]
         set top [expr {[lindex $units 1] - 0.4}]
     }
     tie p VSS [expr {$x - 9.6}] [expr {$x + 9.6}] [expr {$top - 0.66}]
     set bottom [expr {$top - 0.66}]
+    puts "xor rows: loads [lindex $loads 1] quad [lindex $quad 3] [lindex $quad 1] lower [lindex $lower 3] [lindex $lower 1] bottom $bottom"
 
     # columns
-    column OUTP [expr {$x + 1.75}] [lindex $inputs 1] [lindex $loads 3]
-    column OUTN [expr {$x + 3.75}] [lindex $inputs 1] [lindex $loads 3]
-    column dumpp [expr {$x - 5.5}] [lindex $inputs 1] [lindex $loads 3]
-    column dumpn [expr {$x - 3.5}] [lindex $inputs 1] [lindex $loads 3]
-    column ring1p [expr {$x - 0.25}] [lindex $inputs 1] [lindex $inputs 3]
-    column ring1n [expr {$x + 5.75}] [lindex $inputs 1] [lindex $inputs 3]
-    column srcc [expr {$x - 2.4}] [lindex $steering 1] [lindex $inputs 3]
-    column srca [expr {$x - 1.3}] [lindex $steering 1] [lindex $inputs 3]
-    column srcb [expr {$x + 4.75}] [lindex $steering 1] [lindex $inputs 3]
+    column OUTP [expr {$x + 1.75}] [lindex $quad 1] [lindex $loads 3]
+    column OUTN [expr {$x + 3.75}] [lindex $quad 1] [lindex $loads 3]
+    column dumpp [expr {$x - 4.0}] [lindex $quad 1] [lindex $loads 3]
+    column dumpn [expr {$x - 3.2}] [lindex $quad 1] [lindex $loads 3]
+    column left [expr {$x - 1.3}] [lindex $lower 1] [lindex $quad 3]
+    column right [expr {$x + 4.75}] [lindex $lower 1] [lindex $quad 3]
+    column ring1p [expr {$x - 0.25}] [lindex $lower 1] 53.6
+    column ring1n [expr {$x + 5.75}] [lindex $lower 1] 53.6
     column VDD [expr {$x + 0.0}] [lindex $loads 1] [expr {$y + 1.0}]
     column VSS [expr {$x - 8.3}] $bottom [lindex $loads 3]
     column VSS [expr {$x + 8.3}] $bottom [lindex $loads 3]
-    column data_a [expr {$x - 7.0}] [lindex $steering 1] [lindex $steering 3]
-    column data_b [expr {$x - 6.2}] [lindex $steering 1] [lindex $steering 3]
-    column dump_en [expr {$x - 5.4}] [lindex $steering 1] [lindex $steering 3]
-    column tail [expr {$x + 6.0}] $top [lindex $steering 3]
-    column XOR_EN [expr {$x + 7.0}] [lindex $steering 1] [lindex $steering 3]
-    column VBX_H [expr {$x + 0.0}] $top $first
+    column data_a [expr {$x - 7.0}] 36.6 [lindex $quad 3]
+    column data_b [expr {$x - 6.2}] 36.6 [lindex $quad 3]
+    column dump_en [expr {$x - 5.4}] 36.6 [lindex $quad 3]
+    column tail [expr {$x + 6.7}] $top [lindex $lower 3]
+    column XOR_EN [expr {$x + 7.5}] [lindex $lower 1] [lindex $lower 3]
+    column VBX_H [expr {$x + 0.6}] $top 33.8
     return $bottom
 }
 
@@ -417,18 +412,17 @@ proc buffer {x y outp outn inp inn prefix {loaded 0}} {
         set gates [list VSS $outp $outn $outn $outp VSS]
         set last [row nfet 7 0.15 $x [expr {[lindex $inputs 1] - 0.4}] [list [list [lrepeat 7 VSS] $gates]] VSS $span]
     }
-    set gates [list VSS {*}[string map [list A $inp B $inn] {A B B A A B B A A B B A}] VSS]
-    set caps [row nfet 5 0.15 $x [expr {[lindex $last 1] - 0.4}] [list [list [lrepeat 15 VSS] $gates]] VSS $span 2.7]
+    set gates [list VSS {*}[string map [list A $inp B $inn] {A B B A A B B A}] VSS]
+    set caps [row nfet 4 0.15 $x [expr {[lindex $last 1] - 0.4}] [list [list [lrepeat 11 VSS] $gates]] VSS $span 2.7]
     set top [expr {[lindex $caps 1] - 0.96}]
     tie p VSS [expr {$x - 5.3}] [expr {$x + 5.3}] $top
 
-    # tail, 20 bias units in two rows
+    # tail, four fingers
     set top [expr {$top - 0.3}]
     set first $top
-    for {set i 0} {$i < 2} {incr i} {
-        set units [row nfet 1 0.5 $x $top [list [dummies [units VSS AAAAA [list A [list $tail VBX_H]]] VSS]] [list $tail VSS] $span]
-        set top [expr {[lindex $units 1] - 0.4}]
-    }
+    set units [row nfet 5 0.5 $x $top [list [dummies [units VSS AA [list A [list $tail VBX_H]]] VSS]] [list $tail VSS] $span]
+    set top [expr {[lindex $units 1] - 0.4}]
+    puts "buffer tail [lindex $units 3] [lindex $units 1]"
     tie p VSS [expr {$x - 5.3}] [expr {$x + 5.3}] [expr {$top - 0.66}]
     set bottom [expr {$top - 0.66}]
 
@@ -506,7 +500,7 @@ load osc_core
 set top 60
 set left -1.2
 set right 120.0
-set floor 10.0
+set floor 11.0
 set ceiling 62.0
 
 # global tracks on metal4, drawn before the columns that drop onto them
@@ -519,7 +513,7 @@ track ring2n 53.35 71.3 115.1
 track ring3p 47.8 49.9 98.3
 track ring3n 49.65 51.1 103.1
 track VBP_H 56.0 48.7 83.3
-track VBN_H 22.0 51.1 85.7
+track VBN_H 26.5 51.1 85.7
 track VBX_H 33.5 33.1 112.7
 track VBX_H 24.3 33.1 100.7
 track TAIL_EN 39.8 56.4 109.1
@@ -528,8 +522,8 @@ track GATE 37.0 43.3 47.1
 track data_a 37.0 6.65 26.7
 track data_b 37.8 7.55 27.5
 track dump_en 43.0 8.45 28.6
-track dumpp 46.5 21.2 28.2
-track dumpn 47.3 22.2 30.2
+track dumpp 46.5 21.2 29.7
+track dumpn 47.3 22.2 30.5
 track dumpp 29.9 8.0 21.8
 
 # blocks
@@ -589,7 +583,7 @@ port_label GATEB metal3 48.25 38.0 48.55 38.4
 port_label GATE metal4 44.0 36.8 44.4 37.2
 port_label XOR_EN metal4 41.0 36.8 41.4 37.2
 port_label TAIL_EN metal4 60.0 39.6 60.4 40.0
-port_label VBN_H metal4 60.0 21.8 60.4 22.2
+port_label VBN_H metal4 60.0 26.3 60.4 26.7
 port_label VBP_H metal4 60.0 55.8 60.4 56.2
 port_label VBX_H metal4 60.0 33.3 60.4 33.7
 port_label VDD metal4 60.0 60.6 60.4 61.0

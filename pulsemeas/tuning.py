@@ -67,7 +67,6 @@ def deck(header, netlist):
         "* tuning: frequency at every code on held bias",
         f".include {header}",
         f".include {netlist}",
-        f".include {ROOT}/spice/osc_core.spice",
         f".include {ROOT}/benches/bench_lib.spice",
         "VDD vdd 0 {vdd}",
         "VREF vref 0 {vdd}",

@@ -4,7 +4,7 @@ from pathlib import Path
 
 SINK = "sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58"
 REFERENCE = "sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58"
-GATE_DIODE_UNITS = 18
+GATE_DIODE_UNITS = 14
 BITS = 6
 
 HEAD = """\
@@ -32,7 +32,7 @@ XMref1 VBR VBR VSS VSS {ref}
 XMref2 VBR VBR VSS VSS {ref}
 XMref3 VBR VBR VSS VSS {ref}
 
-* offset, 16 reference devices (80 uA)
+* offset, 19 reference devices (95 uA)
 XMoffset_on VBP VDD offset_mid VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ always on, matches the bit switches' drop
 {offset}
 
@@ -42,31 +42,31 @@ XMmirror1 mirror mirror VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 
 XMmirror2 mirror mirror VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide for headroom of the copy
 XMsource dac_gate mirror VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the diode pair, 10 uA
 
-* copy to the buffer bias, 20 uA into one tail unit
+* copy to the buffer bias, 100 uA into one tail finger
 {copy_buffer}
-XMbuffer_mirror buffer_mirror buffer_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XMmirror1
-XMbuffer_source VBX buffer_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1, 20 uA
-XMunit VBX VBX VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit of every tail, keep as is
+XMbuffer_mirror buffer_mirror buffer_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ current density of XMmirror1
+XMbuffer_source VBX buffer_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 1:1, 100 uA
+XMunit VBX VBX VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one finger of every buffer tail, keep as is
 
 * start-up kick
 * XMkick charges VBX and its hold capacitor from VDD until VBX passes the detector trip, which the load current
 * sets about 0.1 V below the final VBX. Above the trip, kick sits near VSS and only the copy drives VBX.
-XMdetect kick VBX VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the unit
-XMload kick enable_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 8 uA, well under the unit current
+XMdetect kick VBX VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 18 uA at the final VBX
+XMload kick enable_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 8 uA, well under the detector current
 XMkick_off kick enable_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XMkick VDD kick VBX VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ charges 8 pF to 0.8 V in about 100 ns
 """
 
 TAIL = """
 * load replica and tail copy
-* The ring load is 11 replica fingers and the ring tail 60 units, so with four copies into a 15-unit diode
-* the load's saturation current is 0.69 of the tail current at every corner and code.
+* The ring load is 10 replica fingers and the ring tail 12 fingers, so with four copies into a 3-finger diode
+* the load's saturation current is 0.63 of the tail current at every corner and code.
 XMreplica VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one finger of a ring load
 XMtail_copy0 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as XMreplica
 XMtail_copy1 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMtail_copy2 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMtail_copy3 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMtail_diode VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=15 ad=2.175 as=2.465 pd=19.35 ps=21.93 $ 15 tail units, drawn like a ring tail
+XMtail_diode VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ three fingers of a ring tail
 
 Cwire_VBP VBP VSS 20f $ wire estimate
 Cwire_VBN VBN VSS 20f $ wire estimate
@@ -84,8 +84,8 @@ def repeated(prefix, drain, count):
 
 
 def netlist():
-    lines = [HEAD.format(ref=REFERENCE, offset=repeated("XMoffset", "offset_mid", 16),
-                         copy_gate=repeated("XMcopy_gate", "mirror", 4), copy_buffer=repeated("XMcopy_buffer", "buffer_mirror", 4))]
+    lines = [HEAD.format(ref=REFERENCE, offset=repeated("XMoffset", "offset_mid", 19),
+                         copy_gate=repeated("XMcopy_gate", "mirror", 4), copy_buffer=repeated("XMcopy_buffer", "buffer_mirror", 20))]
     lines.append(f"* DAC gate diode, {GATE_DIODE_UNITS} LSB sinks at 10 uA")
     lines.append("* Every sink is the same long device, repeated, so the ratios hold without layout effects")
     lines.append("* and each copy has its own mismatch. The diode is wired like a bit (sinks, then an on switch).")

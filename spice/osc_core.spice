@@ -33,31 +33,21 @@ XTAPLP TAPP VSS VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 
 XTAPLN TAPN VSS VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ same as XTAPLP
 XTAPIP TAPN ring2p tappair VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one finger, the 2 um lvt bin fails at ff
 XTAPIN TAPP ring2n tappair VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XTAPIP
-XTAPCP VSS ring2p VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=32.9 ps=43.87 $ gate load, evens stage delays with the XOR quad and dump pair
-XTAPCN VSS ring2n VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=32.9 ps=43.87 $ same as XTAPCP
+XTAPCP VSS ring2p VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=19.16 ps=27.74 $ gate load, brings ring2 near ring1 with its XOR pair
+XTAPCN VSS ring2n VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=19.16 ps=27.74 $ same as XTAPCP
 XTAPTS tappair TAIL_EN taptail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ under 0.1 V at 0.4 mA
-XTAPTI taptail VBX_H VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=20 ad=2.9 as=3.19 pd=25.8 ps=28.38 $ 20 bias units, 0.4 mA
+XTAPTI taptail VBX_H VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ four VBX fingers, 0.4 mA
 
 * dummy buffer, same as the tap so stage 3 carries the stage 2 load
 XDUMLP dump VSS VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ same as XTAPLP
 XDUMLN dumn VSS VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ same as XTAPLP
 XDUMIP dumn ring3p dumpair VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XTAPIP
 XDUMIN dump ring3n dumpair VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XTAPIP
-XDUMCP VSS ring3p VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=32.9 ps=43.87 $ same as XTAPCP
-XDUMCN VSS ring3n VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=32.9 ps=43.87 $ same as XTAPCP
+XDUMCP VSS ring3p VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=19.16 ps=27.74 $ same as XTAPCP
+XDUMCN VSS ring3n VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=19.16 ps=27.74 $ same as XTAPCP
 XDUMTS dumpair TAIL_EN dumtail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ same as XTAPTS
-XDUMTI dumtail VBX_H VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=20 ad=2.9 as=3.19 pd=25.8 ps=28.38 $ same as XTAPTI
+XDUMTI dumtail VBX_H VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ same as XTAPTI
 XDUMKP VSS dump VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ gate load, stands in for the divider and wire on the tap
 XDUMKN VSS dumn VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ same as XDUMKP
 
-
-* wire estimates, from the drawn core's ring routing target
-Cwire_ring1p ring1p VSS 12f $ stage to stage and to the XOR quad
-Cwire_ring1n ring1n VSS 12f $ same as ring1p
-Cwire_ring2p ring2p VSS 12f $ same as ring1p
-Cwire_ring2n ring2n VSS 12f $ same as ring1p
-Cwire_ring3p ring3p VSS 12f $ feedback to stage 1, folded to the same length
-Cwire_ring3n ring3n VSS 12f $ same as ring3p
-Cwire_dump dump VSS 4f $ dummy buffer output, stub
-Cwire_dumn dumn VSS 4f $ same as dump
 .ends osc_core
