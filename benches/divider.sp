@@ -67,7 +67,7 @@ Cq5 q5 0 2f
 Cq6 q6 0 2f
 
 .option trtol=1
-.tran 10p 900n 0 2n
+.tran 10p 900n 0 10n
 .save v(run) v(xtop.tapp) v(xtop.tapn) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
 .control
 set num_threads=1

@@ -66,7 +66,7 @@ Cq5 q5 0 2f
 Cq6 q6 0 2f
 
 .option trtol=1
-.tran 10p 1795n 0 2n
+.tran 10p 1795n 0 10n
 .save v(on) v(outp) v(outn) i(VDD) v(xtop.vbn_h) v(xtop.vbp_h)
 .control
 set num_threads=1

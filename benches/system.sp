@@ -93,7 +93,7 @@ Cready ready 0 5f
 Crange range_err 0 5f
 
 .option trtol=1
-.tran 20p 7.6u 0 2n
+.tran 20p 7.6u 0 10n
 .save v(on) v(outp) v(outn) v(ready) v(range_err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(xtop.vbn_h)
 .control
 set num_threads=1

@@ -448,7 +448,7 @@ proc steering {x y} {
     set nand [row pfet 2 0.15 $x [expr {$y - 0.96}] \
         {{{datab VDD data_an VDD data_bn VDD} {DATA DATA OUT_EN datab OUT_EN}}} {datab VDD data_an data_bn} $span]
     set buffers [row pfet 2 0.15 $x [expr {[lindex $nand 1] - 0.3}] \
-        [list [units VDD ABC {A {data_a data_an} B {data_b data_bn} C {dump_en OUT_EN}}]] {VDD data_a data_b dump_en} $span]
+        [list [units VDD AAABBBCCC {A {data_a data_an} B {data_b data_bn} C {dump_en OUT_EN}}]] {VDD data_a data_b dump_en} $span]
     rect nwell [expr {$x - 5.0}] [expr {$y + 0.2}] [expr {$x + 5.0}] [expr {[lindex $buffers 4] - 1.6}]
 
     # NAND stacks, then the inverters' NMOS
@@ -458,15 +458,16 @@ proc steering {x y} {
     set top [expr {[lindex $stacks 1] - 0.4}]
     foreach segment {
         {{datab VSS} DATA}
-        {{VSS data_a VSS} {data_an data_an}}
-        {{VSS data_b VSS} {data_bn data_bn}}
-        {{VSS dump_en VSS} {OUT_EN OUT_EN}}
+        {{VSS data_a VSS data_a VSS data_a VSS data_a VSS} {data_an data_an data_an data_an data_an data_an data_an data_an}}
+        {{VSS data_b VSS data_b VSS data_b VSS data_b VSS} {data_bn data_bn data_bn data_bn data_bn data_bn data_bn data_bn}}
+        {{VSS dump_en VSS dump_en VSS dump_en VSS dump_en VSS} {OUT_EN OUT_EN OUT_EN OUT_EN OUT_EN OUT_EN OUT_EN OUT_EN}}
     } {
         set inverter [row nfet 1 0.15 $x $top [list $segment] {} $span]
         set top [expr {[lindex $inverter 1] - 0.4}]
     }
     tie p VSS [expr {$x - 4.6}] [expr {$x + 4.6}] [expr {$top - 0.66}]
     set bottom [expr {$top - 0.66}]
+    puts "steering bottom $bottom"
 
     # one column a net
     set position [expr {$x - 4.05}]

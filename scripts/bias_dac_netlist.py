@@ -42,10 +42,10 @@ XMmirror1 mirror mirror VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 
 XMmirror2 mirror mirror VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide for headroom of the copy
 XMsource dac_gate mirror VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the diode pair, 10 uA
 
-* copy to the buffer bias, 100 uA into one tail finger
+* copy to the buffer bias, 20 uA mirrored five times into one tail finger
 {copy_buffer}
-XMbuffer_mirror buffer_mirror buffer_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ current density of XMmirror1
-XMbuffer_source VBX buffer_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 1:1, 100 uA
+XMbuffer_mirror buffer_mirror buffer_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XMmirror1
+XMbuffer_source VBX buffer_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ five fingers of XMbuffer_mirror, 100 uA
 XMunit VBX VBX VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one finger of every buffer tail, keep as is
 
 * start-up kick
@@ -85,7 +85,7 @@ def repeated(prefix, drain, count):
 
 def netlist():
     lines = [HEAD.format(ref=REFERENCE, offset=repeated("XMoffset", "offset_mid", 19),
-                         copy_gate=repeated("XMcopy_gate", "mirror", 4), copy_buffer=repeated("XMcopy_buffer", "buffer_mirror", 20))]
+                         copy_gate=repeated("XMcopy_gate", "mirror", 4), copy_buffer=repeated("XMcopy_buffer", "buffer_mirror", 4))]
     lines.append(f"* DAC gate diode, {GATE_DIODE_UNITS} LSB sinks at 10 uA")
     lines.append("* Every sink is the same long device, repeated, so the ratios hold without layout effects")
     lines.append("* and each copy has its own mismatch. The diode is wired like a bit (sinks, then an on switch).")

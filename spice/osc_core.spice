@@ -17,16 +17,16 @@ XPNANDA1 data_an DATA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as
 XPNANDA2 data_an OUT_EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XPNANDA1
 XNNANDA1 data_an DATA nanda_mid VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, twice the inverter NMOS
 XNNANDA2 nanda_mid OUT_EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ OUT_EN last in the stack, the later input
-XPBUFA data_a data_an VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ about 50 fF of data switch gate
-XNBUFA data_a data_an VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ same ratio as XPBUFA
+XPBUFA data_a data_an VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ about 100 fF of quad gates
+XNBUFA data_a data_an VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9 $ release edge
 XPNANDB1 data_bn datab VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XPNANDA1
 XPNANDB2 data_bn OUT_EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XPNANDA1
 XNNANDB1 data_bn datab nandb_mid VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XNNANDA1
 XNNANDB2 nandb_mid OUT_EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XNNANDA2
-XPBUFB data_b data_bn VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ same as XPBUFA
-XNBUFB data_b data_bn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ same as XNBUFA
-XPDUMP dump_en OUT_EN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ same as XPBUFA
-XNDUMP dump_en OUT_EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 $ same as XNBUFA
+XPBUFB data_b data_bn VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ same as XPBUFA
+XNBUFB data_b data_bn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9 $ same as XNBUFA
+XPDUMP dump_en OUT_EN VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ same as XPBUFA
+XNDUMP dump_en OUT_EN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9 $ start edge, the dump pair must let go as the quad takes over
 
 * tap buffer
 XTAPLP TAPP VSS VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ about 0.4 V swing at 0.4 mA
