@@ -33,10 +33,10 @@ XPGATEB GATEB GATE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.
 XNGATEB GATEB GATE VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ about 55 fF, stage 1 forcing switch and the XOR enable inverter
 
 * output buffer enable
-* The XOR tail follows TAIL_EN through TAIL_ENB and one inverter, so its tail has settled when GATE
-* releases the ring. The quad turns on with the data gates at about the same time as GATE.
-XPXOREN XOR_EN TAIL_ENB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ about 60 fF of XOR tail switch and wire
-XNXOREN XOR_EN TAIL_ENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ release edge only
+* The XOR tail follows GATEB through one inverter, so it turns on after GATE. On GATE itself it passed the
+* forced stage 1 state to the output as a static step, up to 90% of the swing at ff_hot.
+XPXOREN XOR_EN GATEB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ about 60 fF of XOR tail switch and wire
+XNXOREN XOR_EN GATEB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ release edge only
 
 * output enable
 XPOEN OUT_EN on_n VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 25 fF of steering gates, rises before the XOR tail
