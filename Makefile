@@ -69,25 +69,27 @@ signoff: logic layout
 
 check: test signoff
 
-# exploration sweeps behind the design notes, outside CI (about 15 CPU-minutes in all)
+# exploration sweeps behind the design notes, outside CI (about 25 CPU-minutes in all)
 CORNERS = tt ss_cold ss_hot ff_cold ff_hot
-sweeps:
+sweeps: layout
 	@mkdir -p build/sweeps
+	signoff extract signoff/osc_core.toml osc_core
 	for corner in $(CORNERS); do for candidate in "ratio 0.6" "ratio 0.75" "ratio 0.9" "swing 0.33"; do \
 		echo "$$corner $$candidate"; done; done | xargs -P $(JOBS) -L 1 sh -c '$(PYTHON) sweeps/bias_candidates.py $$0 $$1 $$2 > /dev/null'
-	for corner in $(CORNERS); do echo $$corner; done | xargs -P $(JOBS) -L 1 sh -c '$(PYTHON) sweeps/code_sweep.py $$0 > /dev/null'
+	for corner in $(CORNERS); do echo $$corner; done | xargs -P $(JOBS) -L 1 sh -c '$(PYTHON) sweeps/code_sweep.py $$0 --extracted > /dev/null'
 	$(PYTHON) sweeps/sink_mismatch.py > /dev/null
 	$(PYTHON) sweeps/tables.py build/sweeps
 
 # the supply and passives crossings that the corners leave out, outside CI; printed figures land in build/crossings
 CROSSINGS = ss_cold:vdd=1.9 ss_hot:vdd=1.9 ff_hot:vdd=1.7 ff_cold:vdd=1.7
-crossings: logic
+crossings: logic layout
 	@mkdir -p build/crossings
+	signoff extract signoff/osc_core.toml osc_core
 	for crossing in $(CROSSINGS); do for bench in pulse divider; do \
 		signoff sim signoff/pulser.toml $$bench --corner $${crossing%%:*} --at $${crossing#*:} --samples 0 \
 			> build/crossings/$$bench.$${crossing%%:*}.$${crossing#*=}.txt 2>&1; done; done
 	for corner in ss_1v9_cold ss_1v9_hot ff_1v7_hot ff_1v7_cold ss_passives_low ff_passives_high; do echo $$corner; done \
-		| xargs -P $(JOBS) -L 1 sh -c '$(PYTHON) sweeps/code_sweep.py $$0 0 63 > build/crossings/code.$$0.txt'
+		| xargs -P $(JOBS) -L 1 sh -c '$(PYTHON) sweeps/code_sweep.py $$0 --extracted 0 63 > build/crossings/code.$$0.txt'
 
 clean:
 	rm -rf build

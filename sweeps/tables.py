@@ -25,9 +25,9 @@ def candidate_table(folder, kind, value):
 
 
 def code_table(folder):
-    lines = ["Code sweep: pulse MHz / count against pulse % / output Vpp", "", "| Code | " + " | ".join(CORNERS) + " |",
+    lines = ["Code sweep, extracted core: pulse MHz / count against pulse % / output Vpp", "", "| Code | " + " | ".join(CORNERS) + " |",
              "|---" * (len(CORNERS) + 1) + "|"]
-    results = {corner: {row[0]: row[1:] for row in rows(folder / f"code_{corner}.txt")} for corner in CORNERS}
+    results = {corner: {row[0]: row[1:] for row in rows(folder / f"code_{corner}_extracted.txt")} for corner in CORNERS}
     for code in results["tt"]:
         cells = [f"{float(v[0]):.0f} / {float(v[2]):+.2f} / {float(v[3]):.2f}" for v in (results[corner][code] for corner in CORNERS)]
         lines.append(f"| {code} | " + " | ".join(cells) + " |")

@@ -19,49 +19,49 @@ The pulser is the pulse oscillator of an impulse-radio UWB transmitter for a wea
 
 ## Results
 
-All figures come from one run of `make signoff` on 2026-12-22 (`signoff run` on signoff/osc_core.toml and signoff/pulser.toml), on the schematic (SPICE netlists with junction areas and estimated wire loads, 12 fF on each ring node), at five corners and with eight mismatch samples at tt. doc/results.md lists every row and doc/datasheet.md gives them by corner. signoff/pending gives the reason for each row that is not met.
+All figures come from one run of `make signoff` on 2026-12-22 at 06:20 (`signoff run` on signoff/osc_core.toml and signoff/pulser.toml). Every bench runs on the extracted osc_core (Magic, capacitance only) with the other blocks on their SPICE netlists, at five corners and with eight mismatch samples at tt. doc/results.md lists every row and doc/datasheet.md gives them by corner. signoff/pending gives the reason for each row that is not met.
 
 | Figure | Limit | Typical (tt) | Worst over the corners | Status |
 |---|---|---|---|---|
-| Frequency error after a 32 ns search, whole circuit | 5% | 2.28% (code 34) | 2.28% at tt | met |
-| Output during the search (ON low) | 40 mV | under 0.001 mV | under 0.001 mV | met |
-| Pulse after a resample from fully leaked hold, change and swing | 0.5%, 0.8 Vpp | 0.0004%, 1.41 Vpp | 0.034% at ss_hot, 1.20 Vpp at ff_hot | met |
-| Frequency at code 0 | at most 3320 MHz | 2863 MHz | 3092 MHz at ss_hot | met |
-| Frequency at code 63 | at least 3670 MHz | 3875 MHz | 3835 MHz at ff_cold | met |
-| Largest step per code | 1.5% | 0.58% | 0.65% at ss_cold, 0.80% in mismatch | met |
-| Smallest step per code | above 0 | 0.41% | 0.35% at ff_cold, 0.19% in mismatch | met |
-| ON edge to 80% amplitude, codes 0 and 63 | 0.5 ns | 0.41, 0.37 ns | 0.497 ns at ss_cold code 0 | met |
-| Release to below 10%, static level included | 0.5 ns | 0.29, 0.28 ns | 0.36 ns at ss_hot code 0 | met |
-| Differential swing into 100 fF per side | 0.8 Vpp | 1.52, 1.32 Vpp | 0.89 Vpp at ss_hot code 63 | met |
-| Correlation of the DATA 0 and DATA 1 pulses | -0.9 | -0.952, -0.964 | -0.950 in mismatch | met |
-| Energy of a 3 ns pulse with wake-up | 100 pJ | 40.5, 46.5 pJ | tt only | met |
-| Standby power, logic and held bias (ff_hot) | 5 uW | | 3.67 uW | met |
-| Divider count against the ring's period, 32 ns | 1.5 counts | 1.40, 1.03 | 1.52 at ff_hot code 0 | open |
-| osc_core drawn: DRC, LVS, swing on the extracted core | 0 errors, match, 0.8 Vpp | 1.79 Vpp | 1.39 Vpp at ff_hot | met |
+| Frequency error after a 32 ns search, whole circuit | 5% | 1.60% (code 40) | 2.65% at ff_cold | met |
+| Output during the search (ON low) | 40 mV | 2.4 mV | 2.5 mV at ss_hot | met |
+| Pulse after a resample from fully leaked hold, change and swing | 0.5%, 0.8 Vpp | 0.039%, 1.62 Vpp | 0.039% at tt, 1.31 Vpp at ss_hot | met |
+| Frequency at code 0 | at most 3320 MHz | 2772 MHz | 3024 MHz at ff_hot | met |
+| Frequency at code 63 | at least 3670 MHz | 3813 MHz | 3813 MHz at tt, 3698 MHz in mismatch | met |
+| Largest step per code | 1.5% | 0.64% | 0.78% at ss_hot, 0.83% in mismatch | met |
+| Smallest step per code | above 0 | 0.41% | 0.32% at ff_cold, 0.26% in mismatch | met |
+| ON edge to 80% amplitude, codes 0 and 63 | 0.5 ns | 0.62, 0.52 ns | 0.73 ns at ss_cold code 63 | open |
+| Release to below 10%, static level included | 0.5 ns | 0.38, 0.37 ns | 0.49 ns at ss_cold code 63 | met |
+| Differential swing into 100 fF per side | 0.8 Vpp | 1.82, 1.51 Vpp | 0.94 Vpp at ss_hot code 63 | met |
+| Correlation of the DATA 0 and DATA 1 pulses | -0.9 | -0.999, -0.998 | -0.992 at ss_hot | met |
+| Energy of a 3 ns pulse with wake-up | 100 pJ | 48.6, 56.0 pJ | tt only | met |
+| Standby power, logic and held bias (ff_hot) | 5 uW | | 4.36 uW | met |
+| Divider count against the ring's period, 32 ns | 1.5 counts | 1.59, 0.93 | 1.59 at tt code 0 | open |
+| osc_core drawn: DRC, LVS, swing on the extracted core | 0 errors, match, 0.8 Vpp | 1.84 Vpp | 1.44 Vpp at ff_hot | met |
 
-The rows marked extracted in the specification still run on the schematic core. The drawn osc_core passes DRC, LVS, its own swing row and its planted fault, but extracted its ring nets carry 34 to 38 fF each and it runs about 23% slower than the schematic, below the 3670 MHz span at code 63 (doc/notes/osc_core_layout.md). The 2 us search on the model, the model's agreement, the logic bench and the flow are not built yet. signoff/pending lists all of them.
+Start misses on the extracted core: about 0.2 ns pass from ON to GATE and another 0.3 ns from GATE to 80% of the output (doc/notes/failure_start_extracted.md). The 2 us search on the model, the model's agreement, the logic bench and the flow are not built yet. signoff/pending lists all of them.
 
 ![Frequency against code](doc/img/tuning.png)
 
 ![Pulses for DATA 0 and DATA 1](doc/img/pulse.png)
 
-The drawn core is 121.5 x 52.9 um (6426 um2), drawn by layout/osc_core.tcl from the kit's device generators.
+The drawn core is 121.2 x 52.0 um (6305 um2), drawn by layout/osc_core.tcl from the kit's device generators.
 
 ![osc_core layout](doc/img/osc_core_layout.png)
 
 ### CPU time of the sign-off
 
-Each figure is the wall time of each run in the same `make signoff` run on 8 cores, one ngspice thread per run, eight runs at a time (run folders under build/signoff). The whole run took 8,461 core-seconds (8,403 s user and 58 s system) and 24.5 minutes. On 2 cores it would take about 71 minutes.
+Each figure is the wall time of each run in the same `make signoff` run on 8 cores, one ngspice thread per run, eight runs at a time (run folders under build/signoff). The whole run took 14,288 core-seconds (14,205 s user and 83 s system) and 36.7 minutes. That is over the 12,000 core-seconds that a 2-core machine can spend within CI's 120 minutes: on 2 cores it would take about 120 minutes, and signoff/pending lists it. The extracted core puts one device in the simulation for every finger (446 in all), which roughly doubled the cost of every bench that runs the ring.
 
 | Bench | Runs | CPU per run (s) | CPU in all (s) |
 |---|---|---|---|
-| tuning (all 64 codes on held bias) | 13 | 257 | 3336 |
-| system (32 ns search, a pulse, a resample from leaked hold, a second pulse) | 5 | 460 to 670 | 2974 |
-| standby (ff_hot, logic as mapped kit cells) | 1 | 1027 | 1027 |
-| divider | 10 | 55 | 551 |
-| pulse | 26 | 13 | 344 |
-| planted fault (correlation at every corner) | 10 | 13 | about 150 |
-| osc_core.toml (DRC, LVS, extraction, swing at five corners, layout fault) | | | about 60 |
+| tuning (all 64 codes on held bias) | 13 | 389 | 5061 |
+| system (32 ns search, a pulse, a resample from leaked hold, a second pulse) | 5 | 1219 | 6093 |
+| standby (ff_hot, logic as mapped kit cells) | 1 | 1181 | 1181 |
+| divider | 10 | 128 | 1280 |
+| pulse | 26 | 17 | 442 |
+| planted fault (correlation at every corner, layout rebuilt) | 10 | | about 200 |
+| osc_core.toml (DRC, LVS, extraction, swing at five corners, layout fault) | | | about 100 |
 
 ## Using it
 
@@ -72,7 +72,7 @@ Two commands do everything on a fresh machine, from a clone of this repository:
 | `make setup tt` | installs what is missing, builds the logic, and runs the whole circuit (a 32 ns search on transistors with the logic in Icarus, then one pulse) at the typical corner |
 | `make setup check` | installs what is missing, builds everything (logic and layout), runs the measurement and logic tests, then `signoff run` on every configuration in `signoff/` |
 
-Outside CI, `make sweeps` reruns the exploration sweeps behind the design notes (about 15 CPU-minutes) and `make crossings` runs the pulse and divider benches at the supply and passives crossings (doc/notes/crossings.md).
+Outside CI, `make sweeps` reruns the exploration sweeps behind the design notes (about 25 CPU-minutes) and `make crossings` runs the pulse and divider benches at the supply and passives crossings (doc/notes/crossings.md).
 
 The project needs these tools on the PATH: `signoff` (the sign-off command of this machine), ngspice 45 with d_cosim and Icarus Verilog's `ivlng`, Icarus Verilog, Yosys with `read_slang`, Magic and Netgen (for the layout and its LVS), and Python 3 with NumPy, SciPy and pytest (`scripts/setup.sh` installs the Python packages). The SKY130 kit is read from `$PDK_ROOT`. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -96,7 +96,7 @@ The project needs these tools on the PATH: `signoff` (the sign-off command of th
 
 At power-up the search tries codes from bit 5 down. Each step samples the bias at the trial code for 48 REFCLK cycles, opens the sample switches, turns the DAC and IREF off, and runs the ring on the held bias for WINDOW cycles while the static counter counts divide-by-two edges. RUN, DIV_EN and CNT_EN fall on the same REFCLK edge, so the count is frozen, and it is read four cycles later as 128 times the falling edges of Q[6] plus Q[6:0]. A count at or below TARGET keeps the trial bit. After six steps the nearer of the two bracketing codes is kept, the bias is sampled again at it, and READY rises. A RESAMPLE pulls READY low at once, even with the clock stopped, and samples the bias again at the held code; one that arrives while busy is served afterwards.
 
-A pulse is ON high on the held bias. TAIL_EN turns every tail on two gates after ON, GATE releases the first stage about two stage delays later, OUT_EN steers the output buffer from its dump pair to its data pair, and XOR_EN turns the buffer's tail on just before the first ring transition. While ON is low and the ring runs for a count, the buffer's current flows through the dump pair, which loads the ring as the data pair does, and the outputs sit at VDD, so the output stays quiet during a search.
+A pulse is ON high on the held bias. TAIL_EN turns every tail on two gates after ON, GATE releases the first stage about two stage delays later, OUT_EN steers the output buffer's quad from its dump pair to the data connection, and XOR_EN turns the buffer's tail on just before the first ring transition. The ring drives only the buffer's lower pair, so it sees the same load in a pulse and in a count. While ON is low and the ring runs for a count, the buffer's current flows through the dump pair into loads of its own, and the outputs sit at VDD, so the output stays quiet during a search.
 
 ## Files
 

@@ -1,10 +1,10 @@
 # bias_dac
 
-The DAC sets the ring's tail current and the strength of its PMOS loads together, so that their ratio is the same at every corner and code. The 20 uA reference enters at IREF and flows into a diode of four long nfets (W=2 L=4, VBR). From VBR, 16 of the same devices sink the 80 uA offset, four more copy 20 uA into a PMOS mirror that feeds the DAC gate diode with 10 uA, and four more copy 20 uA into the buffer bias unit (one W=1 L=0.5 tail unit, VBX). VBX biases only the output XOR and the tap and dummy buffers, which therefore do not follow the code.
+The DAC sets the ring's tail current and the strength of its PMOS loads together, so that their ratio is the same at every corner and code. The 20 uA reference enters at IREF and flows into a diode of four long nfets (W=2 L=4, VBR). From VBR, 19 of the same devices sink the 95 uA offset, four more copy 20 uA into a PMOS mirror that feeds the DAC gate diode with 10 uA, and four more copy 20 uA into a 1:5 PMOS mirror that puts 100 uA into one W=5 L=0.5 tail finger (VBX). VBX biases only the output XOR and the tap and dummy buffers, which therefore do not follow the code.
 
-The binary bits are repeated sinks of one long device (W=0.5 L=8). The gate diode holds 18 of them at 10 uA, so the LSB is 0.556 uA, and bit k holds 2^k. A bit's sinks share a steering pair that sends their current into the DAC node when the bit is high and to VDD when it is low, so the sinks stay in saturation.
+The binary bits are repeated sinks of one long device (W=0.5 L=8). The gate diode holds 14 of them at 10 uA, so the LSB is 0.714 uA, and bit k holds 2^k. A bit's sinks share a steering pair that sends their current into the DAC node when the bit is high and to VDD when it is low, so the sinks stay in saturation.
 
-The DAC current I_dac (80 uA at code 0, 115 uA at code 63) is drawn from one finger of a ring load (W=3 L=0.15), diode-connected, whose gate is VBP. Four more such fingers on VBP source 4 x I_dac into a diode of 15 tail units (VBN). A ring tail is 60 units and a ring load 11 fingers, so the tail carries about 16 x I_dac and the load saturates at about 0.69 of it.
+The DAC current I_dac (95 uA at code 0, 140 uA at code 63) is drawn from one finger of a ring load (W=3 L=0.15), diode-connected, whose gate is VBP. Four more such fingers on VBP source 4 x I_dac into a diode of three tail fingers (W=5 L=0.5, VBN). A ring tail is twelve such fingers and a ring load ten, so the tail carries about 16 x I_dac and the load saturates at about 0.63 of it. The tails are drawn as W=5 fingers rather than W=1 units because every finger of the extracted core is a device of its own in the simulation.
 
 | Port | Direction | Level |
 | --- | --- | --- |
@@ -30,6 +30,6 @@ The midscale step (code 31 to 32) swaps 31 sinks for 32 other ones, so its error
 | W=0.5 L=8 | 0.9 | 0.80 | 1.5% |
 | W=1 L=8 | 0.8 | 0.88 | 1.2% |
 
-W=0.5 L=8 at 0.556 uA gives about 1.8%, so the midscale error is 0.14 LSB at one sigma and 0.43 LSB at three, within the budget with room for the ring's own mismatch. The W=1 L=2.5 sink of the first cut gave 0.34 LSB at one sigma, which is why step_max_mc failed there. The offset first came from four W=1 L=0.5 units on VBX. Such a small unit varies by several percent, and the offset sets the whole range, so code 0 moved by up to 12% between mismatch samples and span_low_mc failed (3329 MHz in sample 7). The offset and the copies are now W=2 L=4 devices, and the eight samples of the sign-off run keep code 0 between 2768 and 3022 MHz (failure_offset_mismatch.md).
+W=0.5 L=8 at 0.556 uA (the first sizing of the LSB) gives about 1.8%, so the midscale error is 0.14 LSB at one sigma and 0.43 LSB at three, within the budget with room for the ring's own mismatch. The present LSB of 0.714 uA runs the sinks at a slightly higher gate voltage, where the table shows a smaller spread. The W=1 L=2.5 sink of the first cut gave 0.34 LSB at one sigma, which is why step_max_mc failed there. The offset first came from four W=1 L=0.5 units on VBX. Such a small unit varies by several percent, and the offset sets the whole range, so code 0 moved by up to 12% between mismatch samples and span_low_mc failed (3329 MHz in sample 7). The offset and the copies are now W=2 L=4 devices, and the eight samples of the sign-off run of 2026-12-22 06:20 (extracted core) keep code 0 between 2680 and 2974 MHz (failure_offset_mismatch.md).
 
 The figures in this note are from the schematic: the mismatch table from `sweeps/sink_mismatch.py`, the frequencies from `sweeps/code_sweep.py` and the tuning bench of the sign-off run.

@@ -1,6 +1,6 @@
 # Crossings
 
-The five sign-off corners pair slow devices with the low supply and fast devices with the high one. We ran each block's shortest bench once at the crossings that the specification's ranges also allow: slow devices at 1.9 V (0 and 70 C), fast devices at 1.7 V (0 and 70 C), and the passives against the devices (slow devices with low resistance and capacitance at 1.7 V and 0 C, fast devices with high ones at 1.9 V and 70 C). `make crossings` makes them all and leaves the printed figures in build/crossings. It runs the pulse and divider benches through `signoff sim signoff/pulser.toml BENCH --corner CORNER --at vdd=V --samples 0`, which keeps the corner's process, temperature and passives and changes only the supply, and `sweeps/code_sweep.py` at codes 0 and 63 for the ring, its bias and the output buffer. Every figure here is from the schematic, in the run of 2026-12-22.
+The five sign-off corners pair slow devices with the low supply and fast devices with the high one. We ran each block's shortest bench once at the crossings that the specification's ranges also allow: slow devices at 1.9 V (0 and 70 C), fast devices at 1.7 V (0 and 70 C), and the passives against the devices (slow devices with low resistance and capacitance at 1.7 V and 0 C, fast devices with high ones at 1.9 V and 70 C). `make crossings` makes them all and leaves the printed figures in build/crossings. It runs the pulse and divider benches through `signoff sim signoff/pulser.toml BENCH --corner CORNER --at vdd=V --samples 0`, which keeps the corner's process, temperature and passives and changes only the supply, and `sweeps/code_sweep.py` at codes 0 and 63 for the ring, its bias and the output buffer. Every figure here is from the schematic, in the run of 2026-12-22, on the earlier core (the XOR's quad on the ring, eleven load fingers, 12 fF of estimated wiring on each ring node). They have not been rerun on the present extracted core, and signoff/pending lists that.
 
 ## Pulse bench (pulse_seq, osc_core, bias_dac, bias_hold)
 

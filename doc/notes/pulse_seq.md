@@ -12,7 +12,7 @@ GATE is the AND of TAIL_EN and a copy delayed by two small inverters (settling, 
 | GATE | out | about 50 fF with wire | delayed enable of stage 1 |
 | GATEB | out | about 55 fF with wire | complement of GATE, stage 1 forcing switch and the XOR_EN inverter |
 | XOR_EN | out | about 60 fF with wire | XOR tail enable, one inverter after GATEB |
-| OUT_EN | out | about 25 fF with wire | ON, buffered, steers the XOR off its dump pair |
+| OUT_EN | out | about 45 fF with wire | ON, buffered, steers the XOR off its dump pair |
 
 Each output net carries a Cwire capacitor of 8 to 15 fF.
 
@@ -29,6 +29,9 @@ The delays and the budget below were taken with the earlier oscillator core (fix
 TAIL_EN now releases 23 to 32 ps later, since it is pulled down through two NMOS in series, but GATE and OUT_EN release earlier, and the worst stop figure is 0.259 ns (0.268 ns before). The third ring stage reaches 90% of its forced level 189 to 196 ps after TAIL_EN at ss_cold and 143 to 148 ps at tt, so GATE comes 23 to 29 ps after that point at ss_cold and 19 to 24 ps at tt.
 
 ## Start budget
+
+The parts below were measured on the schematic core. On the extracted core with its present XOR, start reads 0.62 to 0.73 ns, and failure_start_extracted.md gives the parts and the attempts.
+
 
 The start figure of the pulse bench runs from the ON edge to the peak of the first half-cycle that reaches 80% of the final amplitude. We split it at the 50% points of TAIL_EN and GATE and at the output zero crossing that begins that half-cycle. The figures are for the first pulse (DATA 0) at ss_cold code 0, from the same decks as the delays above.
 

@@ -63,17 +63,17 @@ Swing 0.33 (an output swing near zero means the ring had stopped):
 
 ## The drawn bias
 
-`python3 sweeps/code_sweep.py CORNER` runs the pulser's own bias chain and core at a few codes, with the bias live from the DAC, 12 fF of estimated wiring on each ring node and 100 fF per output side. The pulse frequency is taken from ring1 while ON is high, and the count frequency while RUN alone holds the tails on, as in a search. Each cell gives the pulse frequency in MHz, the count against the pulse frequency in percent and the output swing in Vpp.
+`python3 sweeps/code_sweep.py CORNER --extracted` runs the pulser's own bias chain and the extracted core at a few codes, with the bias live from the DAC and 100 fF per output side. The pulse frequency is taken from ring1 while ON is high, and the count frequency while RUN alone holds the tails on, as in a search, 20 ns after the pulse. Each cell gives the pulse frequency in MHz, the count against the pulse frequency in percent and the output swing in Vpp.
 
 | Code | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| 0 | 2841 / -0.55 / 1.54 | 2959 / +0.42 / 1.82 | 3070 / +0.21 / 1.38 | 2979 / -0.35 / 1.27 | 3017 / -0.48 / 1.24 |
-| 1 | 2859 / -0.59 / 1.54 | 2978 / +0.43 / 1.81 | 3091 / +0.15 / 1.38 | 2991 / -0.31 / 1.27 | 3032 / -0.46 / 1.24 |
-| 31 | 3345 / -0.29 / 1.43 | 3524 / +0.56 / 1.60 | 3674 / +0.52 / 1.19 | 3380 / -0.27 / 1.25 | 3475 / -0.21 / 1.20 |
-| 32 | 3361 / -0.28 / 1.43 | 3544 / +0.51 / 1.60 | 3685 / +0.59 / 1.18 | 3393 / -0.27 / 1.25 | 3490 / -0.24 / 1.20 |
-| 62 | 3840 / -0.08 / 1.34 | 4086 / +0.60 / 1.41 | 4329 / +0.81 / 0.96 | 3808 / -0.14 / 1.21 | 3950 / -0.08 / 1.14 |
-| 63 | 3856 / -0.08 / 1.34 | 4104 / +0.55 / 1.40 | 4351 / +0.84 / 0.95 | 3822 / -0.14 / 1.21 | 3966 / -0.07 / 1.14 |
+| 0 | 2745 / -0.79 / 1.85 | 2757 / -1.47 / 1.94 | 2864 / -1.13 / 1.64 | 2956 / -0.22 / 1.65 | 3017 / -0.26 / 1.48 |
+| 1 | 2762 / -0.77 / 1.84 | 2775 / -1.46 / 1.94 | 2884 / -1.14 / 1.63 | 2969 / -0.20 / 1.65 | 3032 / -0.25 / 1.48 |
+| 31 | 3257 / -0.70 / 1.69 | 3307 / -1.27 / 1.71 | 3502 / -0.87 / 1.35 | 3387 / -0.21 / 1.57 | 3495 / -0.30 / 1.39 |
+| 32 | 3275 / -0.76 / 1.68 | 3324 / -1.27 / 1.70 | 3524 / -0.87 / 1.34 | 3399 / -0.15 / 1.56 | 3511 / -0.29 / 1.39 |
+| 62 | 3761 / -0.69 / 1.53 | 3874 / -1.10 / 1.47 | 4240 / -0.70 / 1.00 | 3833 / -0.23 / 1.48 | 3982 / -0.26 / 1.29 |
+| 63 | 3778 / -0.69 / 1.53 | 3892 / -1.06 / 1.47 | 4265 / -0.66 / 0.99 | 3847 / -0.22 / 1.47 | 3998 / -0.26 / 1.29 |
 
-The channel falls between about codes 20 and 40 at every corner (the whole-circuit search kept codes 20 to 35), so the channel's DAC current, 91 to 102 uA, lies within a ratio of about 1.12 over the corners, and d ln f / d ln I runs from about 0.67 (ff_cold) to 0.95 (ss_hot) over the whole range. The tuning bench gives the same picture on held bias for all 64 codes (doc/results.md).
+The whole-circuit search kept codes 25 to 42 over the corners, so the channel's DAC current, about 113 to 125 uA, lies within a ratio of about 1.11. The first sweep of this section, on the schematic core with 11 load fingers and 12 fF of estimated wiring, put the channel at 91 to 102 uA and d ln f / d ln I between about 0.67 (ff_cold) and 0.95 (ss_hot). The tuning bench gives the present picture on held bias for all 64 codes (doc/results.md).
 
-All figures in this note come from schematic simulations: the candidates with ideal bias sources, the code sweep with the drawn bias chain.
+The candidates above come from schematic simulations with ideal bias sources; the code sweep comes from the extracted core with the drawn bias chain on its schematic.
