@@ -16,11 +16,11 @@ Vc3 c3_src 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
 Vc4 c4_src 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
 Vc5 c5_src 0 {vdd * (floor(code / 32) - 2 * floor(code / 64))}
 
-* sample 48 cycles of 16 ns, then the search's own sequence: divider on two cycles ahead,
+* sample 48 cycles of 16 ns, then the search's own sequence: divider on one cycle ahead,
 * counter reset released, and a 32 ns window from the next falling edge
 Vbias bias_src 0 pwl(0 0 10n 0 10.1n {vdd} 794n {vdd} 794.1n 0)
 Vsample sample_src 0 pwl(0 0 10n 0 10.1n {vdd} 778n {vdd} 778.1n 0)
-Vdiv div_src 0 pwl(0 0 786n 0 786.05n {vdd} 850n {vdd} 850.05n 0)
+Vdiv div_src 0 pwl(0 0 802n 0 802.05n {vdd} 850n {vdd} 850.05n 0)
 Vrun run_src 0 pwl(0 0 818n 0 818.05n {vdd} 850n {vdd} 850.05n 0)
 Vrst rst_src 0 pwl(0 {vdd} 810n {vdd} 810.05n 0)
 Vzero zero_src 0 0

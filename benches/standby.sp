@@ -32,7 +32,8 @@ Crange range_err 0 5f
 .ic v(xtop.vbn_h)=0.92 v(xtop.vbp_h)=0.98 v(xtop.vbx_h)=0.89
 
 * Only the supply and two logic outputs are kept, since the mapped logic has thousands of nodes.
-.tran 50p 196n
+* Nothing but REFCLK moves here, so the step may grow to 1 ns between its edges.
+.tran 50p 196n 0 1n
 .save i(VDD) v(vdd) v(ready) v(bias_en)
 .control
 set num_threads=1

@@ -20,12 +20,12 @@ xbuf_reset reset_pin 0 0 vdd vdd reset_in sky130_fd_sc_hd__buf_2
 Vdata data_src 0 0
 Rdata data_src data_pin 50
 xbuf_data data_pin 0 0 vdd vdd data sky130_fd_sc_hd__buf_2
-Vresample resample_src 0 pwl(0 0 6600n 0 6600.5n {vdd} 6650n {vdd} 6650.5n 0)
+Vresample resample_src 0 pwl(0 0 4424n 0 4424.5n {vdd} 4474n {vdd} 4474.5n 0)
 Rresample resample_src resample_pin 50
 xbuf_resample resample_pin 0 0 vdd vdd resample_in sky130_fd_sc_hd__buf_2
 
 * leaked hold: after the first pulse the held nodes are pulled to VSS, as after a long standby
-Vleak leak_src 0 pwl(0 0 6480n 0 6480.5n {vdd} 6560n {vdd} 6560.5n 0)
+Vleak leak_src 0 pwl(0 0 4304n 0 4304.5n {vdd} 4384n {vdd} 4384.5n 0)
 Rleak leak_src leak_pin 50
 xbuf_leak leak_pin 0 0 vdd vdd leak sky130_fd_sc_hd__buf_2
 XMleak_n xtop.vbn_h leak 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -93,7 +93,7 @@ Cready ready 0 5f
 Crange range_err 0 5f
 
 .option trtol=1
-.tran 20p 7.6u 0 10n
+.tran 20p 5.56u 0 10n
 .save v(on) v(outp) v(outn) v(ready) v(range_err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(xtop.vbn_h)
 .control
 set num_threads=1

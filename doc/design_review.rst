@@ -6,7 +6,10 @@ working concrete cases through them. A second reading of the plan added the case
 to 15 come from the review of the first cut, and the rows marked B from the review of the changed
 bias, which worked the new plan through its worst corners before it was built. The rows marked C
 come from the review of the output XOR with the ring on its lower pair, made the same way from the
-specification and the changed plan, with the reviewer's own rebuilt circuit. Each row gives the
+specification and the changed plan, with the reviewer's own rebuilt circuit. The rows marked D come
+from a review on paper of the changed search sequence (a DAC warm-up before every sample, 16-cycle
+samples after the first step of a search, and the divider enabled one cycle before the ring), given
+the specification and the changed plan only. Each row gives the
 failing case, how serious it was, what changed, and the test or run that now covers it. Runs are named by their sign-off row or bench; a row listed in ``signoff/pending`` is run and
 printed but not yet met.
 
@@ -97,8 +100,10 @@ printed but not yet met.
      - A burst after a long standby got a 16-cycle resample, too short to recharge fully leaked
        hold capacitors.
      - serious
-     - Every sample, in the search and on RESAMPLE, is 48 cycles. bias_dac has a start-up kick
-       that charges VBX_H from 0 V, and VBN_H and VBP_H charge from the DAC's copies.
+     - The first sample of a search and every resample are 48 cycles, and the later samples of a
+       search 16. Each sample follows 8 cycles in which the DAC is on alone
+       (doc/notes/failure_short_sample.md). bias_dac has a start-up kick that charges VBX_H from
+       0 V, and VBN_H and VBP_H charge from the DAC's copies.
      - ``leaked_hold_shift`` and ``leaked_hold_swing``: the system bench pulls all three held
        nodes to VSS after its first pulse, issues one RESAMPLE through the logic and measures the
        next pulse, at every corner.
@@ -219,3 +224,37 @@ printed but not yet met.
      - Kept, since its drain capacitance sits on every ring node; start is judged on the extracted
        core.
      - ``start`` at codes 0 and 63 at every corner, extracted.
+   * - D1
+     - The count runs with BIAS_EN low, so IREF and the DAC are off. If cml_div2 took its bias from
+       IREF, every count would be zero and the search would end at code 63.
+     - serious
+     - None needed: cml_div2 has its own resistor reference, switched by DIV_EN
+       (doc/notes/cml_div2.md), so it never loads IREF or the held bias.
+     - ``divider`` and ``system`` at every corner, both with BIAS_EN low during the count.
+   * - D2
+     - A RESAMPLE during the power-up search lets READY rise after the search and fall again while
+       the request is served, and a host may pulse in between.
+     - moderate
+     - None needed: READY is the search's READY masked by the pending request, so it stays low until
+       the request is served. The RTL test now issues a RESAMPLE mid-search and requires exactly
+       one rise of READY.
+     - ``make test`` (tests/rtl/search_tb.sv).
+   * - D3
+     - After a long standby READY stays high until the request has passed its synchroniser.
+     - minor
+     - None needed: the pending request clears READY asynchronously, with the clock stopped.
+     - ``make test``: READY must be low 1 ns after RESAMPLE.
+   * - D4
+     - Power-up with RESAMPLE low: if only RESAMPLE set the clock gate's enable, the search would
+       never start.
+     - moderate
+     - None needed: RESET_N low also sets the enable asynchronously.
+     - ``make test``: every search there starts from a reset with RESAMPLE low.
+   * - D5
+     - A resample after the hold leaked to 0 V may end short at the slow corners, by 0.2 to 0.33% of
+       frequency on paper.
+     - moderate
+     - Measured instead: after the 8-cycle warm-up and the 48-cycle resample from fully leaked hold,
+       the pulse differs from the one after the search by 0.036% at ss_cold
+       (doc/notes/failure_short_sample.md).
+     - ``leaked_hold_shift`` at every corner.

@@ -91,7 +91,7 @@ def deck(header, netlist):
         "Cloadp outp 0 100f",
         "Cloadn outn 0 100f",
         ".option trtol=1",
-        f".tran 10p {stop:.0f}n 0 10n",
+        f".tran 10p {stop:.0f}n 0 20n",
         ".save v(on) v(outp) v(outn)",
         ".control",
         "set num_threads=1",

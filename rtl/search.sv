@@ -1,7 +1,10 @@
 // Frequency search and bias sequencer of the pulser, one clock domain.
 // Each step samples the bias at a trial code, runs the ring on the held bias for WINDOW
 // cycles while the static divider counts, and reads the count a few cycles after the gate
-// closes. Six binary steps from bit 5 down bracket TARGET; the nearer of the two bracketing
+// closes. The DAC is switched on 8 cycles before the sample switches close, so that its
+// outputs have settled and do not pull the held bias down. The first sample of a search and
+// every resample last 48 cycles, so that fully leaked hold capacitors recharge; the later
+// samples of a search start from a held bias a few codes away and last 16. Six binary steps from bit 5 down bracket TARGET; the nearer of the two bracketing
 // codes is kept, the bias is sampled again at it, and READY rises. RESAMPLE requests that
 // arrive later (or while busy) sample the bias again at the held code.
 `timescale 1ns/1ps
@@ -26,11 +29,14 @@ module search (
     output logic        busy
 );
 
-    localparam int SAMPLE_CYCLES = 48;
+    localparam int WARMUP_CYCLES = 8;
+    localparam int LONG_SAMPLE_CYCLES = 48;
+    localparam int SHORT_SAMPLE_CYCLES = 16;
     localparam int READ_DELAY = 4;
 
-    typedef enum logic [2:0] {
+    typedef enum logic [3:0] {
         IDLE,
+        WARMUP,
         SAMPLING,
         RELEASE,
         BIAS_OFF,
@@ -42,6 +48,7 @@ module search (
 
     state_t      state;
     logic        measuring;
+    logic        long_sample;
     logic        zero_pass;
     logic [2:0]  bit_index;
     logic [5:0]  trial;
@@ -114,8 +121,9 @@ module search (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state      <= SAMPLING;
+            state      <= WARMUP;
             measuring  <= 1'b1;
+            long_sample <= 1'b1;
             zero_pass  <= 1'b0;
             bit_index  <= 3'd5;
             trial      <= 6'b100000;
@@ -136,20 +144,32 @@ module search (
                         taken     <= 1'b1;
                         ready     <= 1'b0;
                         measuring <= 1'b0;
+                        long_sample <= 1'b1;
                         cycles    <= '0;
-                        state     <= SAMPLING;
+                        state     <= WARMUP;
+                    end
+                end
+
+                WARMUP: begin
+                    cycles <= cycles + 8'd1;
+                    if (cycles == WARMUP_CYCLES - 1) begin
+                        cycles <= '0;
+                        state  <= SAMPLING;
                     end
                 end
 
                 SAMPLING: begin
                     cycles <= cycles + 8'd1;
-                    if (cycles == SAMPLE_CYCLES - 1) begin
+                    if (cycles == (long_sample ? LONG_SAMPLE_CYCLES : SHORT_SAMPLE_CYCLES) - 1) begin
                         cycles <= '0;
                         state  <= RELEASE;
                     end
                 end
 
-                RELEASE: state <= BIAS_OFF;
+                RELEASE: begin
+                    long_sample <= 1'b0;
+                    state       <= BIAS_OFF;
+                end
 
                 BIAS_OFF: begin
                     if (measuring) begin
@@ -177,7 +197,7 @@ module search (
                 end
 
                 DECIDE: begin
-                    state <= SAMPLING;
+                    state <= WARMUP;
                     if (zero_pass) begin
                         low_count <= count;
                         state     <= CHOOSE;
@@ -208,7 +228,7 @@ module search (
                     range_err <= chosen_range_err;
                     measuring <= 1'b0;
                     zero_pass <= 1'b0;
-                    state     <= SAMPLING;
+                    state     <= WARMUP;
                 end
 
                 default: state <= IDLE;
@@ -219,7 +239,7 @@ module search (
     assign busy = (state != IDLE);
 
     always_comb begin
-        bias_en = (state == SAMPLING) || (state == RELEASE);
+        bias_en = (state == WARMUP) || (state == SAMPLING) || (state == RELEASE);
         sample  = (state == SAMPLING);
         div_rst = !(state == COUNTING || state == SETTLE || state == DECIDE);
     end
@@ -228,11 +248,12 @@ module search (
 
     // Ring and window on the falling edge, so the gate opens half a cycle after the divider
     // reset is released and RUN, DIV_EN and CNT_EN drop together when the window closes.
-    // The divider is enabled two cycles early, because its own bias needs about 6 ns to settle.
+    // The divider is enabled one cycle early, because its own bias needs about 6 ns to settle.
+    // It free-runs until the ring starts, so it is not enabled any earlier.
     logic window_open;
     logic divider_on;
     assign window_open = (state == COUNTING);
-    assign divider_on = measuring && (state == RELEASE || state == BIAS_OFF || state == COUNTING);
+    assign divider_on = measuring && (state == BIAS_OFF || state == COUNTING);
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin

@@ -94,7 +94,7 @@ The project needs these tools on the PATH: `signoff` (the sign-off command of th
 
 ## Operation
 
-At power-up the search tries codes from bit 5 down. Each step samples the bias at the trial code for 48 REFCLK cycles, opens the sample switches, turns the DAC and IREF off, and runs the ring on the held bias for WINDOW cycles while the static counter counts divide-by-two edges. RUN, DIV_EN and CNT_EN fall on the same REFCLK edge, so the count is frozen, and it is read four cycles later as 128 times the falling edges of Q[6] plus Q[6:0]. A count at or below TARGET keeps the trial bit. After six steps the nearer of the two bracketing codes is kept, the bias is sampled again at it, and READY rises. A RESAMPLE pulls READY low at once, even with the clock stopped, and samples the bias again at the held code; one that arrives while busy is served afterwards.
+At power-up the search tries codes from bit 5 down. Each step turns the DAC on for 8 REFCLK cycles, samples the bias at the trial code (48 cycles on the first step, 16 after), opens the sample switches, turns the DAC and IREF off, and runs the ring on the held bias for WINDOW cycles while the static counter counts divide-by-two edges. The divider is enabled one cycle before the ring. RUN, DIV_EN and CNT_EN fall on the same REFCLK edge, so the count is frozen, and it is read four cycles later as 128 times the falling edges of Q[6] plus Q[6:0]. A count at or below TARGET keeps the trial bit. After six steps the nearer of the two bracketing codes is kept, the bias is sampled again at it, and READY rises. A RESAMPLE pulls READY low at once, even with the clock stopped, and samples the bias again at the held code for 48 cycles, so that hold capacitors that leaked during a long standby recharge; one that arrives while busy is served afterwards.
 
 A pulse is ON high on the held bias. TAIL_EN turns every tail on two gates after ON, GATE releases the first stage about two stage delays later, OUT_EN steers the output buffer's quad from its dump pair to the data connection, and XOR_EN turns the buffer's tail on just before the first ring transition. The ring drives only the buffer's lower pair, so it sees the same load in a pulse and in a count. While ON is low and the ring runs for a count, the buffer's current flows through the dump pair into loads of its own, and the outputs sit at VDD, so the output stays quiet during a search.
 
