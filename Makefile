@@ -41,14 +41,18 @@ build/synth/standby_state.txt: build/synth/pulser_logic.spice benches/standby_st
 build/synth/standby_ic.spice: build/synth/standby_state.txt scripts/standby_ic.py
 	$(PYTHON) scripts/standby_ic.py build/synth/pulser_logic_flops.txt $< $@
 
-# drawn oscillator core
-layout: build/layout/osc_core.gds
+# drawn oscillator core, and its extraction with the parallel fingers merged for the pulser's benches
+layout: build/layout/osc_core.gds build/layout/osc_core_merged.spice
 
 build/layout/osc_core.gds: layout/osc_core.tcl
 	@mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > build/layout/magic.log 2>&1 </dev/null
 	@test -s $@ || { tail -5 build/layout/magic.log; exit 1; }
+
+build/layout/osc_core_merged.spice: build/layout/osc_core.gds scripts/merge_fingers.py
+	signoff extract signoff/osc_core.toml osc_core
+	$(PYTHON) scripts/merge_fingers.py build/extracted/osc_core.spice > $@
 
 doc/img/osc_core_layout.png: build/layout/osc_core.gds scripts/layout_png.py
 	QT_QPA_PLATFORM=offscreen klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@
