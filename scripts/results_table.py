@@ -44,7 +44,7 @@ def main():
         "# Results",
         "",
         f"Written by scripts/results_table.py from the values of `signoff run signoff/pulser.toml` of {stamp}.",
-        "Every bench runs on the extracted osc_core (capacitance only) with the other blocks on their schematics. The drawn osc_core is also signed off on its own (signoff/osc_core.toml). Rows without a value have no bench yet.",
+        "Every bench runs on the extracted osc_core (Magic, capacitance only, with identical fingers merged into multiplied devices) and the other blocks on their schematics. The drawn osc_core is also signed off on its own (signoff/osc_core.toml). Rows without a value have no bench yet.",
         "",
         "| Row | Figure | Limit | Worst | Where | Typical |",
         "|---|---|---|---|---|---|",
