@@ -255,6 +255,7 @@ printed but not yet met.
        frequency on paper.
      - moderate
      - Measured instead: after the 8-cycle warm-up and the 48-cycle resample from fully leaked hold,
-       the pulse differs from the one after the search by 0.036% at ss_cold
+       the pulse differs from the one after the search by at most 0.052% (ss_cold, in the CI run
+       of 8a77f60), so the 48-cycle resample recovers fully leaked hold
        (doc/notes/failure_short_sample.md).
      - ``leaked_hold_shift`` at every corner.

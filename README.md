@@ -19,27 +19,27 @@ The pulser is the pulse oscillator of an impulse-radio UWB transmitter for a wea
 
 ## Results
 
-All figures come from one run of `make signoff` on 2026-12-22 at 06:20 (`signoff run` on signoff/osc_core.toml and signoff/pulser.toml). Every bench runs on the extracted osc_core (Magic, capacitance only) with the other blocks on their SPICE netlists, at five corners and with eight mismatch samples at tt. doc/results.md lists every row and doc/datasheet.md gives them by corner. signoff/pending gives the reason for each row that is not met.
+All figures come from the CI run (`bash .ci/run`, `signoff run` on signoff/osc_core.toml and signoff/pulser.toml) on a clean clone of commit 8a77f60 on 2026-12-22, started at 16:04. Every bench runs on the extracted osc_core (Magic, capacitance only, with identical fingers merged into multiplied devices) and the other blocks on their SPICE netlists, at five corners and with eight mismatch samples at tt. doc/results.md lists every row and doc/datasheet.md gives them by corner. signoff/pending gives the reason for each row that is not met.
 
 | Figure | Limit | Typical (tt) | Worst over the corners | Status |
 |---|---|---|---|---|
-| Frequency error after a 32 ns search, whole circuit | 5% | 1.60% (code 40) | 2.65% at ff_cold | met |
+| Frequency error after a 32 ns search, whole circuit | 5% | 1.63% (code 40) | 2.00% at ss_cold | met |
 | Output during the search (ON low) | 40 mV | 2.4 mV | 2.5 mV at ss_hot | met |
-| Pulse after a resample from fully leaked hold, change and swing | 0.5%, 0.8 Vpp | 0.039%, 1.62 Vpp | 0.039% at tt, 1.31 Vpp at ss_hot | met |
-| Frequency at code 0 | at most 3320 MHz | 2772 MHz | 3024 MHz at ff_hot | met |
-| Frequency at code 63 | at least 3670 MHz | 3813 MHz | 3813 MHz at tt, 3698 MHz in mismatch | met |
-| Largest step per code | 1.5% | 0.64% | 0.78% at ss_hot, 0.83% in mismatch | met |
-| Smallest step per code | above 0 | 0.41% | 0.32% at ff_cold, 0.26% in mismatch | met |
+| Pulse after a resample from fully leaked hold, change and swing | 0.5%, 0.8 Vpp | 0.001%, 1.62 Vpp | 0.052% at ss_cold, 1.32 Vpp at ss_hot | met |
+| Frequency at code 0 | at most 3320 MHz | 2772 MHz | 3022 MHz at ff_hot | met |
+| Frequency at code 63 | at least 3670 MHz | 3813 MHz | 3813 MHz at tt, 3692 MHz in mismatch | met |
+| Largest step per code | 1.5% | 0.64% | 0.98% at ss_cold, 0.76% in mismatch | met |
+| Smallest step per code | above 0 | 0.41% | 0.22% at ss_cold, 0.32% in mismatch | met |
 | ON edge to 80% amplitude, codes 0 and 63 | 0.5 ns | 0.62, 0.52 ns | 0.73 ns at ss_cold code 63 | open |
 | Release to below 10%, static level included | 0.5 ns | 0.38, 0.37 ns | 0.49 ns at ss_cold code 63 | met |
-| Differential swing into 100 fF per side | 0.8 Vpp | 1.82, 1.51 Vpp | 0.94 Vpp at ss_hot code 63 | met |
-| Correlation of the DATA 0 and DATA 1 pulses | -0.9 | -0.999, -0.998 | -0.992 at ss_hot | met |
+| Differential swing into 100 fF per side | 0.8 Vpp | 1.84, 1.51 Vpp | 0.94 Vpp at ss_hot code 63 | met |
+| Correlation of the DATA 0 and DATA 1 pulses | -0.9 | -0.999, -0.998 | -0.991 at ss_hot | met |
 | Energy of a 3 ns pulse with wake-up | 100 pJ | 48.6, 56.0 pJ | tt only | met |
-| Standby power, logic and held bias (ff_hot) | 5 uW | | 4.36 uW | met |
-| Divider count against the ring's period, 32 ns | 1.5 counts | 1.59, 0.93 | 1.59 at tt code 0 | open |
+| Standby power, logic and held bias (ff_hot) | 5 uW | | 4.37 uW | met |
+| Divider count against the ring's period, 32 ns | 1.5 counts | 1.57, 0.89 | 1.57 at tt code 0 | open |
 | osc_core drawn: DRC, LVS, swing on the extracted core | 0 errors, match, 0.8 Vpp | 1.84 Vpp | 1.44 Vpp at ff_hot | met |
 
-Start misses on the extracted core: about 0.2 ns pass from ON to GATE and another 0.3 ns from GATE to 80% of the output (doc/notes/failure_start_extracted.md). The 2 us search on the model, the model's agreement, the logic bench and the flow are not built yet. signoff/pending lists all of them.
+Start misses on the extracted core: about 0.2 ns pass from ON to GATE and another 0.3 ns from GATE to 80% of the output (doc/notes/failure_start_extracted.md). The 2 us search on the model, the model's agreement, the logic bench and the flow are not built yet. signoff/pending lists all of them, and the supply crossings that were run outside CI are in doc/notes/crossings.md.
 
 ![Frequency against code](doc/img/tuning.png)
 
@@ -51,17 +51,23 @@ The drawn core is 121.2 x 52.0 um (6305 um2), drawn by layout/osc_core.tcl from 
 
 ### CPU time of the sign-off
 
-Each figure is the wall time of each run in the same `make signoff` run on 8 cores, one ngspice thread per run, eight runs at a time (run folders under build/signoff). The whole run took 14,288 core-seconds (14,205 s user and 83 s system) and 36.7 minutes. That is over the 12,000 core-seconds that a 2-core machine can spend within CI's 120 minutes: on 2 cores it would take about 120 minutes, and signoff/pending lists it. The extracted core puts one device in the simulation for every finger (446 in all), which roughly doubled the cost of every bench that runs the ring.
+Each figure is the wall time of each run in the same CI run on 8 cores, one ngspice thread per run and eight runs at a time, taken from the first to the last file that the run wrote in its folder under build/signoff. The whole CI run took 13,676 core-seconds (13,579 s user and 97 s system, setup and builds included) and 37.6 minutes. That is still over the 12,000 core-seconds that a 2-core machine can spend within CI's 120 minutes, and signoff/pending lists it.
 
 | Bench | Runs | CPU per run (s) | CPU in all (s) |
 |---|---|---|---|
-| tuning (all 64 codes on held bias) | 13 | 389 | 5061 |
-| system (32 ns search, a pulse, a resample from leaked hold, a second pulse) | 5 | 1219 | 6093 |
-| standby (ff_hot, logic as mapped kit cells) | 1 | 1181 | 1181 |
-| divider | 10 | 128 | 1280 |
-| pulse | 26 | 17 | 442 |
-| planted fault (correlation at every corner, layout rebuilt) | 10 | | about 200 |
+| tuning (all 64 codes on held bias) | 13 | 406 | 5273 |
+| system (32 ns search, a pulse, a resample from leaked hold, a second pulse) | 5 | 1116 | 5581 |
+| standby (ff_hot, logic as mapped kit cells) | 1 | 709 | 709 |
+| divider | 10 | 111 | 1106 |
+| pulse | 26 | 22 | 563 |
+| planted fault (correlation at every corner, layout rebuilt) | 10 | 17 | about 170 |
 | osc_core.toml (DRC, LVS, extraction, swing at five corners, layout fault) | | | about 100 |
+
+What brought it down, in the order it was done:
+- The search samples for 48 cycles only on its first step and 16 after, each after 8 cycles of DAC warm-up, and enables the divider one cycle before the ring instead of two (the /2 free-runs until the ring starts and costs as many time steps as the ring). The system bench now runs 5.56 us instead of 7.6 us (doc/notes/failure_short_sample.md).
+- The tuning bench may step 20 ns when idle (10 ns before). At tt the frequencies stay within 0.04% of the 10 ns run.
+- The standby bench may step 1 ns between REFCLK edges (50 ps before). Its power is unchanged to three digits.
+- The pulser benches run on the extraction with identical fingers merged into multiplied devices, 120 in place of 444 (doc/notes/osc_core_layout.md).
 
 ## Using it
 
