@@ -14,7 +14,7 @@ The input, forcing and steering pairs are in ABBA order, and the ten loads of ea
 
 The wiring capacitance of each ring net is the sum of the C lines on it in the extracted layout (`signoff extract signoff/osc_core.toml osc_core`, build/extracted/osc_core.spice). The first layout had straps and tracks the full width of each row, metal1 on every contact and one metal4 track a net at 0.8 um pitch. The second was the compacted routing of the earlier core, and the present one carries the lighter ring.
 
-Magic writes each finger as its own transistor, 444 in all, and the pulser benches simulate the core many times over. `make layout` therefore also writes build/layout/osc_core_merged.spice, in which scripts/merge_fingers.py joins the fingers that are exactly alike (same nets in either orientation, same size and same junctions) into one kit device with m and mult set to their count. That leaves 120 devices and every capacitor as extracted. signoff/pulser.toml names this netlist as the core's extraction, and signoff/osc_core.toml keeps Magic's own. At tt the tuning bench gives the same frequencies within 0.04% at every code and the pulse bench the same figures within 1%, against the per-finger netlist (doc/notes/failure_nf_merge.md). At ss_cold one code (12) reads 0.33% lower than with the per-finger netlist, with the idle step at 10 ns or 20 ns alike, while the codes around it agree within 0.1%, so that corner's largest step reads 0.98% in place of 0.68% and its smallest 0.22% in place of 0.42%. The difference appears in the first nanoseconds after ON, where the two netlists take different time steps.
+Magic writes each finger as its own transistor, 444 in all, and the pulser benches simulate the core many times over. `make layout` therefore also writes build/layout/osc_core_merged.spice, in which scripts/merge_fingers.py joins the fingers that are exactly alike (same nets in either orientation, same size and same junctions) into one kit device with m and mult set to their count. That leaves 120 devices and every capacitor as extracted. signoff/pulser.toml names this netlist as the core's extraction, and signoff/osc_core.toml keeps Magic's own. At tt the tuning bench gives the same frequencies within 0.04% at every code and the pulse bench the same figures within 1%, against the per-finger netlist (doc/notes/failure_nf_merge.md). At ss_cold one code (12) reads 0.33% lower than with the per-finger netlist, with the idle step at 10 ns or 20 ns alike, while the codes around it agree within 0.1%, so that corner's largest step reads 0.98% in place of 0.68% and its smallest 0.22% in place of 0.42%. Its cause was not found in this run.
 
 | Net | First layout (fF) | Second (fF) | Present (fF) |
 |---|---|---|---|
