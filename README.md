@@ -51,7 +51,7 @@ The drawn core is 121.2 x 52.0 um (6305 um2), drawn by layout/osc_core.tcl from 
 
 ### CPU time of the sign-off
 
-Each figure is the wall time of each run in the same CI run on 8 cores, one ngspice thread per run and eight runs at a time, taken from the first to the last file that the run wrote in its folder under build/signoff. The whole CI run took 13,676 core-seconds (13,579 s user and 97 s system, setup and builds included) and 37.6 minutes. That is still over the 12,000 core-seconds that a 2-core machine can spend within CI's 120 minutes, and signoff/pending lists it.
+Each figure is the wall time of each run in the same CI run on 8 cores, one ngspice thread per run and eight runs at a time, taken from the first to the last file that the run wrote in its folder under build/signoff. The whole CI run took 13,676 core-seconds (13,579 s user and 97 s system, setup and builds included) and 37.6 minutes. A second CI run on a clean clone of 216832e, whose changes after 8a77f60 were documents only, gave every figure the same and took 14,869 core-seconds and 41.6 minutes, so the machine's own spread is about 9%. Both are over the 12,000 core-seconds that a 2-core machine can spend within CI's 120 minutes, and signoff/pending lists it.
 
 | Bench | Runs | CPU per run (s) | CPU in all (s) |
 |---|---|---|---|
