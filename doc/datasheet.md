@@ -32,7 +32,7 @@ All values are from the CI run on a clean clone of commit 8a77f60 on 2026-12-22 
 | Divider count error, code 0 / 63 (counts) | 1.57 / 0.89 | 0.37 / 0.03 | 0.19 / 1.13 | 1.46 / 0.86 | 0.99 / 0.94 |
 | Pulse after a resample from leaked hold (Vpp) | 1.62 | 1.57 | 1.32 | 1.57 | 1.41 |
 
-At tt a 3 ns pulse with its wake-up takes 48.6 pJ at code 0 and 56.0 pJ at code 63, from the ON edge to 1 ns after release. The ring draws 16 times the DAC current in each of its three tails (1.5 to 2.2 mA), and the output, tap and dummy buffers 4.8 mA together. A bias sample draws roughly 0.7 to 0.95 mA, mostly the four copies of the DAC current and the 100 uA buffer bias (added up from the branch currents, not measured in this run), for 8 REFCLK cycles of DAC warm-up and then 48 cycles on a resample or 16 within a search. The standby power at ff_hot, with REFCLK running, the logic idle as mapped kit cells and the bias held, is 4.37 uW. A search with WINDOW = 2 takes 4.2 us from the release of RESET_N to READY. In mismatch at tt (eight samples) code 0 lies between 2674 and 2974 MHz and code 63 between 3692 and 4076 MHz, and the largest step is 0.76%.
+At tt a 3 ns pulse with its wake-up takes 48.6 pJ at code 0 and 56.0 pJ at code 63, from the ON edge to 1 ns after release. The ring draws 16 times the DAC current in each of its three tails (1.5 to 2.2 mA), and the output, tap and dummy buffers 4.8 mA together. A bias sample draws roughly 0.7 to 0.95 mA, mostly the four copies of the DAC current and the 100 uA buffer bias (added up from the branch currents, not measured in this run), for 8 REFCLK cycles of DAC warm-up and then 48 cycles on a resample or 16 within a search. The standby power at ff_hot, with REFCLK running, the logic idle as mapped kit cells and the bias held, is 4.37 uW. A search with WINDOW = 2 takes 4.14 us from the release of RESET_N to READY (system bench, the same at every corner). In mismatch at tt (eight samples) code 0 lies between 2674 and 2974 MHz and code 63 between 3692 and 4076 MHz, and the largest step is 0.76%.
 
 ## Curves
 
