@@ -4,14 +4,21 @@ KIT_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 RTL = rtl/search.sv rtl/pulser_logic.sv
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup logic layout test tt signoff check clean sweeps crossings
+.PHONY: all setup logic model layout test tt signoff check clean sweeps crossings
 
 all: logic
 
 setup:
 	bash scripts/setup.sh
 
-logic: build/pulser_logic.vvp build/synth/pulser_logic.spice build/synth/standby_ic.spice
+logic: model build/pulser_logic.vvp build/synth/pulser_logic.spice build/synth/standby_ic.spice
+
+# behavioural model of pulser_analog, loaded by every simulation of signoff/pulser.toml
+model: build/model/pulser.osdi
+
+build/model/pulser.osdi: model/pulser.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 build/pulser_logic.vvp: $(RTL)
 	@mkdir -p build
@@ -58,7 +65,7 @@ doc/img/osc_core_layout.png: build/layout/osc_core.gds scripts/layout_png.py
 	QT_QPA_PLATFORM=offscreen klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@
 
 # measurement code and the logic's own test
-test: build/search_tb.vvp
+test: model build/search_tb.vvp
 	$(PYTHON) -m pytest -q tests
 	vvp -n build/search_tb.vvp | tee build/search_tb.log
 	grep -q '^failures = 0$$' build/search_tb.log

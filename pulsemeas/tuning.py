@@ -1,29 +1,41 @@
-"""Tuning bench: frequency at every code, each on bias held for 1 us, in one transient run."""
+"""Tuning bench: frequency at every code, each on bias held for 1 us, in one transient run, and the fitted model's
+frequency at every code against it."""
 
 import os
-import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from pulsemeas import model
+from pulsemeas.circuit import DRIVEN, held_bias_pulser
 from pulsemeas.waveform import MeasureError, column, edge_time, figure_line, frequency, read_table
 
 CODES = 64
-SLOT_NS = 1800.0
-SAMPLE_START_NS = 10.0
-SAMPLE_END_NS = 778.0
-BIAS_END_NS = 794.0
-ON_START_NS = 1778.0
-ON_NS = 3.0
 SETTLE_NS = 1.0
 EDGE_NS = 0.05
+ON_NS = 3.0
 
-ROOT = Path(__file__).resolve().parent.parent
+
+@dataclass(frozen=True)
+class Slots:
+    """Times (ns) within the slot of each code: sample, hold, then a 3 ns pulse."""
+
+    length: float
+    sample_start: float
+    sample_end: float
+    bias_end: float
+    on_start: float
+
+    def start(self, code):
+        return code * self.length
 
 
-def slot_start(code):
-    return code * SLOT_NS
+# transistors: 48 cycles of 16 ns sampling and 1 us of hold
+TRANSISTOR = Slots(1800.0, 10.0, 778.0, 794.0, 1778.0)
+# the model's hold settles in 10 ns and does not leak
+MODEL = Slots(250.0, 10.0, 200.0, 216.0, 230.0)
 
 
 def pwl(points):
@@ -40,56 +52,31 @@ def pulse_points(edges):
     return points
 
 
-def code_edges(bit):
+def code_edges(bit, slots=TRANSISTOR):
     # staggered, since coincident PWL breakpoints can stall the time step
-    return [(slot_start(code) + 2.0 + 0.3 * bit, (code >> bit) & 1) for code in range(CODES)]
+    return [(slots.start(code) + 2.0 + 0.3 * bit, (code >> bit) & 1) for code in range(CODES)]
 
 
-def control_edges(start_ns, end_ns):
+def control_edges(start_ns, end_ns, slots=TRANSISTOR):
     edges = []
     for code in range(CODES):
-        edges += [(slot_start(code) + start_ns, 1), (slot_start(code) + end_ns, 0)]
+        edges += [(slots.start(code) + start_ns, 1), (slots.start(code) + end_ns, 0)]
     return edges
 
 
-def deck(header, netlist):
-    sources = [f"Vc{bit} c{bit}_src 0 {pwl(pulse_points(code_edges(bit)))}" for bit in range(6)]
-    sources += [
-        f"Vbias bias_src 0 {pwl(pulse_points(control_edges(SAMPLE_START_NS, BIAS_END_NS)))}",
-        f"Vsample sample_src 0 {pwl(pulse_points(control_edges(SAMPLE_START_NS, SAMPLE_END_NS)))}",
-        f"Von on_src 0 {pwl(pulse_points(control_edges(ON_START_NS, ON_START_NS + ON_NS)))}",
+def sources(slots, nodes):
+    """PWL sources of the code bits, BIAS_EN, SAMPLE and ON onto the given nodes."""
+    lines = [f"Vc{bit} {nodes[f'c{bit}']} 0 {pwl(pulse_points(code_edges(bit, slots)))}" for bit in range(6)]
+    return lines + [
+        f"Vbias {nodes['bias']} 0 {pwl(pulse_points(control_edges(slots.sample_start, slots.bias_end, slots)))}",
+        f"Vsample {nodes['sample']} 0 {pwl(pulse_points(control_edges(slots.sample_start, slots.sample_end, slots)))}",
+        f"Von {nodes['on']} 0 {pwl(pulse_points(control_edges(slots.on_start, slots.on_start + ON_NS, slots)))}",
     ]
-    drivers = []
-    for name, pin in [*((f"c{bit}", f"code{bit}") for bit in range(6)), ("bias", "bias_en"), ("sample", "sample"), ("on", "on")]:
-        drivers += [f"R{name} {name}_src {name}_in 50", f"xd{name} {name}_in {pin} vdrv 0 bench_drive"]
-    stop = CODES * SLOT_NS
-    return "\n".join([
-        "* tuning: frequency at every code on held bias",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {ROOT}/benches/bench_lib.spice",
-        "VDD vdd 0 {vdd}",
-        "VREF vref 0 {vdd}",
-        "VDRV vdrv 0 {vdd}",
-        "xiref iref vdd vref 0 bench_iref",
-        *sources,
-        "Vzero zero_src 0 0",
-        "Vone one_src 0 {vdd}",
-        "Rzero zero_src zero_in 50",
-        "Rone one_src one_in 50",
-        "xdzero zero_in low vdrv 0 bench_drive",
-        "xdone one_in high vdrv 0 bench_drive",
-        *drivers,
-        # the pulser without its static counter, which is off here and cost most of the run; the
-        # divide-by-two stays as the tap's load
-        "xdac iref bias_en code0 code1 code2 code3 code4 code5 vbp vbn vbx vdd 0 bias_dac",
-        "xhold vbp vbn vbx sample tail_enb vbp_h vbn_h vbx_h vdd 0 bias_hold",
-        "xseq on low tail_en tail_enb gate gateb xor_en out_en vdd 0 pulse_seq",
-        "xcore outp outn tapp tapn low gate gateb xor_en tail_en out_en vbn_h vbp_h vbx_h vdd 0 osc_core",
-        "xdiv tapp tapn low div_out vdd 0 cml_div2",
-        "Cdiv_out div_out 0 8f",
-        "Cloadp outp 0 100f",
-        "Cloadn outn 0 100f",
+
+
+def analysis(slots, data):
+    stop = CODES * slots.length
+    return [
         ".option trtol=1",
         f".tran 10p {stop:.0f}n 0 20n",
         ".save v(on) v(outp) v(outn)",
@@ -99,24 +86,49 @@ def deck(header, netlist):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=9",
-        "wrdata tuning.txt v(on) v(outp,outn)",
+        f"wrdata {data} v(on) v(outp,outn)",
         ".endc",
         ".end",
         "",
+    ]
+
+
+def deck(header, netlist):
+    driven = sources(TRANSISTOR, {name: f"{name}_src" for name, _ in DRIVEN})
+    return "\n".join([
+        "* tuning: frequency at every code on held bias",
+        *held_bias_pulser(header, netlist, driven),
+        *analysis(TRANSISTOR, "tuning.txt"),
     ])
 
 
-def code_frequencies(table, vdd):
+def model_deck(header, parameters):
+    """The same codes on the fitted model, its pins driven directly."""
+    driven = sources(MODEL, {**{f"c{bit}": f"code{bit}" for bit in range(6)}, "bias": "bias_en", "sample": "sample", "on": "on"})
+    nodes = ["vdd", "0", "iref", "on", "0", "bias_en", "sample", "0", "0", "vdd", "0",
+             *(f"code{bit}" for bit in range(6)), "outp", "outn", *(f"q{bit}" for bit in range(7))]
+    return "\n".join([
+        "* tuning on the model: frequency at every code on held bias",
+        f".include {header}",
+        "VDD vdd 0 {vdd}",
+        "Rref vdd iref 50k",
+        *driven,
+        model.instance("pulser", nodes, parameters),
+        *analysis(MODEL, "tuning_model.txt"),
+    ])
+
+
+def code_frequencies(table, vdd, slots=TRANSISTOR):
     """Frequency of each code's pulse, from the zero crossings between 1 ns after ON and release."""
     time = column(table, "time")
     on = column(table, "v(on)")
     differential = column(table, "v(outp,outn)")
     found = []
     for code in range(CODES):
-        begin = slot_start(code) * 1e-9
+        begin = slots.start(code) * 1e-9
         on_edge = edge_time(time, on, vdd / 2, +1, begin)
         off_edge = edge_time(time, on, vdd / 2, -1, on_edge)
-        if on_edge > begin + SLOT_NS * 1e-9:
+        if on_edge > begin + slots.length * 1e-9:
             raise MeasureError(f"no ON pulse in the slot of code {code}")
         found.append(frequency(time, differential, on_edge + SETTLE_NS * 1e-9, off_edge))
     return np.array(found)
@@ -134,25 +146,34 @@ def tuning_figures(frequencies):
     }
 
 
+def model_error(modelled, measured):
+    """Worst |f_model / f_transistor - 1| over the codes, in percent."""
+    if len(modelled) != CODES or len(measured) != CODES:
+        raise MeasureError(f"{len(modelled)} model and {len(measured)} transistor frequencies where there are {CODES} codes")
+    return float(np.max(np.abs(np.asarray(modelled) / np.asarray(measured) - 1)) * 100)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    (folder / "tuning.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
-    with open(folder / "ngspice.out", "w") as screen:
-        done = subprocess.run(["ngspice", "-b", "tuning.sp", "-o", "ngspice.log"], cwd=folder, stdout=screen, stderr=subprocess.STDOUT)
-    log = (folder / "ngspice.log").read_text(errors="replace") if (folder / "ngspice.log").exists() else ""
-    if done.returncode != 0 or "Error" in log or "error:" in log.lower():
-        print(f"tuning: ngspice failed (exit {done.returncode}); see {folder}/ngspice.log", file=sys.stderr)
-        return 1
+    header = os.environ["SIGNOFF_HEADER"]
     try:
+        model.simulate(folder, "tuning", deck(header, os.environ["SIGNOFF_NETLIST"]))
         frequencies = code_frequencies(read_table(folder / "tuning.txt"), vdd)
+        figures = tuning_figures(frequencies)
+
+        parameters = model.fit(folder)
+        model.simulate(folder, "tuning_model", model_deck(header, parameters))
+        modelled = code_frequencies(read_table(folder / "tuning_model.txt"), vdd, MODEL)
+        figures["model_error_pct"] = model_error(modelled, frequencies)
+
         with open(folder / "tuning.csv", "w") as table:
-            table.write("code,frequency_mhz\n")
-            for code, value in enumerate(frequencies):
-                table.write(f"{code},{value / 1e6:.3f}\n")
-        for name, value in tuning_figures(frequencies).items():
+            table.write("code,frequency_mhz,model_mhz\n")
+            for code, (value, estimate) in enumerate(zip(frequencies, modelled)):
+                table.write(f"{code},{value / 1e6:.3f},{estimate / 1e6:.3f}\n")
+        for name, value in figures.items():
             print(figure_line(name, value))
-    except MeasureError as error:
+    except (model.SimulationError, MeasureError) as error:
         print(f"tuning: {error}", file=sys.stderr)
         return 1
     return 0

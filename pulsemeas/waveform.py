@@ -13,7 +13,7 @@ class MeasureError(Exception):
     """A figure that can't be taken from the data given."""
 
 
-def read_table(path):
+def read_table(path, scale="time"):
     """Columns of an ngspice `wrdata` file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
     if not path.is_file():
@@ -22,8 +22,8 @@ def read_table(path):
     if len(lines) < 3:
         raise MeasureError(f"{path}: fewer than two rows of data")
     names = [name.lower() for name in lines[0].split()]
-    if not names or names[0] != "time":
-        raise MeasureError(f"{path}: the header does not start with 'time': {lines[0][:60]}")
+    if not names or names[0] != scale:
+        raise MeasureError(f"{path}: the header does not start with '{scale}': {lines[0][:60]}")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
@@ -37,7 +37,7 @@ def read_table(path):
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: holds nan or inf")
     if np.any(np.diff(data[:, 0]) < 0):
-        raise MeasureError(f"{path}: time runs backwards")
+        raise MeasureError(f"{path}: {scale} runs backwards")
     return {name: data[:, index] for index, name in enumerate(names)}
 
 

@@ -42,13 +42,13 @@ def test_short_ladder_fails():
         tuning.tuning_figures(geometric()[:63])
 
 
-def slots(frequencies, missing=None):
+def slots(frequencies, missing=None, timing=tuning.TRANSISTOR):
     times, on, differential = [], [], []
     for code, value in enumerate(frequencies):
-        start = tuning.slot_start(code) * 1e-9
-        t = start + np.linspace(1776e-9, 1783e-9, 7001)
-        on_edge = start + tuning.ON_START_NS * 1e-9
+        start = timing.start(code) * 1e-9
+        on_edge = start + timing.on_start * 1e-9
         off_edge = on_edge + tuning.ON_NS * 1e-9
+        t = np.linspace(on_edge - 2e-9, on_edge + 5e-9, 7001)
         level = VDD * ((t > on_edge) & (t < off_edge)) * (code != missing)
         times.append(t)
         on.append(level)
@@ -73,4 +73,30 @@ def test_deck_sequences_every_code():
     # bit 5 rises once, in the slot of code 32, and falls never
     line = next(line for line in text.splitlines() if line.startswith("Vc5 "))
     rise = float(line.split()[5].rstrip("n"))
-    assert line.count("{vdd}") == 1 and tuning.slot_start(32) < rise < tuning.slot_start(32) + tuning.SAMPLE_START_NS
+    assert line.count("{vdd}") == 1 and tuning.TRANSISTOR.start(32) < rise < tuning.TRANSISTOR.start(32) + tuning.TRANSISTOR.sample_start
+
+
+def test_model_slots_are_measured_alike():
+    ladder = geometric()
+    found = tuning.code_frequencies(slots(ladder, timing=tuning.MODEL), VDD, tuning.MODEL)
+    assert found == pytest.approx(ladder, rel=2e-3)
+
+
+@pytest.mark.parametrize("factor", [1.004, 0.996])
+def test_model_error_takes_the_worst_code_either_way(factor):
+    measured = geometric()
+    modelled = measured * 1.001
+    modelled[17] = measured[17] * factor
+    assert tuning.model_error(modelled, measured) == pytest.approx(0.4, rel=1e-6)
+
+
+def test_model_error_of_a_short_model_sweep_fails():
+    with pytest.raises(MeasureError):
+        tuning.model_error(geometric()[:60], geometric())
+
+
+def test_model_deck_drives_the_model_pins():
+    nodes_line = next(line for line in tuning.model_deck("/header.spice", {"dac_offset": 95.0}).splitlines() if line.startswith("N"))
+    nodes = nodes_line.split()[1:-1]
+    assert nodes[3] == "on" and nodes[5:7] == ["bias_en", "sample"] and nodes[11:17] == [f"code{bit}" for bit in range(6)]
+    assert nodes[9] == "vdd"
