@@ -34,7 +34,7 @@ class Slots:
 
 # transistors: 48 cycles of 16 ns sampling and 1 us of hold
 TRANSISTOR = Slots(1800.0, 10.0, 778.0, 794.0, 1778.0)
-# the model's hold settles in 10 ns and does not leak
+# the model's hold settles to 1e-4 within a 190 ns sample and does not leak
 MODEL = Slots(250.0, 10.0, 200.0, 216.0, 230.0)
 
 
