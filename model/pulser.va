@@ -58,7 +58,7 @@ module pulser_model(VDD, VSS, IREF, ON, DATA, BIAS_EN, SAMPLE, RUN, DIV_EN, DIV_
     real bit0, bit1, bit2, bit3, bit4, bit5;
     real enabled, sampling, on, run, divider, counting, reset, sign;
     real current, biased, ratio, low, high, frequency, amplitude;
-    real ringing, ring, delay, swing, carrier;
+    real ringing, ring, lag_time, swing, carrier;
 
     // tanh with its argument clamped; with plain tanh the operating point ended in nan node voltages
     analog function real limited_tanh;
@@ -96,7 +96,8 @@ module pulser_model(VDD, VSS, IREF, ON, DATA, BIAS_EN, SAMPLE, RUN, DIV_EN, DIV_
         half = supply / 2;
         width = input_width * supply;
         temperature = $temperature - `P_CELSIUS0;
-        // internal node equations are written in A per 1 mS
+        // Internal node equations are scaled by 1 mS, and the phase and count equations are written
+        // per ns, so that every term stays near 1 mA.
         unit = 1e-3;
 
         // inputs
@@ -138,9 +139,9 @@ module pulser_model(VDD, VSS, IREF, ON, DATA, BIAS_EN, SAMPLE, RUN, DIV_EN, DIV_
                     * (1 + amplitude_temperature * (temperature - temperature_center));
 
         // output envelope, two lags on ON
-        delay = envelope_fall + (envelope_rise - envelope_fall) * on;
-        I(lag) <+ unit * (delay * ddt(V(lag)) + V(lag) - on);
-        I(envelope) <+ unit * (delay * ddt(V(envelope)) + V(envelope) - V(lag));
+        lag_time = envelope_fall + (envelope_rise - envelope_fall) * on;
+        I(lag) <+ unit * (lag_time * ddt(V(lag)) + V(lag) - on);
+        I(envelope) <+ unit * (lag_time * ddt(V(envelope)) + V(envelope) - V(lag));
 
         // The ring keeps its phase until the envelope has died away, so the output's decay does not
         // chirp, and restarts from zero phase for the next pulse.
@@ -161,6 +162,7 @@ module pulser_model(VDD, VSS, IREF, ON, DATA, BIAS_EN, SAMPLE, RUN, DIV_EN, DIV_
         if (on > 1e-3 || V(envelope) > 1e-4)
             $bound_step(1 / (points_per_cycle * max(frequency, 1e9)));
 
+        // counter outputs
         V(Q0, VSS) <+ supply * count_bit(V(count), 2, count_sharpness);
         V(Q1, VSS) <+ supply * count_bit(V(count), 4, count_sharpness);
         V(Q2, VSS) <+ supply * count_bit(V(count), 8, count_sharpness);
