@@ -15,7 +15,8 @@ CYCLE_NS = 16.0
 RESET_END_NS = 40.5
 SETTLE = 1e-9
 
-# reset synchroniser, the first step's 48-cycle sample, six steps, a pass at code 0, the final sample
+# reset synchroniser, the first step with its 48-cycle sample, five more steps and a pass at code 0, the choice
+# and the final sample
 SEARCH_CYCLES = 3 + (8 + 48 + 2 + WINDOW + 5) + 6 * (8 + 16 + 2 + WINDOW + 5) + 1 + (8 + 16 + 2)
 # READY to ON, the pulse and its decay
 PULSE_NS = 40.0

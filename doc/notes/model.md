@@ -68,7 +68,7 @@ The supply and temperature terms are plain linear factors, since the benches run
 
 ## Model against the transistors
 
-Each row is one run of `signoff sim signoff/pulser.toml BENCH --corner CORNER --samples 0` on commit 27a37f1 (the extracted osc_core, the other blocks on their schematics). The model error is the worst |f_model / f_transistor - 1| over the 64 codes of the tuning bench, with the model fitted in the same run. The search error is against 3494.4 MHz, of the model's pulse after the search.
+Each row is one run of `signoff sim signoff/pulser.toml BENCH --corner CORNER --samples 0` on commit b50156e for the tuning, search and spectrum benches (the extracted osc_core, the other blocks on their schematics). The model error is the worst |f_model / f_transistor - 1| over the 64 codes of the tuning bench, with the model fitted in the same run. The search error is against 3494.4 MHz, of the model's pulse after the search.
 
 | Corner | Model error, worst code | Search code | Search error | -10 dB bandwidth (MHz) |
 |---|---|---|---|---|
@@ -78,16 +78,19 @@ Each row is one run of `signoff sim signoff/pulser.toml BENCH --corner CORNER --
 | ff_cold | 0.16% (code 50) | 37 | 0.17% | 514 |
 | ff_hot | 0.09% (code 6) | 30 | 0.08% | 513 |
 
-In eight mismatch samples at tt (`signoff sim signoff/pulser.toml search --samples 8`) the search kept codes 30 to 50, with errors from 0.006% to 0.22%. The transistor pulse at code 43 of the all-code fit run at tt has a -10 dB bandwidth of 524 MHz, against 514 MHz for the model at the same code.
+In eight mismatch samples at tt (`signoff sim signoff/pulser.toml search --corner tt --samples 8`) the search kept codes 30 to 50, with errors from 0.006% to 0.22%. Two mismatch samples of the tuning bench at tt (`--corner tt --samples 2`, commit 8d55484) gave a model error of 0.14% and 0.24%, so the fit deck draws the same devices as the tuning deck. The transistor pulse at code 43 of the all-code fit run at tt has a -10 dB bandwidth of 524 MHz, against 514 MHz for the model at the same code.
 
 ## CPU time
 
-Measured with /usr/bin/time around `signoff sim` on this machine, with other simulations running beside it.
+Measured with /usr/bin/time around `signoff sim` on commit b50156e, with up to three simulations running at once and other work on the machine.
 
 | Bench | CPU per run (s) |
 |---|---|
-| search (fit, then the model and logic for 16 us) | 29 to 44, of which the search itself is about 3 |
-| spectrum (fit, then one pulse of the model) | 25 to 40 |
-| tuning, added by the fit and the model's 64 codes | about 43 at tt (159 s before, 202 s after) |
+| search (fit, then the model and the logic for 16 us) | 41 to 55 at the corners, 38 on average over tt and its eight samples |
+| spectrum (fit, then one pulse of the model) | 30 to 47 |
+| tuning | 190 to 249, against 159 at tt before the model was added |
+| fit alone, at tt | 37 |
 
-The fit is the cost: eleven 36 ns pulses of the extracted core at about 2.5 s each and the DC sweep.
+The fit is the cost: eleven 36 ns pulses of the extracted core at about 3 s each, and the DC sweep. The search itself takes about 3 s and the model's 64 codes in the tuning bench about 1 s.
+
+The planted fault (tests/faults/dac_bit_half_sinks.patch) was applied to a copy of the tree and the search bench run at every corner. The search lands on code 32 at ss_hot with an error of 1.74% and at ff_hot with 0.995%, against 0.14% and 0.08% without the fault, and stays within 0.22% at tt, ss_cold and ff_cold.
