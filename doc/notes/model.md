@@ -1,6 +1,6 @@
 # Pulser model
 
-model/pulser.va (module `pulser_model`) is a behavioural model of pulser_analog with the same ports in the same order, so a bench can put it in place of the transistors. It holds the bias DAC, the sample-and-hold, the gated ring with its output buffer, and the divide-by-two with the static counter. `make model` compiles it with OpenVAF into build/model/pulser.osdi, which signoff/pulser.toml loads for every simulation (`[spice] osdi`, written into each run's spice/.spiceinit). The model has no parameters of its own worth keeping: every bench that uses it first fits it to block simulations at its own corner and mismatch sample (`fit` in pulsemeas/model.py), and nothing is shared between benches.
+model/pulser.va (module `pulser_model`) is a behavioural model of pulser_analog with the same ports in the same order, so a bench can put it in place of the transistors. It holds the bias DAC, the sample-and-hold, the gated ring with its output buffer, and the divide-by-two with the static counter. `make model` compiles it with OpenVAF into build/model/pulser.osdi, which signoff/pulser.toml loads for every simulation (`[spice] osdi`, written into each run's spice/.spiceinit). The defaults in the file are only starting values. Every bench that uses the model first fits it to block simulations at its own corner and mismatch sample (`fit` in pulsemeas/model.py), and nothing is shared between benches.
 
 The search bench runs the full search with WINDOW = 125 (2 us windows) and TARGET = 3494 on the model with the logic in Icarus, then one pulse after READY. The spectrum bench takes a 3 ns pulse of the model at the code nearest the channel. The tuning bench fits the model as well and compares it with the transistors at every code.
 
@@ -35,8 +35,8 @@ IREF is a 50 kOhm load while BIAS_EN is high, so the reference source sees a loa
 | Parameter | Fitted from |
 |---|---|
 | dac_offset, dac_bit0 to dac_bit5 | least squares over the 64 currents of the DC sweep |
-| current_center | geometric mean of the currents at codes 0 and 63 |
-| current_low, current_high | currents at codes 0 and 63 |
+| current_center | geometric mean of the smallest and largest current of the sweep (codes 0 and 63 of a working DAC) |
+| current_low, current_high | the smallest and largest current of the sweep |
 | frequency_center, frequency_slope, frequency_curvature | a quadratic fit of ln f against x at codes 0, 10, 21, 32, 42, 53 and 63, f from the zero crossings between 1 ns after ON and release |
 | amplitude_center, amplitude_slope, amplitude_curvature | the same fit of the median half-cycle peak from 1.5 ns after ON to release |
 | frequency_supply, amplitude_supply | central difference at code 32 over VDD - 0.05 V and VDD + 0.05 V, with the DAC live, so it is the whole sensitivity at a fixed code |
@@ -48,13 +48,13 @@ IREF is a 50 kOhm load while BIAS_EN is high, so the reference source sees a loa
 
 Two equal lags reach 80% of their step after 2.994 time constants and fall to 10% after 3.890, which is where the two divisors come from. The start and stop are taken on half-cycle peaks, so they are known to about half a ring period.
 
-At tt the DC sweep gives 93.57 uA at code 0 and 0.687 uA per LSB, against 95 uA (19 reference devices at 5 uA) and 10 uA / 14 = 0.714 uA by hand. The least-squares DAC leaves at most 0.011 uA (0.016 LSB) at any code, so the bits add up as a current-steering DAC should. A bit with half its sinks shows as half its weight (tests/faults/dac_bit_half_sinks.patch).
+At tt the DC sweep gives 93.57 uA at code 0 and 0.687 uA per LSB, against 95 uA (19 reference devices at 5 uA) and 10 uA / 14 = 0.714 uA by hand. The least-squares DAC leaves at most 0.011 uA (0.016 LSB) at any code, so the bits add up as a current-steering DAC should. A bit with half its sinks shows as half its weight: with tests/faults/dac_bit_half_sinks.patch applied, the fit at tt gives dac_bit4 = 5.50 uA against 10.99 uA.
 
-The fit's pulses start from an operating point with the sample switches closed, not from a 768 ns sample after the previous code and 1 us of hold as in the tuning bench. A run of the fit deck at all 64 codes at tt, outside the benches, gave every frequency within -0.25% to +0.09% of the tuning bench's, which is the same spread as the time step gives between two codes.
+The fit's pulses start from an operating point with the sample switches closed, not from a 768 ns sample after the previous code and 1 us of hold as in the tuning bench. A run of the fit deck at all 64 codes at tt, outside the benches, gave every frequency within -0.25% to +0.09% of the tuning bench's.
 
 ## Why a log-quadratic
 
-Fitting ln f against ln I over all 64 codes of the tuning bench's transistor curves gives the largest error below. A power law misses by up to 0.95% at ss_hot, where the ring's swing shrinks at high current. The log-quadratic takes that out, and a cubic adds nothing beyond the measuring noise. The amplitude falls with current at every corner, by 0.3 to 1.4 in ln A per unit of x, and bends as well, so it takes the same form.
+Fitting ln f against ln I over all 64 codes of the tuning bench's transistor curves gives the largest error below. A power law misses by up to 0.95% at ss_hot, whose curve bends upward most. The log-quadratic takes that out, and a cubic adds nothing beyond the measuring noise. The amplitude falls with current at every corner, by 0.3 to 1.4 in ln A per unit of x, and bends as well, so it takes the same form.
 
 | Corner | Power law | Log-quadratic | Cubic in ln I |
 |---|---|---|---|
