@@ -10,9 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
-from pulsemeas import model
+from pulsemeas import model, tuning
 from pulsemeas.vcd import edges, read_vcd, value_at
-from pulsemeas.waveform import MeasureError, figure_line
+from pulsemeas.waveform import MeasureError, figure_line, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD_NS = 16.0
@@ -342,65 +342,10 @@ def check_case(case, changes, frequencies):
 
 
 def model_frequencies(folder, header, parameters):
-    """The fitted model's frequency at every code, on held bias as in a pulse."""
-    slot = 40.0
-    lines = [
-        "* model frequency at every code",
-        f".include {header}",
-        "VDD vdd 0 {vdd}",
-        "Riref iref 0 100k",
-        "Vlow low 0 0",
-        "Vdata data 0 0",
-    ]
-    for bit in range(6):
-        points = ["0 0"]
-        for code in range(CODES):
-            level = "{vdd}" if (code >> bit) & 1 else "0"
-            points.append(f"{code * slot + 1:.1f}n {level} {code * slot + 1.05:.2f}n {level}")
-        lines.append(f"Vcode{bit} code{bit} 0 pwl(" + " ".join(points) + ")")
-    for name, begin, end in (("sample", 2.0, 20.0), ("bias_en", 1.5, 20.5), ("on", 30.0, 33.0)):
-        points = ["0 0"]
-        for code in range(CODES):
-            points.append(f"{code * slot + begin:.2f}n 0 {code * slot + begin + 0.05:.2f}n {{vdd}} "
-                          f"{code * slot + end:.2f}n {{vdd}} {code * slot + end + 0.05:.2f}n 0")
-        lines.append(f"V{name} {name} 0 pwl(" + " ".join(points) + ")")
-    nodes = ["vdd", "0", "iref", "on", "data", "bias_en", "sample", "low", "low", "low", "low",
-             *(f"code{bit}" for bit in range(6)), "outp", "outn", *(f"q{bit}" for bit in range(7))]
-    lines += [
-        model.instance("xmodel", nodes, parameters),
-        f".tran 1p {CODES * slot:.0f}n 0 5p",
-        ".control",
-        "set num_threads=1",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=9",
-        "wrdata frequencies.txt v(on) v(outp,outn)",
-        ".endc",
-        ".end",
-        "",
-    ]
-    (folder / "frequencies.sp").write_text("\n".join(lines))
-    run_ngspice(folder, "frequencies.sp")
-    from pulsemeas.waveform import column, edge_time, frequency, read_table
-    table = read_table(folder / "frequencies.txt")
-    time, on, differential = column(table, "time"), column(table, "v(on)"), column(table, "v(outp,outn)")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    found = []
-    for code in range(CODES):
-        on_edge = edge_time(time, on, vdd / 2, +1, code * slot * 1e-9)
-        off_edge = edge_time(time, on, vdd / 2, -1, on_edge)
-        found.append(frequency(time, differential, on_edge + 1e-9, off_edge))
-    return np.array(found)
-
-
-def run_ngspice(folder, deck_name):
-    log = deck_name.rsplit(".", 1)[0] + ".log"
-    with open(folder / (log + ".out"), "w") as screen:
-        done = subprocess.run(["ngspice", "-b", deck_name, "-o", log], cwd=folder, stdout=screen, stderr=subprocess.STDOUT)
-    text = (folder / log).read_text(errors="replace") if (folder / log).exists() else ""
-    if done.returncode != 0 or re.search(r"\berror\b", text, re.IGNORECASE):
-        raise MeasureError(f"ngspice failed on {deck_name} (exit {done.returncode}); see {folder / log}")
+    """The fitted model's frequency at every code, measured as the tuning bench measures it."""
+    model.simulate(folder, "tuning_model", tuning.model_deck(header, parameters))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    return tuning.code_frequencies(read_table(folder / "tuning_model.txt"), vdd, tuning.MODEL)
 
 
 def reset_unknowns(folder):
@@ -436,8 +381,7 @@ def main():
         cases = search_cases(frequencies)
         stop_ns = schedule(cases)
         (folder / "stimulus.txt").write_text(stimulus(cases, stop_ns))
-        (folder / "logic.sp").write_text(deck(header, parameters, stop_ns))
-        run_ngspice(folder, "logic.sp")
+        model.simulate(folder, "logic", deck(header, parameters, stop_ns))
         changes = read_vcd(folder / "logic.vcd")
         failures = 0
         with open(folder / "cases.txt", "w") as report:
@@ -447,7 +391,7 @@ def main():
                 report.write(f"{number:3d} {case.label}: window {case.window}, target {case.target}: "
                              + ("; ".join(found) if found else "pass") + "\n")
         unknowns = reset_unknowns(folder)
-    except MeasureError as error:
+    except (model.SimulationError, MeasureError) as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
     print(figure_line("failures", failures))
