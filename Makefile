@@ -4,14 +4,14 @@ KIT_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 RTL = rtl/search.sv rtl/pulser_logic.sv
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup logic layout test tt signoff check clean sweeps crossings
+.PHONY: all setup logic layout flow test tt signoff check clean sweeps crossings
 
 all: logic
 
 setup:
 	bash scripts/setup.sh
 
-logic: build/pulser_logic.vvp build/synth/pulser_logic.spice build/synth/standby_ic.spice
+logic: build/pulser_logic.vvp
 
 build/pulser_logic.vvp: $(RTL)
 	@mkdir -p build
@@ -21,25 +21,38 @@ build/search_tb.vvp: $(RTL) tests/rtl/search_tb.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $^
 
-build/synth/typical.lib:
-	@mkdir -p build/synth
-	cp $(KIT_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib $@
+# routed logic (OpenROAD flow), with its cells in SPICE and its idle state for the standby bench
+FLOW_RESULTS = build/flow/results/sky130hd/pulser_logic/base
+flow: build/flow/pulser_logic.spice build/flow/standby_ic.spice
 
-build/synth/pulser_logic.json: $(RTL) scripts/synth.ys build/synth/typical.lib
-	TMPDIR=/tmp yosys -q -s scripts/synth.ys -l build/synth/yosys.log
+$(FLOW_RESULTS)/6_final.odb: $(RTL) scripts/flow.sh scripts/flow/config.mk scripts/flow/constraints.sdc
+	bash scripts/flow.sh build/flow
 
-build/synth/pulser_logic.spice: build/synth/pulser_logic.json scripts/netlist_spice.py
-	$(PYTHON) scripts/netlist_spice.py $< $(KIT_CELLS)/spice/sky130_fd_sc_hd.spice build/synth/pulser_logic
+build/flow/pulser_logic_cells.v: $(FLOW_RESULTS)/6_final.odb scripts/flow/cells.tcl
+	FLOW_ODB=$< FLOW_CELLS=$@ openroad -no_init -exit scripts/flow/cells.tcl > build/flow/cells.log 2>&1 \
+		|| { tail -5 build/flow/cells.log; exit 1; }
 
-# idle state of the mapped logic after a search, from a gate-level run, for the standby bench
-build/synth/standby_state.txt: build/synth/pulser_logic.spice benches/standby_state.sv
-	cd build/synth && iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -I. -o standby_state.vvp \
+build/flow/pulser_logic_cells.json: build/flow/pulser_logic_cells.v
+	TMPDIR=/tmp yosys -q -p "read_verilog -lib $(KIT_CELLS)/verilog/sky130_fd_sc_hd__blackbox.v; \
+		read_verilog $<; hierarchy -check -top pulser_logic; write_json $@"
+
+build/flow/rtl_ports.json: $(RTL)
+	@mkdir -p build/flow
+	TMPDIR=/tmp yosys -q -p "read_slang $(RTL) --top pulser_logic; write_json $@"
+
+build/flow/pulser_logic.spice: build/flow/pulser_logic_cells.json build/flow/rtl_ports.json scripts/netlist_spice.py
+	$(PYTHON) scripts/netlist_spice.py $< $(KIT_CELLS)/spice/sky130_fd_sc_hd.spice build/flow/pulser_logic \
+		--ports-like build/flow/rtl_ports.json
+
+# idle state of the routed logic after a search, from a gate-level run, for the standby bench
+build/flow/standby_state.txt: build/flow/pulser_logic.spice benches/standby_state.sv
+	cd build/flow && iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -I. -o standby_state.vvp \
 		$(KIT_CELLS)/verilog/primitives.v $(KIT_CELLS)/verilog/sky130_fd_sc_hd.v \
 		pulser_logic_gates.v ../../benches/standby_state.sv
-	cd build/synth && vvp -n standby_state.vvp
+	cd build/flow && vvp -n standby_state.vvp
 
-build/synth/standby_ic.spice: build/synth/standby_state.txt scripts/standby_ic.py
-	$(PYTHON) scripts/standby_ic.py build/synth/pulser_logic_flops.txt $< $@
+build/flow/standby_ic.spice: build/flow/standby_state.txt scripts/standby_ic.py
+	$(PYTHON) scripts/standby_ic.py build/flow/pulser_logic_flops.txt $< $@
 
 # drawn oscillator core, and its extraction with the parallel fingers merged for the pulser's benches
 layout: build/layout/osc_core.gds build/layout/osc_core_merged.spice
@@ -67,7 +80,7 @@ test: build/search_tb.vvp
 tt: logic
 	signoff sim signoff/pulser.toml system --corner tt
 
-signoff: logic layout
+signoff: logic layout flow
 	signoff run signoff/osc_core.toml -j $(JOBS)
 	signoff run signoff/pulser.toml -j $(JOBS)
 

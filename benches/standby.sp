@@ -1,8 +1,8 @@
-* standby: pulser idle after a search, REFCLK running, logic as mapped kit cells
+* standby: pulser idle after a search, REFCLK running, logic as routed kit cells
 .include $ROOT/spice/pulser_analog.spice
 .include $ROOT/benches/bench_lib.spice
-.include $ROOT/build/synth/pulser_logic.spice
-.include $ROOT/build/synth/standby_ic.spice
+.include $ROOT/build/flow/pulser_logic.spice
+.include $ROOT/build/flow/standby_ic.spice
 
 .param vdd=1.9
 VDD vdd 0 {vdd}
@@ -31,7 +31,7 @@ Crange range_err 0 5f
 * bias as held after the search
 .ic v(xtop.vbn_h)=0.92 v(xtop.vbp_h)=0.98 v(xtop.vbx_h)=0.89
 
-* Only the supply and two logic outputs are kept, since the mapped logic has thousands of nodes.
+* Only the supply and two logic outputs are kept, since the routed logic has thousands of nodes.
 * Nothing but REFCLK moves here, so the step may grow to 1 ns between its edges.
 .tran 50p 196n 0 1n
 .save i(VDD) v(vdd) v(ready) v(bias_en)

@@ -1,9 +1,9 @@
-"""Writes the mapped logic (Yosys JSON) as kit standard cells: a SPICE subcircuit with supplies, a
+"""Writes a kit-cell netlist of the logic (Yosys JSON) as a SPICE subcircuit with supplies, a
 gate-level Verilog module with the same instance names, and the list of its flip-flops."""
 
+import argparse
 import json
 import re
-import sys
 from pathlib import Path
 
 SUPPLIES = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
@@ -23,11 +23,24 @@ def instance_name(name):
     return "x" + re.sub(r"\W", "_", name).strip("_").lower()
 
 
-def main(json_file, spice_file, out_stem, top="pulser_logic"):
+def port_order(module, reference):
+    """The module's ports in the reference's order, which the benches' subcircuit calls follow."""
+    if reference is None:
+        return list(module["ports"])
+    order = list(reference["ports"])
+    widths = {name: len(port["bits"]) for name, port in module["ports"].items()}
+    if widths != {name: len(port["bits"]) for name, port in reference["ports"].items()}:
+        raise SystemExit("the netlist's ports differ from the reference's")
+    return order
+
+
+def main(json_file, spice_file, out_stem, ports_like=None, top="pulser_logic"):
     module = json.loads(Path(json_file).read_text())["modules"][top]
+    reference = json.loads(Path(ports_like).read_text())["modules"][top] if ports_like else None
     ports = kit_ports(spice_file)
     names, pins, verilog_ports = {}, [], []
-    for name, port in module["ports"].items():
+    for name in port_order(module, reference):
+        port = module["ports"][name]
         bits = port["bits"]
         for index, bit in enumerate(bits):
             if bit in names:
@@ -49,22 +62,27 @@ def main(json_file, spice_file, out_stem, top="pulser_logic"):
             inner.add(names[bit])
         return names[bit]
 
-    spice = [f"* {top} mapped onto sky130_fd_sc_hd; written by scripts/netlist_spice.py from the Yosys netlist",
+    spice = [f"* {top} in sky130_fd_sc_hd cells; written by scripts/netlist_spice.py from {json_file}",
              f".subckt {top} {' '.join(pins)} VDD VSS"]
-    verilog = [f"// {top} mapped onto sky130_fd_sc_hd; written by scripts/netlist_spice.py from the Yosys netlist",
+    verilog = [f"// {top} in sky130_fd_sc_hd cells; written by scripts/netlist_spice.py from {json_file}",
                "`timescale 1ns/1ps", f"module {top} (", ",\n".join(verilog_ports), ");"]
-    for name, port in module["ports"].items():
+    for name in port_order(module, reference):
+        port = module["ports"][name]
         if len(port["bits"]) > 1:
             for index in range(len(port["bits"])):
                 verilog.append(f"    wire {name}_{index};")
                 verilog.append(f"    assign {name}_{index} = {name}[{index}];" if port["direction"] == "input"
                                else f"    assign {name}[{index}] = {name}_{index};")
     flops = []
+    labels = set()
     for name, cell in sorted(module["cells"].items()):
         kind = cell["type"]
         if kind not in ports:
             raise SystemExit(f"{kind} is not in {spice_file}")
         label = instance_name(name)
+        if label in labels:
+            raise SystemExit(f"two cells are both written as {label}")
+        labels.add(label)
         wired = cell["connections"]
         nodes = [SUPPLIES.get(pin) or (node(wired[pin][0]) if pin in wired else f"open_{label}_{pin.lower()}") for pin in ports[kind]]
         spice.append(f"{label} {' '.join(nodes)} {kind}")
@@ -89,4 +107,10 @@ def main(json_file, spice_file, out_stem, top="pulser_logic"):
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:])
+    parser = argparse.ArgumentParser()
+    parser.add_argument("json_file")
+    parser.add_argument("spice_file")
+    parser.add_argument("out_stem")
+    parser.add_argument("--ports-like", help="Yosys JSON of the RTL, whose port order the subcircuit takes")
+    arguments = parser.parse_args()
+    main(arguments.json_file, arguments.spice_file, arguments.out_stem, arguments.ports_like)

@@ -12,6 +12,7 @@ fi
 
 python3 -m pip install -q --disable-pip-version-check numpy scipy pytest matplotlib
 
-for tool in ngspice iverilog vvp yosys magic netgen signoff; do
+for tool in ngspice iverilog vvp yosys magic netgen klayout openroad sta signoff; do
   command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH" >&2; exit 1; }
 done
+[ -f "${FLOW_HOME:-}/Makefile" ] || { echo "setup: FLOW_HOME does not hold the OpenROAD flow" >&2; exit 1; }

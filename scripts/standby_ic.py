@@ -3,10 +3,14 @@
 import sys
 from pathlib import Path
 
-# storage nodes of each kit flip-flop, and whether each holds Q (True) or its inverse
+# Storage nodes of each kit flip-flop, and whether each holds Q (True) or its inverse. The larger
+# dfrtp cells differ from dfrtp_1 in their output stage only and keep its node names.
+RESET_FLOP = {"a_1108_47#": True, "a_1283_21#": False, "a_761_289#": True, "a_543_47#": False}
 STORAGE = {
-    "sky130_fd_sc_hd__dfrtp_1": {"a_1108_47#": True, "a_1283_21#": False, "a_761_289#": True, "a_543_47#": False},
-    "sky130_fd_sc_hd__dfrtn_1": {"a_1108_47#": True, "a_1283_21#": False, "a_761_289#": True, "a_543_47#": False},
+    "sky130_fd_sc_hd__dfrtp_1": RESET_FLOP,
+    "sky130_fd_sc_hd__dfrtp_2": RESET_FLOP,
+    "sky130_fd_sc_hd__dfrtp_4": RESET_FLOP,
+    "sky130_fd_sc_hd__dfrtn_1": RESET_FLOP,
     "sky130_fd_sc_hd__dfstp_1": {"a_1032_413#": True, "a_1182_261#": False, "a_476_47#": False, "a_652_21#": True},
 }
 
@@ -21,7 +25,7 @@ def main(flops_file, state_file, out_file, instance="xlogic"):
         states[name] = value == "1"
     if set(states) != set(kinds):
         raise SystemExit("the state dump and the flip-flop list name different cells")
-    lines = ["* idle state of the mapped logic; written by scripts/standby_ic.py from the gate-level run"]
+    lines = ["* idle state of the logic; written by scripts/standby_ic.py from the gate-level run"]
     for name, kind in sorted(kinds.items()):
         if kind not in STORAGE:
             raise SystemExit(f"no storage nodes known for {kind}")
