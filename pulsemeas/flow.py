@@ -1,0 +1,138 @@
+"""Flow bench: the routed logic timed by OpenSTA at the kit's slow and fast corners, one at a time,
+and the detailed router's result. It reads what `make flow` built in build/flow."""
+
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from pulsemeas.waveform import MeasureError, figure_line
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_LIB = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
+CORNERS = {
+    "slow": KIT_LIB / "sky130_fd_sc_hd__ss_100C_1v60.lib",
+    "fast": KIT_LIB / "sky130_fd_sc_hd__ff_n40C_1v95.lib",
+}
+SDC = ROOT / "scripts/flow/constraints.sdc"
+RUN = "sky130hd/pulser_logic/base"
+
+SLACK = re.compile(r"^worst slack (max|min) (\S+)$", re.M)
+CHECKS = re.compile(r"^== check_setup\n(.*?)^== end$", re.M | re.S)
+
+
+def sta_script(liberty, netlist, parasitics):
+    return "\n".join([
+        f"read_liberty {liberty}",
+        f"read_verilog {netlist}",
+        "link_design pulser_logic",
+        f"read_sdc {SDC}",
+        "set_propagated_clock [all_clocks]",
+        f"read_spef {parasitics}",
+        'puts "== check_setup"',
+        "check_setup -verbose",
+        'puts "== end"',
+        "report_worst_slack -max -digits 4",
+        "report_worst_slack -min -digits 4",
+        "report_checks -path_delay min_max -group_path_count 3 -digits 3",
+        "",
+    ])
+
+
+def corner_slacks(report):
+    """Worst setup and hold slack (ns) from one corner's OpenSTA report; anything unclean is an error."""
+    checks = CHECKS.search(report)
+    if checks is None:
+        raise MeasureError("the report has no check_setup section")
+    if checks.group(1).strip():
+        raise MeasureError(f"check_setup found problems: {checks.group(1).strip().splitlines()[0]}")
+    if re.search(r"^Error", report, re.M):
+        raise MeasureError("OpenSTA reported an error")
+    found = {}
+    for kind, value in SLACK.findall(report):
+        if kind in found:
+            raise MeasureError(f"two worst {kind} slacks in one report")
+        try:
+            found[kind] = float(value)
+        except ValueError:
+            raise MeasureError(f"worst {kind} slack is not a number: {value}") from None
+        if not math.isfinite(found[kind]):
+            raise MeasureError(f"worst {kind} slack is {value}, so nothing was timed")
+    if set(found) != {"max", "min"}:
+        raise MeasureError("the report lacks a worst setup or hold slack")
+    return {"setup": found["max"], "hold": found["min"]}
+
+
+def worst_slacks(by_corner):
+    """The smallest setup and hold slack over the corners, and the corner of each."""
+    if not by_corner:
+        raise MeasureError("no corner was timed")
+    worst = {}
+    for kind in ("setup", "hold"):
+        corner = min(by_corner, key=lambda name: by_corner[name][kind])
+        worst[kind] = (by_corner[corner][kind], corner)
+    return worst
+
+
+def route_violations(metrics_text, drc_report_text):
+    """Markers left by the detailed router plus nets that break the antenna rule; the router's metrics
+    and its DRC report must agree on the count."""
+    try:
+        metrics = json.loads(metrics_text)
+    except json.JSONDecodeError as error:
+        raise MeasureError(f"the routing metrics are not JSON: {error}") from None
+    names = ["detailedroute__route__drc_errors", "detailedroute__antenna__violating__nets"]
+    missing = [name for name in names if name not in metrics]
+    if missing:
+        raise MeasureError(f"the routing metrics lack {', '.join(missing)}")
+    markers = sum(1 for line in drc_report_text.splitlines() if line.strip().startswith("violation type:"))
+    if markers != metrics[names[0]]:
+        raise MeasureError(f"the DRC report lists {markers} violations and the metrics {metrics[names[0]]}")
+    return metrics[names[0]] + metrics[names[1]]
+
+
+def time_corner(name, liberty, results, folder):
+    script = folder / f"sta_{name}.tcl"
+    report = folder / f"sta_{name}.log"
+    script.write_text(sta_script(liberty, results / "6_final.v", results / "6_final.spef"))
+    with open(report, "w") as log:
+        done = subprocess.run(["sta", "-no_init", "-exit", str(script)], stdout=log, stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        raise MeasureError(f"OpenSTA failed at the {name} corner (exit {done.returncode}); see {report}")
+    return corner_slacks(report.read_text(errors="replace"))
+
+
+def read(path):
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    return path.read_text(errors="replace")
+
+
+def main(flow_folder=ROOT / "build/flow"):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    results = flow_folder / "results" / RUN
+    try:
+        for needed in (results / "6_final.v", results / "6_final.spef", *CORNERS.values()):
+            read(needed)
+        by_corner = {name: time_corner(name, liberty, results, folder) for name, liberty in CORNERS.items()}
+        worst = worst_slacks(by_corner)
+        violations = route_violations(read(flow_folder / "logs" / RUN / "5_2_route.json"),
+                                      read(flow_folder / "reports" / RUN / "5_route_drc.rpt"))
+        lines = [figure_line("setup_slack_ns", worst["setup"][0]),
+                 figure_line("hold_slack_ns", worst["hold"][0]),
+                 figure_line("route_violations", violations)]
+        for name, slacks in by_corner.items():
+            lines += [figure_line(f"setup_slack_{name}_ns", slacks["setup"]),
+                      figure_line(f"hold_slack_{name}_ns", slacks["hold"])]
+    except MeasureError as error:
+        print(f"flow: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
