@@ -39,7 +39,7 @@ All figures come from the CI run (`bash .ci/run`, `signoff run` on signoff/osc_c
 | Divider count against the ring's period, 32 ns | 1.5 counts | 1.57, 0.89 | 1.57 at tt code 0 | open |
 | osc_core drawn: DRC, LVS, swing on the extracted core | 0 errors, match, 0.8 Vpp | 1.84 Vpp | 1.44 Vpp at ff_hot | met |
 
-Start misses on the extracted core: about 0.2 ns pass from ON to GATE and another 0.3 ns from GATE to 80% of the output (doc/notes/failure_start_extracted.md). The 2 us search on the model, the model's agreement, the logic bench and the flow are not built yet. signoff/pending lists all of them, and the supply crossings that were run outside CI are in doc/notes/crossings.md.
+Start misses on the extracted core: about 0.2 ns pass from ON to GATE and another 0.3 ns from GATE to 80% of the output (doc/notes/failure_start_extracted.md). The 2 us search on the model, the model's agreement and the logic bench are not built yet, and RESAMPLE late in REFCLK's high phase clips a short first pulse from the gated clock (doc/notes/failure_resample_runt.md). signoff/pending lists all of them, and the supply crossings that were run outside CI are in doc/notes/crossings.md.
 
 ![Frequency against code](doc/img/tuning.png)
 
@@ -76,11 +76,11 @@ Two commands do everything on a fresh machine, from a clone of this repository:
 | Command | What it does |
 |---|---|
 | `make setup tt` | installs what is missing, builds the logic, and runs the whole circuit (a 32 ns search on transistors with the logic in Icarus, then one pulse) at the typical corner |
-| `make setup check` | installs what is missing, builds everything (logic and layout), runs the measurement and logic tests, then `signoff run` on every configuration in `signoff/` |
+| `make setup check` | installs what is missing, builds everything (logic, its routed block and the layout), runs the measurement and logic tests, then `signoff run` on every configuration in `signoff/` |
 
 Outside CI, `make sweeps` reruns the exploration sweeps behind the design notes (about 25 CPU-minutes) and `make crossings` runs the pulse and divider benches at the supply and passives crossings (doc/notes/crossings.md).
 
-The project needs these tools on the PATH: `signoff` (the sign-off command of this machine), ngspice 45 with d_cosim and Icarus Verilog's `ivlng`, Icarus Verilog, Yosys with `read_slang`, Magic and Netgen (for the layout and its LVS), and Python 3 with NumPy, SciPy and pytest (`scripts/setup.sh` installs the Python packages). The SKY130 kit is read from `$PDK_ROOT`. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs these tools on the PATH: `signoff` (the sign-off command of this machine), ngspice 45 with d_cosim and Icarus Verilog's `ivlng`, Icarus Verilog, Yosys with `read_slang`, Magic and Netgen (for the layout and its LVS), OpenROAD with `sta` and the OpenROAD flow scripts under $FLOW_HOME, KLayout (for the logic's flow, doc/notes/flow.md), and Python 3 with NumPy, SciPy and pytest (`scripts/setup.sh` installs the Python packages). The SKY130 kit is read from `$PDK_ROOT`. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Pins
 

@@ -46,4 +46,4 @@ The two BPSK pulses at tt, code 0, from the pulse bench (extracted core, same ru
 
 ## Known limits of this version
 
-Start misses its 0.5 ns row on the extracted core, 0.73 ns at ss_cold code 63 (doc/notes/failure_start_extracted.md). The divider count misses its own 1.5-count row by 0.07 counts at tt code 0. At slow devices, 1.9 V and 0 C, a supply crossing outside the sign-off corners, code 63 reaches only 3534 MHz (doc/notes/crossings.md).5-count row by 0.09 counts at tt code 0. The model, the logic bench and the flow are not built yet. signoff/pending lists each of these with its reason.
+Start misses its 0.5 ns row on the extracted core, 0.73 ns at ss_cold code 63 (doc/notes/failure_start_extracted.md). The divider count misses its own 1.5-count row by 0.07 counts at tt code 0. At slow devices, 1.9 V and 0 C, a supply crossing outside the sign-off corners, code 63 reaches only 3534 MHz (doc/notes/crossings.md).5-count row by 0.09 counts at tt code 0. The model and the logic bench are not built yet, and a RESAMPLE late in REFCLK's high phase clips a short first pulse from the gated clock (doc/notes/failure_resample_runt.md). signoff/pending lists each of these with its reason.
