@@ -99,7 +99,10 @@ def time_corner(name, liberty, results, folder):
     report = folder / f"sta_{name}.log"
     script.write_text(sta_script(liberty, results / "6_final.v", results / "6_final.spef"))
     with open(report, "w") as log:
-        done = subprocess.run(["sta", "-no_init", "-exit", str(script)], stdout=log, stderr=subprocess.STDOUT)
+        try:
+            done = subprocess.run(["sta", "-no_init", "-exit", str(script)], stdout=log, stderr=subprocess.STDOUT)
+        except OSError as error:
+            raise MeasureError(f"OpenSTA can't be started: {error}") from None
     if done.returncode != 0:
         raise MeasureError(f"OpenSTA failed at the {name} corner (exit {done.returncode}); see {report}")
     return corner_slacks(report.read_text(errors="replace"))

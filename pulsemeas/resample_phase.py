@@ -239,7 +239,10 @@ def run_corner(name, liberty_path, results, folder):
 
 def run(command, folder, log_name, environment=None):
     with open(folder / log_name, "w") as log:
-        done = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=environment)
+        try:
+            done = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=environment)
+        except OSError as error:
+            raise MeasureError(f"{command[0]} can't be started: {error}") from None
     if done.returncode != 0:
         raise MeasureError(f"{command[0]} failed (exit {done.returncode}); see {folder / log_name}")
 

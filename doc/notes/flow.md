@@ -60,7 +60,7 @@ The 97 clock inverters come from the flow's repair, which puts a copy of the inv
 
 ## Standby on the routed cells
 
-The standby bench now simulates every cell of the routed netlist, converted by scripts/netlist_spice.py against the kit's cell netlists; fill and tap cells have no transistors and add nothing. The idle state comes from a gate-level Icarus run of the same netlist (benches/standby_state.sv), which found code 29 after the search as the mapping did. At ff_hot the bench read 4.37 uW on the mapping and 4.40 uW on the routed cells, against 5 uW. It took 331 CPU-seconds before and 805 after (`signoff sim signoff/pulser.toml standby --corner ff_hot --samples 0`, on the mapping and on the build above). The routed block has 8532 transistors against 6253, and most of the added time goes to the operating point. Starting every net of the block from the gate-level run as well, by .ic or by .nodeset in a copy of the run deck, did not help: both runs had used 1076 CPU-seconds when they were stopped.
+The standby bench now simulates every cell of the routed netlist, converted by scripts/netlist_spice.py against the kit's cell netlists; fill and tap cells have no transistors and add nothing. The idle state comes from a gate-level Icarus run of the same netlist (benches/standby_state.sv), which found code 29 after the search as the mapping did. At ff_hot the bench read 4.37 uW on the mapping and 4.40 uW on the routed cells, against 5 uW. It took 331 CPU-seconds before and 805 after (`signoff sim signoff/pulser.toml standby --corner ff_hot --samples 0`, on the mapping and on the build above). The routed block has 8532 transistors against 6253, and its operating point alone took about 600 of the 805 CPU-seconds (judged from when the run wrote its log). Starting every net of the block from the gate-level run as well, by .ic or by .nodeset in a copy of the run deck, did not help: both runs had used 1076 CPU-seconds when they were stopped.
 
 ## RESAMPLE phase
 
