@@ -349,12 +349,12 @@ def model_frequencies(folder, header, parameters):
 
 
 def reset_unknowns(folder):
-    """Unknown outputs after reset in Icarus, for the RTL and for the mapped cells."""
+    """Unknown outputs after reset in Icarus, for the RTL and for the routed cells."""
     kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
     builds = {
         "rtl": [str(ROOT / "rtl/search.sv"), str(ROOT / "rtl/pulser_logic.sv")],
         "cells": ["-DFUNCTIONAL", "-DUNIT_DELAY=#1", str(kit / "primitives.v"), str(kit / "sky130_fd_sc_hd.v"),
-                  str(ROOT / "build/synth/pulser_logic_gates.v")],
+                  str(ROOT / "build/flow/pulser_logic_gates.v")],
     }
     total = 0
     for name, sources in builds.items():
