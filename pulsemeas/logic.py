@@ -12,7 +12,7 @@ import numpy as np
 
 from pulsemeas import model, tuning
 from pulsemeas.vcd import edges, read_vcd, value_at
-from pulsemeas.waveform import MeasureError, figure_line, read_table
+from pulsemeas.waveform import MeasureError, command, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD_NS = 16.0
@@ -341,10 +341,9 @@ def check_case(case, changes, frequencies):
     return failures
 
 
-def model_frequencies(folder, header, parameters):
+def model_frequencies(folder, header, parameters, vdd):
     """The fitted model's frequency at every code, measured as the tuning bench measures it."""
     model.simulate(folder, "tuning_model", tuning.model_deck(header, parameters))
-    vdd = float(os.environ["SIGNOFF_VDD"])
     return tuning.code_frequencies(read_table(folder / "tuning_model.txt"), vdd, tuning.MODEL)
 
 
@@ -372,32 +371,27 @@ def reset_unknowns(folder):
     return total
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
+def measure(folder, vdd):
     header = os.environ["SIGNOFF_HEADER"]
-    try:
-        parameters = model.fit(folder)
-        frequencies = model_frequencies(folder, header, parameters)
-        cases = search_cases(frequencies)
-        stop_ns = schedule(cases)
-        (folder / "stimulus.txt").write_text(stimulus(cases, stop_ns))
-        model.simulate(folder, "logic", deck(header, parameters, stop_ns))
-        changes = read_vcd(folder / "logic.vcd")
-        failures = 0
-        with open(folder / "cases.txt", "w") as report:
-            for number, case in enumerate(cases):
-                found = check_case(case, changes, frequencies)
-                failures += bool(found)
-                report.write(f"{number:3d} {case.label}: window {case.window}, target {case.target}: "
-                             + ("; ".join(found) if found else "pass") + "\n")
-        unknowns = reset_unknowns(folder)
-    except (model.SimulationError, MeasureError) as error:
-        print(f"logic: {error}", file=sys.stderr)
-        return 1
-    print(figure_line("failures", failures))
-    print(figure_line("cases", len(cases)))
-    print(figure_line("reset_unknowns", unknowns))
-    return 0
+    parameters = model.fit(folder)
+    frequencies = model_frequencies(folder, header, parameters, vdd)
+    cases = search_cases(frequencies)
+    stop_ns = schedule(cases)
+    (folder / "stimulus.txt").write_text(stimulus(cases, stop_ns))
+    model.simulate(folder, "logic", deck(header, parameters, stop_ns))
+    changes = read_vcd(folder / "logic.vcd")
+    failures = 0
+    with open(folder / "cases.txt", "w") as report:
+        for number, case in enumerate(cases):
+            found = check_case(case, changes, frequencies)
+            failures += bool(found)
+            report.write(f"{number:3d} {case.label}: window {case.window}, target {case.target}: "
+                         + ("; ".join(found) if found else "pass") + "\n")
+    return {"failures": failures, "cases": len(cases), "reset_unknowns": reset_unknowns(folder)}
+
+
+def main():
+    return command("logic", measure)
 
 
 if __name__ == "__main__":

@@ -44,7 +44,7 @@ RISE_LAGS = 2.994
 FALL_LAGS = 3.890
 
 
-class SimulationError(Exception):
+class SimulationError(MeasureError):
     """An ngspice run that failed, so that nothing can be fitted."""
 
 

@@ -2,11 +2,11 @@
 
 import os
 import sys
-from pathlib import Path
 
 from pulsemeas import model
 from pulsemeas.circuit import ROOT
-from pulsemeas.waveform import MeasureError, column, edge_time, figure_line, frequency, logic_level, read_table
+from pulsemeas.system import searched_pulse
+from pulsemeas.waveform import command, column, logic_level, read_table
 
 WINDOW = 125
 TARGET = 3494
@@ -91,36 +91,24 @@ def deck(header, parameters):
 
 def search_figures(table, vdd):
     """Code, frequency and error of the pulse that follows READY."""
-    time = column(table, "time")
-    on = column(table, "v(on)")
-    differential = column(table, "v(outp,outn)")
-    on_edge = edge_time(time, on, vdd / 2, +1)
-    off_edge = edge_time(time, on, vdd / 2, -1, on_edge)
-    if not logic_level(time, column(table, "v(ready)"), on_edge, vdd, "READY"):
-        raise MeasureError("READY is low when the pulse starts")
-    code = sum(logic_level(time, column(table, f"v(code{bit})"), on_edge, vdd, f"CODE{bit}") << bit for bit in range(6))
-    measured = frequency(time, differential, on_edge + SETTLE, off_edge)
+    on_edge, _, code, measured = searched_pulse(table, vdd)
     return {
         "error_pct": abs(measured / CHANNEL_HZ - 1) * 100,
         "frequency_mhz": measured / 1e6,
         "code": code,
-        "range_err": logic_level(time, column(table, "v(range_err)"), on_edge, vdd, "RANGE_ERR"),
+        "range_err": logic_level(column(table, "time"), column(table, "v(range_err)"), on_edge, vdd, "RANGE_ERR"),
         "ready_ns": on_edge * 1e9,
     }
 
 
+def measure(folder, vdd):
+    parameters = model.fit(folder)
+    model.simulate(folder, "search", deck(os.environ["SIGNOFF_HEADER"], parameters))
+    return search_figures(read_table(folder / "search.txt"), vdd)
+
+
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    try:
-        parameters = model.fit(folder)
-        model.simulate(folder, "search", deck(os.environ["SIGNOFF_HEADER"], parameters))
-        figures = search_figures(read_table(folder / "search.txt"), vdd)
-        print("\n".join(figure_line(name, value) for name, value in figures.items()))
-    except (model.SimulationError, MeasureError) as error:
-        print(f"search: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return command("search", measure)
 
 
 if __name__ == "__main__":

@@ -2,12 +2,11 @@
 
 import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from pulsemeas import model
-from pulsemeas.waveform import MeasureError, column, edge_time, figure_line, read_table
+from pulsemeas.waveform import MeasureError, column, command, edge_time, read_table
 
 CHANNEL_HZ = 3494.4e6
 SAMPLE_END_NS = 5.0
@@ -109,19 +108,15 @@ def spectrum_figures(table, vdd):
     return {"bw10_mhz": width / 1e6, "peak_mhz": peak / 1e6}
 
 
+def measure(folder, vdd):
+    parameters = model.fit(folder)
+    code = channel_code(parameters)
+    model.simulate(folder, "spectrum", deck(os.environ["SIGNOFF_HEADER"], parameters, code))
+    return {**spectrum_figures(read_table(folder / "spectrum.txt"), vdd), "code": code}
+
+
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    try:
-        parameters = model.fit(folder)
-        code = channel_code(parameters)
-        model.simulate(folder, "spectrum", deck(os.environ["SIGNOFF_HEADER"], parameters, code))
-        figures = {**spectrum_figures(read_table(folder / "spectrum.txt"), vdd), "code": code}
-        print("\n".join(figure_line(name, value) for name, value in figures.items()))
-    except (model.SimulationError, MeasureError) as error:
-        print(f"spectrum: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return command("spectrum", measure)
 
 
 if __name__ == "__main__":

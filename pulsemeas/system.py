@@ -11,7 +11,8 @@ CHANNEL_HZ = 3494.4e6
 SETTLE = 1e-9
 
 
-def system_figures(table, vdd):
+def searched_pulse(table, vdd):
+    """ON edge, release, kept code and frequency of the first pulse, which must start with READY high."""
     time = column(table, "time")
     on = column(table, "v(on)")
     differential = column(table, "v(outp,outn)")
@@ -20,7 +21,14 @@ def system_figures(table, vdd):
     if not logic_level(time, column(table, "v(ready)"), on_edge, vdd, "READY"):
         raise MeasureError("READY is low when the pulse starts")
     code = sum(logic_level(time, column(table, f"v(code{bit})"), on_edge, vdd, f"CODE{bit}") << bit for bit in range(6))
-    measured = frequency(time, differential, on_edge + SETTLE, off_edge)
+    return on_edge, off_edge, code, frequency(time, differential, on_edge + SETTLE, off_edge)
+
+
+def system_figures(table, vdd):
+    time = column(table, "time")
+    on = column(table, "v(on)")
+    differential = column(table, "v(outp,outn)")
+    on_edge, off_edge, code, measured = searched_pulse(table, vdd)
     search = time < on_edge - 0.05e-9
 
     # second pulse, after the held bias was pulled to VSS and resampled

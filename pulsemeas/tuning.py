@@ -4,13 +4,12 @@ frequency at every code against it."""
 import os
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
 from pulsemeas import model
 from pulsemeas.circuit import DRIVEN, held_bias_pulser
-from pulsemeas.waveform import MeasureError, column, edge_time, figure_line, frequency, read_table
+from pulsemeas.waveform import MeasureError, column, command, edge_time, frequency, read_table
 
 CODES = 64
 SETTLE_NS = 1.0
@@ -153,30 +152,26 @@ def model_error(modelled, measured):
     return float(np.max(np.abs(np.asarray(modelled) / np.asarray(measured) - 1)) * 100)
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
+def measure(folder, vdd):
     header = os.environ["SIGNOFF_HEADER"]
-    try:
-        model.simulate(folder, "tuning", deck(header, os.environ["SIGNOFF_NETLIST"]))
-        frequencies = code_frequencies(read_table(folder / "tuning.txt"), vdd)
-        figures = tuning_figures(frequencies)
+    model.simulate(folder, "tuning", deck(header, os.environ["SIGNOFF_NETLIST"]))
+    frequencies = code_frequencies(read_table(folder / "tuning.txt"), vdd)
+    figures = tuning_figures(frequencies)
 
-        parameters = model.fit(folder)
-        model.simulate(folder, "tuning_model", model_deck(header, parameters))
-        modelled = code_frequencies(read_table(folder / "tuning_model.txt"), vdd, MODEL)
-        figures["model_error_pct"] = model_error(modelled, frequencies)
+    parameters = model.fit(folder)
+    model.simulate(folder, "tuning_model", model_deck(header, parameters))
+    modelled = code_frequencies(read_table(folder / "tuning_model.txt"), vdd, MODEL)
+    figures["model_error_pct"] = model_error(modelled, frequencies)
 
-        with open(folder / "tuning.csv", "w") as table:
-            table.write("code,frequency_mhz,model_mhz\n")
-            for code, (value, estimate) in enumerate(zip(frequencies, modelled)):
-                table.write(f"{code},{value / 1e6:.3f},{estimate / 1e6:.3f}\n")
-        for name, value in figures.items():
-            print(figure_line(name, value))
-    except (model.SimulationError, MeasureError) as error:
-        print(f"tuning: {error}", file=sys.stderr)
-        return 1
-    return 0
+    with open(folder / "tuning.csv", "w") as table:
+        table.write("code,frequency_mhz,model_mhz\n")
+        for code, (value, estimate) in enumerate(zip(frequencies, modelled)):
+            table.write(f"{code},{value / 1e6:.3f},{estimate / 1e6:.3f}\n")
+    return figures
+
+
+def main():
+    return command("tuning", measure)
 
 
 if __name__ == "__main__":

@@ -194,3 +194,16 @@ def post(bench, data_file, figures):
         return 1
     print("\n".join(lines))
     return 0
+
+
+def command(bench, measure):
+    """A command bench's main: measure(folder, vdd) returns the figures, printed one a line; 1 on any failure."""
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    try:
+        lines = [figure_line(name, value) for name, value in measure(folder, vdd).items()]
+    except MeasureError as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0

@@ -10,6 +10,28 @@ from pathlib import Path
 
 BEGIN = "<!-- results table: written by scripts/results_table.py -->"
 END = "<!-- end of results table -->"
+CORNER_BEGIN = "<!-- corner table: written by scripts/results_table.py -->"
+CORNER_END = "<!-- end of corner table -->"
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+
+# datasheet lines by corner: label, row, format
+BY_CORNER = [
+    ("Frequency error after a 2 us search, model (%)", "search_error", "{:.2f}"),
+    ("Frequency error after a 32 ns search, transistors (%)", "system", "{:.2f}"),
+    ("Frequency at code 0 (MHz)", "span_low", "{:.0f}"),
+    ("Frequency at code 63 (MHz)", "span_high", "{:.0f}"),
+    ("Largest step per code (%)", "step_max", "{:.2f}"),
+    ("Smallest step per code (%)", "step_min", "{:.2f}"),
+    ("Model against extracted core, worst code (%)", "model_agreement", "{:.2f}"),
+    ("ON to 80% amplitude, code 0 / 63 (ns)", "start", "{:.2f}"),
+    ("Release to below 10%, code 0 / 63 (ns)", "stop", "{:.2f}"),
+    ("Swing into 100 fF per side, code 0 / 63 (Vpp)", "swing", "{:.2f}"),
+    ("Correlation of DATA 0 and 1, code 0 / 63", "correlation", "{:.3f}"),
+    ("Divider count error, code 0 / 63 (counts)", "divider_count", "{:.2f}"),
+    ("Output during the search (mV)", "system_quiet", "{:.1f}"),
+    ("Pulse after a resample from leaked hold (Vpp)", "leaked_hold_swing", "{:.2f}"),
+    ("-10 dB bandwidth of a 3 ns pulse, model (MHz)", "bandwidth", "{:.0f}"),
+]
 
 # what each bench simulates
 SOURCES = {
@@ -96,6 +118,27 @@ def table(run):
     return lines
 
 
+def corner_table(run):
+    values = measured(run)
+    lines = ["| Figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    for label, row, style in BY_CORNER:
+        cells = []
+        for corner in CORNERS:
+            found = [value for where, value in values.get(row, [])
+                     if where.split()[0] == corner and "sample" not in where]
+            cells.append(" / ".join(style.format(value) for value in found) if found else "")
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def replace_block(text, begin, end, lines):
+    if begin not in text or end not in text:
+        sys.exit(f"doc/datasheet.md has no '{begin}' marker pair")
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    return head + begin + "\n" + "\n".join(lines) + "\n" + end + tail
+
+
 def main():
     if len(sys.argv) != 3:
         sys.exit(__doc__)
@@ -111,12 +154,8 @@ def main():
     ]) + "\n")
 
     datasheet = Path("doc/datasheet.md")
-    text = datasheet.read_text()
-    if BEGIN not in text or END not in text:
-        sys.exit("doc/datasheet.md has no results table markers")
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    datasheet.write_text(head + BEGIN + "\n" + "\n".join(lines) + "\n" + END + tail)
+    text = replace_block(datasheet.read_text(), BEGIN, END, lines)
+    datasheet.write_text(replace_block(text, CORNER_BEGIN, CORNER_END, corner_table(run)))
 
 
 if __name__ == "__main__":
