@@ -9,7 +9,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from pulsemeas.waveform import MeasureError, figure_line
+from pulsemeas.waveform import MeasureError, command
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_LIB = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
@@ -114,27 +114,23 @@ def read(path):
     return path.read_text(errors="replace")
 
 
-def main(flow_folder=ROOT / "build/flow"):
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+def measure(folder, vdd, flow_folder=ROOT / "build/flow"):
     results = flow_folder / "results" / RUN
-    try:
-        for needed in (results / "6_final.v", results / "6_final.spef", *CORNERS.values()):
-            read(needed)
-        by_corner = {name: time_corner(name, liberty, results, folder) for name, liberty in CORNERS.items()}
-        worst = worst_slacks(by_corner)
-        violations = route_violations(read(flow_folder / "logs" / RUN / "5_2_route.json"),
-                                      read(flow_folder / "reports" / RUN / "5_route_drc.rpt"))
-        lines = [figure_line("setup_slack_ns", worst["setup"][0]),
-                 figure_line("hold_slack_ns", worst["hold"][0]),
-                 figure_line("route_violations", violations)]
-        for name, slacks in by_corner.items():
-            lines += [figure_line(f"setup_slack_{name}_ns", slacks["setup"]),
-                      figure_line(f"hold_slack_{name}_ns", slacks["hold"])]
-    except MeasureError as error:
-        print(f"flow: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    for needed in (results / "6_final.v", results / "6_final.spef", *CORNERS.values()):
+        read(needed)
+    by_corner = {name: time_corner(name, liberty, results, folder) for name, liberty in CORNERS.items()}
+    worst = worst_slacks(by_corner)
+    figures = {"setup_slack_ns": worst["setup"][0], "hold_slack_ns": worst["hold"][0],
+               "route_violations": route_violations(read(flow_folder / "logs" / RUN / "5_2_route.json"),
+                                                    read(flow_folder / "reports" / RUN / "5_route_drc.rpt"))}
+    for name, slacks in by_corner.items():
+        figures[f"setup_slack_{name}_ns"] = slacks["setup"]
+        figures[f"hold_slack_{name}_ns"] = slacks["hold"]
+    return figures
+
+
+def main():
+    return command("flow", measure)
 
 
 if __name__ == "__main__":

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from pulsemeas.flow import CORNERS, RUN, SDC
-from pulsemeas.waveform import MeasureError, figure_line
+from pulsemeas.waveform import MeasureError, command
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
@@ -247,27 +247,23 @@ def run(command, folder, log_name, environment=None):
         raise MeasureError(f"{command[0]} failed (exit {done.returncode}); see {folder / log_name}")
 
 
-def main(flow_folder=ROOT / "build/flow"):
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+def measure(folder, vdd, flow_folder=ROOT / "build/flow"):
     results = flow_folder / "results" / RUN
+    for needed in (results / "6_final.odb", results / "6_final.spef", *CORNERS.values()):
+        if not needed.is_file():
+            raise MeasureError(f"{needed}: no such file")
     failures = 0
-    try:
-        for needed in (results / "6_final.odb", results / "6_final.spef", *CORNERS.values()):
-            if not needed.is_file():
-                raise MeasureError(f"{needed}: no such file")
-        with open(folder / "resample_phase.txt", "w") as record:
-            for name, liberty in CORNERS.items():
-                failed = run_corner(name, liberty, results, folder / name)
-                failures += len(failed)
-                for case, reasons in failed.items():
-                    record.write(f"{name} {case}: {'; '.join(reasons)}\n")
-        lines = [figure_line("failures", failures), figure_line("phases", PHASES * len(CORNERS)),
-                 figure_line("step_ns", STEP_PS / 1000)]
-    except MeasureError as error:
-        print(f"resample_phase: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    with open(folder / "resample_phase.txt", "w") as record:
+        for name, liberty in CORNERS.items():
+            failed = run_corner(name, liberty, results, folder / name)
+            failures += len(failed)
+            for case, reasons in failed.items():
+                record.write(f"{name} {case}: {'; '.join(reasons)}\n")
+    return {"failures": failures, "phases": PHASES * len(CORNERS), "step_ns": STEP_PS / 1000}
+
+
+def main():
+    return command("resample_phase", measure)
 
 
 if __name__ == "__main__":
