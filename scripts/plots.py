@@ -21,13 +21,14 @@ def tuning(run, out):
     for corner in CORNERS:
         table = run / "spec" / "tuning" / corner / "tuning.csv"
         if table.exists():
-            code, frequency = np.loadtxt(table, delimiter=",", skiprows=1, unpack=True)
-            axes.plot(code, frequency, label=corner)
+            code, frequency, modelled = np.loadtxt(table, delimiter=",", skiprows=1, unpack=True)
+            line, = axes.plot(code, frequency, label=corner)
+            axes.plot(code, modelled, color=line.get_color(), linestyle=":", linewidth=1.2)
     axes.axhspan(3320, 3670, color="0.9", label="span limits")
     axes.axhline(3494.4, color="k", linewidth=0.8, linestyle="--", label="3494.4 MHz")
     axes.set_xlabel("code")
     axes.set_ylabel("frequency (MHz)")
-    axes.set_title("Frequency against code on bias held 1 us (extracted core)")
+    axes.set_title("Frequency against code on bias held 1 us (extracted core; dotted: model)", fontsize=10)
     axes.legend(fontsize=7, ncol=2)
     axes.grid(alpha=0.3)
     figure.tight_layout()

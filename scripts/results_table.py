@@ -44,7 +44,9 @@ SOURCES = {
     "spectrum": "model fitted to the extracted core",
     "logic": "RTL around the model",
     "flow": "routed logic",
+    "resample_phase": "routed logic with slow and fast SDF",
 }
+ROW_SOURCES = {"logic_reset": "RTL and routed cells in Icarus"}
 
 
 def rows():
@@ -114,7 +116,7 @@ def table(run):
         status = "" if bad is None else margin(row, bad[1])
         lines.append(f"| {row['name']}{' (stretch)' if row.get('stretch') else ''} | {row.get('about', '')} | "
                      f"{limit(row)} | {f'{bad[1]:.4g}' if bad else 'not run'} | {bad[0] if bad else ''} | "
-                     f"{status} | {typical} | {SOURCES.get(bench, '')} |")
+                     f"{status} | {typical} | {ROW_SOURCES.get(row['name'], SOURCES.get(bench, ''))} |")
     return lines
 
 

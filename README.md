@@ -19,10 +19,12 @@ The pulser is the pulse oscillator of an impulse-radio UWB transmitter for a wea
 
 ## Results
 
-All figures come from the CI run (`bash .ci/run`, `signoff run` on signoff/osc_core.toml and signoff/pulser.toml) on a clean clone of commit 8a77f60 on 2026-12-22, started at 16:04. Every bench runs on the extracted osc_core (Magic, capacitance only, with identical fingers merged into multiplied devices) and the other blocks on their SPICE netlists, at five corners and with eight mismatch samples at tt. doc/results.md lists every row and doc/datasheet.md gives them by corner. signoff/pending gives the reason for each row that is not met.
+All figures come from the CI run (`bash .ci/run`, `signoff run` on signoff/osc_core.toml and signoff/pulser.toml) on a clean clone of commit 981f855 on 2026-12-22, started at 22:33. Every transistor bench runs on the extracted osc_core (Magic, capacitance only, with identical fingers merged into multiplied devices) and the other analog blocks on their SPICE netlists, at five corners and with eight mismatch samples at tt. The model rows run on pulser_model, which each bench fits to that same circuit at its own corner and sample. doc/results.md lists every row with its margin, doc/datasheet.md gives them by corner, and signoff/pending gives the reason for each row that is not met. osc_core signs off (SIGNOFF PASS), and the pulser is SIGNOFF OPEN with only pending rows failing.
 
 | Figure | Limit | Typical (tt) | Worst over the corners | Status |
 |---|---|---|---|---|
+| Frequency error after a 2 us search, model | 1% | 0.20% (code 43) | 0.20% at tt, 0.22% in mismatch | met |
+| Model against the extracted core, worst code | 1% | 0.17% | 0.22% at ss_cold | met |
 | Frequency error after a 32 ns search, whole circuit | 5% | 1.63% (code 40) | 2.00% at ss_cold | met |
 | Output during the search (ON low) | 40 mV | 2.4 mV | 2.5 mV at ss_hot | met |
 | Pulse after a resample from fully leaked hold, change and swing | 0.5%, 0.8 Vpp | 0.001%, 1.62 Vpp | 0.052% at ss_cold, 1.32 Vpp at ss_hot | met |
@@ -32,42 +34,56 @@ All figures come from the CI run (`bash .ci/run`, `signoff run` on signoff/osc_c
 | Smallest step per code | above 0 | 0.41% | 0.22% at ss_cold, 0.32% in mismatch | met |
 | ON edge to 80% amplitude, codes 0 and 63 | 0.5 ns | 0.62, 0.52 ns | 0.73 ns at ss_cold code 63 | open |
 | Release to below 10%, static level included | 0.5 ns | 0.38, 0.37 ns | 0.49 ns at ss_cold code 63 | met |
-| Differential swing into 100 fF per side | 0.8 Vpp | 1.84, 1.51 Vpp | 0.94 Vpp at ss_hot code 63 | met |
+| Differential swing into 100 fF per side | 0.8 Vpp | 1.83, 1.51 Vpp | 0.94 Vpp at ss_hot code 63 | met |
 | Correlation of the DATA 0 and DATA 1 pulses | -0.9 | -0.999, -0.998 | -0.991 at ss_hot | met |
 | Energy of a 3 ns pulse with wake-up | 100 pJ | 48.6, 56.0 pJ | tt only | met |
-| Standby power, logic and held bias (ff_hot) | 5 uW | | 4.37 uW | met |
+| Standby power, logic as routed cells and held bias (ff_hot) | 5 uW | | 4.40 uW | met |
 | Divider count against the ring's period, 32 ns | 1.5 counts | 1.57, 0.89 | 1.57 at tt code 0 | open |
+| Logic bench around the model, failures in 72 searches | 0 | 0 | tt only | met |
+| Unknown outputs after reset, RTL and routed cells | 0 | 0 | tt only | met |
+| Routed logic: setup and hold slack at slow and fast with 5% derate, route violations | 0 ns, 0 ns, 0 | | 0.97 ns (slow), 0.14 ns (fast), 0 | met |
+| RESAMPLE phases with a clipped clock pulse (routed logic, SDF) | 0 of 128 | | 5 of 128 | open |
+| -10 dB bandwidth of a 3 ns pulse, model (stretch) | 425 to 575 MHz | 514 MHz | 523 MHz at ss_hot | met |
 | osc_core drawn: DRC, LVS, swing on the extracted core | 0 errors, match, 0.8 Vpp | 1.84 Vpp | 1.44 Vpp at ff_hot | met |
 
-Start misses on the extracted core: about 0.2 ns pass from ON to GATE and another 0.3 ns from GATE to 80% of the output (doc/notes/failure_start_extracted.md). The 2 us search on the model, the model's agreement and the bandwidth were not part of that run, and doc/notes/model.md gives their figures from single-bench runs. The logic bench and the flow are not built yet. signoff/pending lists what is open, and the supply crossings that were run outside CI are in doc/notes/crossings.md.
+Start misses on the extracted core: about 0.2 ns pass from ON to GATE and another 0.3 ns from GATE to 80% of the output (doc/notes/failure_start_extracted.md). A RESAMPLE edge late in REFCLK's high phase opens the clock gate at once and clips the first gated clock pulse below the cells' minimum width (doc/notes/failure_resample_runt.md). signoff/pending lists these with the divider count, and the supply crossings that were run outside CI are in doc/notes/crossings.md.
 
 ![Frequency against code](doc/img/tuning.png)
 
 ![Pulses for DATA 0 and DATA 1](doc/img/pulse.png)
 
-The drawn core is 121.2 x 52.0 um (6305 um2), drawn by layout/osc_core.tcl from the kit's device generators.
+![Spectrum of a 3 ns pulse](doc/img/spectrum.png)
+
+The drawn core is 121.2 x 52.0 um (6305 um2), drawn by layout/osc_core.tcl from the kit's device generators. The routed logic is 901 cells and 216 taps in a 130.9 um square (doc/notes/flow.md).
 
 ![osc_core layout](doc/img/osc_core_layout.png)
 
 ### CPU time of the sign-off
 
-Each figure is the wall time of each run in the same CI run on 8 cores, one ngspice thread per run and eight runs at a time, taken from the first to the last file that the run wrote in its folder under build/signoff. The whole CI run took 13,676 core-seconds (13,579 s user and 97 s system, setup and builds included) and 37.6 minutes. A second CI run on a clean clone of 216832e, whose changes after 8a77f60 were documents only, gave every figure the same and took 14,869 core-seconds and 41.6 minutes, so the machine's own spread is about 9%. Both are over the 12,000 core-seconds that a 2-core machine can spend within CI's 120 minutes, and signoff/pending lists it.
+The whole CI run took 7,839 core-seconds by /usr/bin/time (7,708 s user and 131 s system, setup, builds and the flow included) and 23.5 minutes on 8 cores, within the 12,000 core-seconds that a 2-core machine can spend in CI's 120 minutes. Two earlier CI runs of a smaller sign-off on this workplace took 13,676 and 14,869 core-seconds, so the same sign-off can cost close to twice as much on a slower or busier machine, and signoff/pending keeps the budget open. Each figure below is the time of each run of the same CI run, from its first to its last file under build/signoff, with eight runs at a time on 8 cores and one ngspice thread each.
 
 | Bench | Runs | CPU per run (s) | CPU in all (s) |
 |---|---|---|---|
-| tuning (all 64 codes on held bias) | 13 | 406 | 5273 |
-| system (32 ns search, a pulse, a resample from leaked hold, a second pulse) | 5 | 1116 | 5581 |
-| standby (ff_hot, logic as mapped kit cells) | 1 | 709 | 709 |
-| divider | 10 | 111 | 1106 |
-| pulse | 26 | 22 | 563 |
-| planted fault (correlation at every corner, layout rebuilt) | 10 | 17 | about 170 |
-| osc_core.toml (DRC, LVS, extraction, swing at five corners, layout fault) | | | about 100 |
+| tuning (all 64 codes on held bias, then the model fitted and run at every code) | 13 | 205 | 2666 |
+| system (32 ns search, a pulse, a resample from leaked hold, a second pulse) | 5 | 459 | 2296 |
+| standby (ff_hot, logic as routed cells) | 1 | 716 | 716 |
+| search (model fit, then the 2 us search on the model with the logic) | 13 | 38 | 497 |
+| divider | 10 | 43 | 427 |
+| pulse | 26 | 9 | 244 |
+| spectrum (model fit and a 3 ns pulse) | 5 | 36 | 181 |
+| logic (model fit and 72 searches around it, reset test) | 1 | 72 | 72 |
+| resample_phase (routed logic, slow and fast SDF) | 1 | 16 | 16 |
+| flow (OpenSTA on the routed logic) | 1 | 2 | 2 |
+| `make flow` (the OpenROAD flow, before the sign-off) | 1 | | about 245 |
+| planted faults (DAC bit, farther code, uncrossed quad) | 3 | | 370 |
+| osc_core.toml (DRC, LVS, extraction, swing at five corners, layout fault) | | | about 60 |
 
 What brought it down, in the order it was done:
-- The search samples for 48 cycles only on its first step and 16 after, each after 8 cycles of DAC warm-up, and enables the divider one cycle before the ring instead of two (the /2 free-runs until the ring starts and costs as many time steps as the ring). The system bench now runs 5.56 us instead of 7.6 us (doc/notes/failure_short_sample.md).
+- The search samples for 48 cycles only on its first step and 16 after, each after 8 cycles of DAC warm-up, and enables the divider one cycle before the ring instead of two (the /2 free-runs until the ring starts and costs as many time steps as the ring). The system bench runs 5.56 us instead of 7.6 us (doc/notes/failure_short_sample.md).
 - The tuning bench may step 20 ns when idle (10 ns before). At tt the frequencies stay within 0.04% of the 10 ns run.
-- The standby bench may step 1 ns between REFCLK edges (50 ps before). Its power reads 4.37 uW against 4.36 uW before.
+- The standby bench may step 1 ns between REFCLK edges (50 ps before). Its power read 4.37 uW against 4.36 uW before.
 - The pulser benches run on the extraction with identical fingers merged into multiplied devices, 120 in place of 444 (doc/notes/osc_core_layout.md).
+- The model's counter outputs are algebraic in its integrated count, so a 2 us window on the model costs a few seconds (doc/notes/model.md), and the flow runs once, in `make flow`, with its bench timing the result.
 
 ## Using it
 
@@ -76,11 +92,11 @@ Two commands do everything on a fresh machine, from a clone of this repository:
 | Command | What it does |
 |---|---|
 | `make setup tt` | installs what is missing, builds the logic, and runs the whole circuit (a 32 ns search on transistors with the logic in Icarus, then one pulse) at the typical corner |
-| `make setup check` | installs what is missing, builds everything (logic and layout), runs the measurement and logic tests, then `signoff run` on every configuration in `signoff/` |
+| `make setup check` | installs what is missing, builds everything (the model, the logic and its routed layout, the drawn core), runs the measurement and logic tests, then `signoff run` on every configuration in `signoff/` |
 
 Outside CI, `make sweeps` reruns the exploration sweeps behind the design notes (about 25 CPU-minutes) and `make crossings` runs the pulse and divider benches at the supply and passives crossings (doc/notes/crossings.md).
 
-The project needs these tools on the PATH: `signoff` (the sign-off command of this machine), ngspice 45 with d_cosim and Icarus Verilog's `ivlng`, OpenVAF (for the model), Icarus Verilog, Yosys with `read_slang`, Magic and Netgen (for the layout and its LVS), and Python 3 with NumPy, SciPy and pytest (`scripts/setup.sh` installs the Python packages). The SKY130 kit is read from `$PDK_ROOT`. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs these tools on the PATH: `signoff` (the sign-off command of this machine), ngspice 45 with d_cosim and Icarus Verilog's `ivlng`, OpenVAF (for the model), Icarus Verilog, Yosys with `read_slang`, Magic and Netgen (for the layout and its LVS), OpenROAD, OpenSTA and KLayout with the OpenROAD flow scripts in `$FLOW_HOME` (for the logic), and Python 3 with NumPy, SciPy, Matplotlib and pytest (`scripts/setup.sh` installs the Python packages). The SKY130 kit is read from `$PDK_ROOT`. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Pins
 
@@ -115,6 +131,6 @@ A pulse is ON high on the held bias. TAIL_EN turns every tail on two gates after
 | rtl/ | the search logic and its clock gate |
 | benches/ | ngspice decks of the sign-off benches and the bench sources |
 | pulsemeas/ | measurement code run after the benches, with its tests in tests/ |
-| scripts/ | logic mapping onto kit cells, netlist conversion, the standby initial state, the DAC netlist, the layout picture and the results table |
+| scripts/ | the OpenROAD flow for the logic (flow.sh and flow/), the routed cells in SPICE, the standby initial state, the DAC netlist, the layout picture, the plots and the results table |
 | signoff/ | the sign-off configurations (pulser.toml, and osc_core.toml for the drawn core), the locked limits and the pending list |
-| doc/ | design review, design notes and the notes on design failures |
+| doc/ | the datasheet, the results table, the design review, design notes and the notes on design failures |

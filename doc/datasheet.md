@@ -1,6 +1,63 @@
-# Datasheet
+# Pulser datasheet
 
-The pulser is a gated three-stage CML ring oscillator with a BPSK output buffer, a 6-bit DAC that sets the ring's tails and loads together, a sample-and-hold for the bias, a frequency counter and its own search logic. It finds the code for the 3494.4 MHz channel at power-up, sends pulses of a few nanoseconds on held bias while ON is high, and sleeps with only leakage and a gated reference clock between bursts. Pins and operation are described in the README.
+The pulser is the pulse oscillator of an impulse-radio UWB transmitter for a body-area link, in SKY130 at 1.8 V. A three-stage CML ring with PMOS active loads runs on the 3494.4 MHz channel only while ON is high. Its first stage is a gated cell, so every pulse starts from the same state and stops within half a nanosecond, and an XOR output buffer swaps the output phases on DATA for BPSK without a mixer. A 6-bit current-steering DAC sets the ring's tails and loads together, so the frequency at a given code follows process and temperature. The bias is sampled onto MIM capacitors and held, so the DAC and the reference current are off between pulses. At power-up the pulser finds its own code with a binary search that counts divided ring edges against REFCLK, and then it sleeps on leakage until the host asks for a burst.
+
+The IP is one analog macro (pulser_analog: bias_dac, bias_hold, pulse_seq, osc_core, cml_div2, static_div) and one routed logic block (pulser_logic). The host sees the pins below.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.7 to 1.9 V |
+| REFCLK | in | 62.5 MHz reference; it is gated at the pin while the pulser is idle, and must run from a RESET_N release or a RESAMPLE edge until READY rises |
+| RESET_N | in | asynchronous reset, active low; the search starts when it is released |
+| IREF | in | 20 uA into the pin, switched off inside by BIAS_EN |
+| ON | in | pulse gate: the ring and the output buffer run while it is high |
+| DATA | in | BPSK polarity, steady while ON is high |
+| RESAMPLE | in | a rising edge requests a new bias sample before a burst |
+| WINDOW[7:0] | in | count window in REFCLK cycles (0 is read as 1) |
+| TARGET[13:0] | in | expected count of divide-by-two edges in the window, round(f x WINDOW x 8 ns); 3494 for a 2 us window on the channel |
+| OUTP, OUTN | out | differential output into the pulse driver, 100 fF per side; both sit at VDD while ON is low |
+| CODE[5:0] | out | the code that the search kept |
+| READY | out | the held bias is valid at CODE; it falls at once on a RESAMPLE edge, even with REFCLK stopped |
+| RANGE_ERR | out | TARGET lies below code 0 or above code 63, and the end code was kept |
+
+## Operation
+
+**Power-up search.** Releasing RESET_N starts a binary search from bit 5 down. Each step samples the bias at the trial code, releases the sample switches, turns the DAC and IREF off, and runs the ring on the held bias for WINDOW cycles while the counter takes divide-by-two edges, exactly as a pulse would run. A count at or below TARGET keeps the trial bit. After six steps the nearer of the two codes that bracket TARGET is kept, the bias is sampled again at it, and READY rises. With WINDOW = 125 (2 us) and TARGET = 3494 the search takes about 16 us from the release of RESET_N to READY.
+
+One step of the search, in REFCLK cycles (the first sample of a search lasts 48 cycles, the later ones 16):
+
+```
+REFCLK   _/~\_/~\_/~\_/~\_/~\_/~\_/~\_/~\_/~\_/~\_/~\_/~\_/~\_/~\_/~\_/~\_
+CODE     ==X= trial code ===========================================X===
+BIAS_EN  __/~~~~~~~~~~~~~~~~~~~~~~~~~~~\________________________________
+SAMPLE   __________/~~~~~~~~~~~~~~~~~\__________________________________
+DIV_EN   ______________________________/~~~~~~~~~~~~~~~\_______________
+RUN      __________________________________/~~~~~~~~~~~\_______________
+CNT_EN   __________________________________/~~~~~~~~~~~\_______________
+DIV_RST  ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\___________________/~~~~~~~~
+           warm-up 8  sample 48 or 16  2   WINDOW        read 4  decide 1
+```
+
+RUN, DIV_EN and CNT_EN change on the falling edge of REFCLK, so the window opens half a cycle after the counter's reset is released and closes on one edge for all three. The count is read four cycles later as 128 times the falling edges of Q[6] plus Q[6:0].
+
+**Burst.** Before a burst the host raises RESAMPLE. READY falls at once, the clock gate opens, and the bias is sampled again at the held code for 8 cycles of DAC warm-up and 48 cycles of sample, enough to recharge hold capacitors that leaked during a long standby. READY rises about 60 cycles (1 us) after the request, and pulses may follow for 1 us on the held bias. A request that arrives during a search or a resample is latched and served afterwards.
+
+```
+gclk       _____/~\_/~\_ ... _/~\_/~\_/~\______________________________ (REFCLK gated inside)
+RESAMPLE   __/~~~~\____________________________________________________
+READY      ~~~\_______________ ... ______/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+BIAS_EN    _______/~~~~~~~~~~~ ... ~~~\_________________________________
+ON         ____________________________________/~~~\____/~~~\____/~~~\__
+DATA       ====================================X=d0=X====X=d1=X====X=d2=X
+OUTP-OUTN  ------------------------------------/\/\/\---/\/\/\---/\/\/\--
+                                                 <= 1 us after READY
+```
+
+A pulse is ON high. TAIL_EN turns every tail on two gates after ON, GATE releases the ring's first stage about two stage delays later, and the output buffer steers its current from its dump pair to the outputs. When ON falls every tail switches off and both outputs return to VDD, which is zero differential. DATA selects the phase and must not change while ON is high.
+
+**Standby.** Between bursts the tails, the DAC, the reference current and the divider are off, REFCLK is gated at the pin, and only leakage and the held bias remain.
 
 ## Conditions
 
@@ -13,37 +70,103 @@ The pulser is a gated three-stage CML ring oscillator with a BPSK output buffer,
 | Output load | 100 fF per side (the pulse driver's input) |
 | Hold time of the sampled bias | up to 1 us before a pulse |
 
+## Results
+
+Every figure in this section and the next comes from the CI run on a clean clone of commit 981f855 on 2026-12-22 (`bash .ci/run`, started at 22:33, 23.5 minutes on 8 cores), unless it names another run. The table holds every row of the specification and of the project's own, with its limit, its worst corner and its margin. The source column says what each bench simulates: the extracted core is osc_core from its layout (Magic, capacitance only) with the other analog blocks on their schematics, and the model is pulser_model fitted to that circuit by the bench itself at the same corner and mismatch sample. A negative margin is a missed row, and signoff/pending gives its reason.
+
+<!-- results table: written by scripts/results_table.py -->
+| Row | Figure | Limit | Worst | Where | Margin | Typical (tt) | Source |
+|---|---|---|---|---|---|---|---|
+| search_error | Frequency error after a 2 us search (model) | at most 1 % | 0.202 | tt | 79.8% | 0.202 | model fitted to the extracted core |
+| search_error_mc | Frequency error after a 2 us search, mismatch (model) | at most 1 % | 0.2175 | tt sample 5 | 78.2% |  | model fitted to the extracted core |
+| step_max | Largest frequency rise per code step (extracted) | at most 1.5 % | 0.9801 | ss_cold | 34.7% | 0.6372 | extracted core |
+| step_max_mc | Largest frequency rise per code step, mismatch (extracted) | at most 1.5 % | 0.7623 | tt sample 3 | 49.2% |  | extracted core |
+| step_min | Smallest frequency rise per code step (extracted) | at least 0 % | 0.2174 | ss_cold | 0.217 % | 0.4063 | extracted core |
+| step_min_mc | Smallest frequency rise per code step, mismatch (extracted) | at least 0 % | 0.3209 | tt sample 5 | 0.321 % |  | extracted core |
+| span_low | Frequency at code 0 (extracted) | at most 3320 MHz | 3022 | ff_hot | 9.0% | 2772 | extracted core |
+| span_low_mc | Frequency at code 0, mismatch (extracted) | at most 3320 MHz | 2974 | tt sample 2 | 10.4% |  | extracted core |
+| span_high | Frequency at code 63 (extracted) | at least 3670 MHz | 3813 | tt | 3.9% | 3813 | extracted core |
+| span_high_mc | Frequency at code 63, mismatch (extracted) | at least 3670 MHz | 3692 | tt sample 8 | 0.6% |  | extracted core |
+| model_agreement | Model against extracted frequency, worst code | at most 1 % | 0.2213 | ss_cold | 77.9% | 0.1714 | extracted core |
+| start | ON edge to 80% of final amplitude (extracted) | at most 0.5 ns | 0.728 | ss_cold code=63 | -45.6% | 0.623 (code=0), 0.5219 (code=63) | extracted core |
+| stop | Release to below 10% of amplitude, static level included (extracted) | at most 0.5 ns | 0.4917 | ss_cold code=63 | 1.7% | 0.3817 (code=0), 0.369 (code=63) | extracted core |
+| swing | Differential swing into 100 fF per side (extracted) | at least 0.8 V | 0.9409 | ss_hot code=63 | 17.6% | 1.835 (code=0), 1.507 (code=63) | extracted core |
+| correlation | Correlation of the DATA 0 and DATA 1 pulses (extracted) | at most -0.9 | -0.9909 | ss_hot code=63 | 10.1% | -0.9991 (code=0), -0.9981 (code=63) | extracted core |
+| correlation_mc | Correlation of the DATA 0 and DATA 1 pulses, mismatch (extracted) | at most -0.9 | -0.9971 | tt code=63 sample 8 | 10.8% |  | extracted core |
+| energy | Energy of a 3 ns pulse with wake-up (transistors) | at most 100 pJ | 55.99 | tt code=63 | 44.0% | 48.55 (code=0), 55.99 (code=63) | extracted core |
+| standby | Standby power with logic and held bias (transistors) | at most 5 uW | 4.396 | ff_hot | 12.1% |  | transistors, logic as routed cells |
+| system_tt | Frequency error after a 32 ns search, typical (transistors) | at most 5 % | 1.633 | tt | 67.3% | 1.633 | whole circuit, extracted core |
+| system | Frequency error after a 32 ns search (transistors) | at most 5 % | 1.999 | ss_cold | 60.0% | 1.633 | whole circuit, extracted core |
+| logic_bench | Self-checking logic bench around the model, failures | at most 0 | 0 | tt | 0 | 0 | RTL around the model |
+| logic_cases | Searches checked by the logic bench | at least 64 | 72 | tt | 12.5% | 72 | RTL around the model |
+| logic_reset | Unknown outputs after reset (Icarus) | at most 0 | 0 | tt | 0 | 0 | RTL and routed cells in Icarus |
+| flow_setup | Worst setup slack, slow and fast corners | at least 0 ns | 0.9657 | tt | 0.966 ns | 0.9657 | routed logic |
+| flow_hold | Worst hold slack, slow and fast corners | at least 0 ns | 0.1368 | tt | 0.137 ns | 0.1368 | routed logic |
+| flow_route | Routing violations after detailed routing | at most 0 | 0 | tt | 0 | 0 | routed logic |
+| bandwidth (stretch) | -10 dB bandwidth of a 3 ns pulse (model) | at least 425, at most 575 MHz | 522.6 | ss_hot | 9.1% | 514.3 | model fitted to the extracted core |
+| divider_count | Count of a 32 ns window against the ring's own period, in counts (transistors) | at most 1.5 | 1.567 | tt code=0 | -4.5% | 1.567 (code=0), 0.8886 (code=63) | extracted core and divider |
+| system_quiet | Differential output while ON is low during the search (transistors) | at most 40 mV | 2.483 | ss_hot | 93.8% | 2.447 | whole circuit, extracted core |
+| leaked_hold_shift | Frequency change of a pulse after a resample from fully leaked hold, against the pulse before (transistors) | at most 0.5 % | 0.05168 | ss_cold | 89.7% | 0.001099 | whole circuit, extracted core |
+| leaked_hold_swing | Differential swing of a pulse after a resample from fully leaked hold (transistors) | at least 0.8 V | 1.319 | ss_hot | 64.9% | 1.622 | whole circuit, extracted core |
+| resample_phase | RESAMPLE phases, 0.25 ns apart, with a clock pulse under the Liberty minimum or a resample not served (routed logic, SDF) | at most 0 | 5 | tt | -5 | 5 | routed logic with slow and fast SDF |
+<!-- end of results table -->
+
 ## Characteristics by corner
 
-All values are from the CI run on a clean clone of commit 8a77f60 on 2026-12-22 (`bash .ci/run`, started at 16:04), on the extracted osc_core with the other blocks on their SPICE netlists; doc/results.md holds every row with its limit. Corners are tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C), ss_hot (1.7 V, 70 C), ff_cold (1.9 V, 0 C) and ff_hot (1.9 V, 70 C). Pulse figures are on bias held for 1 us.
+Corners are tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C), ss_hot (1.7 V, 70 C), ff_cold (1.9 V, 0 C) and ff_hot (1.9 V, 70 C). Pulse figures are on bias held for 1 us.
 
+<!-- corner table: written by scripts/results_table.py -->
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Frequency error after a 32 ns search (%) | 1.63 | 2.00 | 0.57 | 1.33 | 1.70 |
-| Code kept by the search | 40 | 43 | 30 | 34 | 26 |
+| Frequency error after a 2 us search, model (%) | 0.20 | 0.12 | 0.14 | 0.17 | 0.08 |
+| Frequency error after a 32 ns search, transistors (%) | 1.63 | 2.00 | 0.57 | 1.33 | 1.70 |
 | Frequency at code 0 (MHz) | 2772 | 2790 | 2889 | 2956 | 3022 |
 | Frequency at code 63 (MHz) | 3813 | 3935 | 4302 | 3872 | 4022 |
 | Largest step per code (%) | 0.64 | 0.98 | 0.79 | 0.59 | 0.67 |
 | Smallest step per code (%) | 0.41 | 0.22 | 0.52 | 0.32 | 0.36 |
+| Model against extracted core, worst code (%) | 0.17 | 0.22 | 0.21 | 0.16 | 0.09 |
 | ON to 80% amplitude, code 0 / 63 (ns) | 0.62 / 0.52 | 0.71 / 0.73 | 0.69 / 0.69 | 0.40 / 0.46 | 0.54 / 0.46 |
 | Release to below 10%, code 0 / 63 (ns) | 0.38 / 0.37 | 0.42 / 0.49 | 0.48 / 0.44 | 0.34 / 0.31 | 0.32 / 0.31 |
-| Swing into 100 fF per side, code 0 / 63 (Vpp) | 1.84 / 1.51 | 1.90 / 1.42 | 1.60 / 0.94 | 1.67 / 1.48 | 1.49 / 1.28 |
+| Swing into 100 fF per side, code 0 / 63 (Vpp) | 1.83 / 1.51 | 1.90 / 1.42 | 1.60 / 0.94 | 1.67 / 1.48 | 1.49 / 1.28 |
 | Correlation of DATA 0 and 1, code 0 / 63 | -0.999 / -0.998 | -0.994 / -0.999 | -0.992 / -0.991 | -0.999 / -0.999 | -0.999 / -0.999 |
 | Divider count error, code 0 / 63 (counts) | 1.57 / 0.89 | 0.37 / 0.03 | 0.19 / 1.13 | 1.46 / 0.86 | 0.99 / 0.94 |
+| Output during the search (mV) | 2.4 | 2.4 | 2.5 | 2.1 | 2.3 |
 | Pulse after a resample from leaked hold (Vpp) | 1.62 | 1.57 | 1.32 | 1.57 | 1.41 |
+| -10 dB bandwidth of a 3 ns pulse, model (MHz) | 514 | 518 | 523 | 514 | 513 |
+<!-- end of corner table -->
 
-At tt a 3 ns pulse with its wake-up takes 48.6 pJ at code 0 and 56.0 pJ at code 63, from the ON edge to 1 ns after release. The ring draws 16 times the DAC current in each of its three tails (1.5 to 2.2 mA), and the output, tap and dummy buffers 4.8 mA together. A bias sample draws roughly 0.7 to 0.95 mA, mostly the four copies of the DAC current and the 100 uA buffer bias (added up from the branch currents, not measured in this run), for 8 REFCLK cycles of DAC warm-up and then 48 cycles on a resample or 16 within a search. The standby power at ff_hot, with REFCLK running, the logic idle as mapped kit cells and the bias held, is 4.37 uW. A search with WINDOW = 2 takes 4.14 us from the release of RESET_N to READY (system bench, the same at every corner). In mismatch at tt (eight samples) code 0 lies between 2674 and 2974 MHz and code 63 between 3692 and 4076 MHz, and the largest step is 0.76%.
+The 2 us search on the model keeps codes 43, 39, 29, 37 and 30 at tt, ss_cold, ss_hot, ff_cold and ff_hot, and READY rises 16.0 us after RESET_N is released. The 32 ns search on transistors (the system bench) keeps codes 40, 43, 30, 34 and 26 and takes 4.16 us. Its coarser count explains the larger error: 56 counts in 32 ns resolve only 1.8% of frequency. In mismatch at tt (eight samples) code 0 lies between 2674 and 2974 MHz and code 63 between 3692 and 4076 MHz, the largest step is 0.76%, and the model's search keeps codes 30 to 50 with an error of at most 0.22%.
+
+At tt a 3 ns pulse with its wake-up takes 48.6 pJ at code 0 and 56.0 pJ at code 63, from the ON edge to 1 ns after release. The standby power at ff_hot is 4.40 uW, with REFCLK running, the logic idle as its routed cells (taps and fill included) and the bias held.
+
+The logic (pulser_logic) is 901 cells and 216 taps on sky130hd, 7985 um2 of cells in a 130.9 um square die, routed with no violation. At the kit's slow and fast corners with a 5% derate its worst setup slack is 0.97 ns (slow) and its worst hold slack 0.14 ns (fast). The model agrees with the extracted core within 0.22% at every code and corner.
 
 ## Curves
 
-The frequency of each code on held bias, from the tuning bench at each corner (extracted core, same run, drawn by scripts/plots.py):
+The frequency of each code on held bias, from the tuning bench at each corner, with the model fitted in the same runs (extracted core, drawn by scripts/plots.py):
 
 ![Frequency against code](img/tuning.png)
 
-The two BPSK pulses at tt, code 0, from the pulse bench (extracted core, same run):
+The two BPSK pulses at tt, code 0, from the pulse bench (extracted core):
 
 ![Pulses for DATA 0 and DATA 1](img/pulse.png)
 
+The spectrum of a 3 ns pulse of the model at the code nearest the channel, at each corner, against the reference pulse model of a sine gated for 3 ns (Vauche et al., "Ultra-wideband voltage controlled oscillator with commutable phases for BPSK implementation", IEEE NEWCAS 2015, Section II.B, equations 2 to 8), whose -10 dB bandwidth is 500 MHz:
+
+![Spectrum of a 3 ns pulse](img/spectrum.png)
+
+The drawn core, 121.2 x 52.0 um (6305 um2), from layout/osc_core.tcl (drawn by scripts/layout_png.py):
+
+![osc_core layout](img/osc_core_layout.png)
+
 ## Known limits of this version
 
-Start misses its 0.5 ns row on the extracted core, 0.73 ns at ss_cold code 63 (doc/notes/failure_start_extracted.md). The divider count misses its own 1.5-count row by 0.07 counts at tt code 0. At slow devices, 1.9 V and 0 C, a supply crossing outside the sign-off corners, code 63 reaches only 3534 MHz (doc/notes/crossings.md).5-count row by 0.09 counts at tt code 0. The model's rows were not part of this run (doc/notes/model.md), and the logic bench and the flow are not built yet. signoff/pending lists each of these with its reason.
+Start misses its 0.5 ns row on the extracted core: 0.73 ns at ss_cold code 63 and 0.62 ns at tt code 0. About 0.2 ns passes from ON to GATE and another 0.3 ns from GATE to 80% of the output (doc/notes/failure_start_extracted.md). Stop holds its row by only 2% at ss_cold code 63 (0.49 ns).
+
+The divider count misses its own 1.5-count row at tt code 0 by 0.07 counts. The divider adds about one edge while it pulls in from its free-running state at ring start.
+
+A RESAMPLE edge that arrives late in REFCLK's high phase opens the clock gate at once and clips the first gated clock pulse below the cells' minimum width (5 of 128 phases, routed logic with slow and fast SDF; doc/notes/failure_resample_runt.md). Every resample was still served in the gate-level simulation, which does not model metastability, so a host that can should raise RESAMPLE while REFCLK is low.
+
+VBP_H, the held gate voltage of the PMOS loads, is held on capacitors to VSS while the loads' sources sit at VDD. Any change of VDD between a sample and a pulse therefore goes one for one into the loads' gate-source voltage and moves the frequency. No bench of this version steps the supply after the sample, so this pushing is not characterized here, and the supply must be held steady from the resample to the end of the burst.
+
+At slow devices, 1.9 V and 0 C, a supply crossing outside the sign-off corners, code 63 reaches only 3534 MHz, so the channel may be out of reach there (doc/notes/crossings.md, run with `make crossings` on an earlier commit). signoff/pending lists each of these items with its reason.
