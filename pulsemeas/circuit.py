@@ -43,3 +43,25 @@ def held_bias_pulser(header, netlist, sources):
         "Cloadp outp 0 100f",
         "Cloadn outn 0 100f",
     ]
+
+
+def record(data, vectors):
+    """Deck lines that run the analysis on one thread and write the vectors to a data file."""
+    # .save takes single nodes, so a difference v(a,b) saves v(a) and v(b)
+    saved = []
+    for vector in vectors:
+        nodes = vector[2:-1].split(",") if vector.startswith("v(") else [vector]
+        saved += [f"v({node})" if vector.startswith("v(") else node for node in nodes]
+    return [
+        f".save {' '.join(saved)}",
+        ".control",
+        "set num_threads=1",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        f"wrdata {data} {' '.join(vectors)}",
+        ".endc",
+        ".end",
+        "",
+    ]

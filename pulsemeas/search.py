@@ -4,7 +4,7 @@ import os
 import sys
 
 from pulsemeas import model
-from pulsemeas.circuit import ROOT
+from pulsemeas.circuit import ROOT, record
 from pulsemeas.system import searched_pulse
 from pulsemeas.waveform import command, column, logic_level, read_table
 
@@ -75,17 +75,7 @@ def deck(header, parameters):
         "",
         model.instance("pulser", nodes, parameters),
         f".tran 20p {stop_ns():.0f}n 0 10n",
-        ".save v(on) v(outp) v(outn) v(ready) v(range_err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)",
-        ".control",
-        "set num_threads=1",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=9",
-        "wrdata search.txt v(on) v(outp,outn) v(ready) v(range_err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)",
-        ".endc",
-        ".end",
-        "",
+        *record("search.txt", ["v(on)", "v(outp,outn)", "v(ready)", "v(range_err)", *(f"v(code{bit})" for bit in range(6))]),
     ])
 
 

@@ -6,6 +6,7 @@ import sys
 import numpy as np
 
 from pulsemeas import model
+from pulsemeas.circuit import record
 from pulsemeas.waveform import MeasureError, column, command, edge_time, read_table
 
 CHANNEL_HZ = 3494.4e6
@@ -40,17 +41,7 @@ def deck(header, parameters, code):
         f"Von on 0 pwl(0 0 {ON_START_NS}n 0 {ON_START_NS + edge}n {{vdd}} {ON_START_NS + ON_NS}n {{vdd}} {ON_START_NS + ON_NS + edge}n 0)",
         model.instance("pulser", nodes, parameters),
         f".tran 1p {STOP_NS:g}n 0 1n",
-        ".save v(on) v(outp) v(outn)",
-        ".control",
-        "set num_threads=1",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=9",
-        "wrdata spectrum.txt v(on) v(outp,outn)",
-        ".endc",
-        ".end",
-        "",
+        *record("spectrum.txt", ["v(on)", "v(outp,outn)"]),
     ])
 
 

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from pulsemeas import model
-from pulsemeas.circuit import DRIVEN, held_bias_pulser
+from pulsemeas.circuit import DRIVEN, held_bias_pulser, record
 from pulsemeas.waveform import MeasureError, column, command, edge_time, frequency, read_table
 
 CODES = 64
@@ -78,17 +78,7 @@ def analysis(slots, data):
     return [
         ".option trtol=1",
         f".tran 10p {stop:.0f}n 0 20n",
-        ".save v(on) v(outp) v(outn)",
-        ".control",
-        "set num_threads=1",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=9",
-        f"wrdata {data} v(on) v(outp,outn)",
-        ".endc",
-        ".end",
-        "",
+        *record(data, ["v(on)", "v(outp,outn)"]),
     ]
 
 
