@@ -39,11 +39,12 @@ XCvbn9 VBN_H VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCvbn10 VBN_H VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * VBP hold, 5 x 0.81 pF
-XCvbp1 VBP_H VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XCvbp2 VBP_H VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XCvbp3 VBP_H VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XCvbp4 VBP_H VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XCvbp5 VBP_H VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* Held against VDD, where the load sources sit, so a supply step after the sample leaves their Vgs alone.
+XCvbp1 VBP_H VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCvbp2 VBP_H VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCvbp3 VBP_H VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCvbp4 VBP_H VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCvbp5 VBP_H VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * VBX hold, 10 x 0.81 pF
 XCvbx1 VBX_H VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
