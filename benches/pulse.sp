@@ -67,13 +67,13 @@ Cq6 q6 0 2f
 
 .option trtol=1
 .tran 10p 1795n 0 10n
-.save v(on) v(outp) v(outn) i(VDD) v(xtop.vbn_h) v(xtop.vbp_h)
+.save v(on) v(outp) v(outn) i(VDD) v(xtop.vbn_h) v(xtop.vbp_h) v(bias_en)
 .control
 set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata pulse.txt v(on) v(outp,outn) i(VDD) v(xtop.vbn_h) v(xtop.vbp_h)
+wrdata pulse.txt v(on) v(outp,outn) i(VDD) v(xtop.vbn_h) v(xtop.vbp_h) v(bias_en)
 .endc
 .end

@@ -5,9 +5,14 @@ import sys
 import numpy as np
 
 from pulsemeas.waveform import (MeasureError, average, column, correlation, edge_time, energy, final_amplitude,
-                                half_cycle_peaks, post, start_time, stop_time)
+                                frequency, half_cycle_peaks, post, start_time, stop_time)
 
 TAIL = 1e-9
+
+# a resample is 8 REFCLK cycles of DAC warm-up and 48 of sampling, at 16 ns
+RESAMPLE_S = (8 + 48) * 16e-9
+# frequency of each pulse from 1 ns after ON, when the start has settled, to the release
+SETTLE = 1e-9
 
 
 def pulse_figures(table, vdd):
@@ -60,8 +65,35 @@ def pulse_figures(table, vdd):
     return worst
 
 
+def host_figures(table, vdd):
+    """Resample energy from the DAC's power while BIAS_EN is high, and the frequency of the DATA 1 pulse
+    against the DATA 0 pulse before it, in percent."""
+    time = column(table, "time")
+    on = column(table, "v(on)")
+    differential = column(table, "v(outp,outn)")
+    supply = column(table, "i(vdd)")
+    bias_en = column(table, "v(bias_en)")
+
+    half = vdd / 2
+    bias_on = edge_time(time, bias_en, half, +1)
+    bias_off = edge_time(time, bias_en, half, -1, bias_on)
+    sample_power = average(time, -supply * vdd, bias_on, bias_off)
+
+    first_on = edge_time(time, on, half, +1)
+    first_off = edge_time(time, on, half, -1, first_on)
+    second_on = edge_time(time, on, half, +1, first_off)
+    second_off = edge_time(time, on, half, -1, second_on)
+    data_0 = frequency(time, differential, first_on + SETTLE, first_off)
+    data_1 = frequency(time, differential, second_on + SETTLE, second_off)
+    return {"resample_nj": sample_power * RESAMPLE_S * 1e9, "data_shift_pct": (data_1 / data_0 - 1) * 100}
+
+
+def figures(table, vdd):
+    return {**pulse_figures(table, vdd), **host_figures(table, vdd)}
+
+
 def main():
-    return post("pulse", "pulse.txt", pulse_figures)
+    return post("pulse", "pulse.txt", figures)
 
 
 if __name__ == "__main__":

@@ -91,10 +91,17 @@ def search_figures(table, vdd):
     }
 
 
+def drift_figures(parameters):
+    """Frequency drift at a held code, with the bias sampled again at the new condition, from the fit's
+    supply and temperature steps at code 32."""
+    return {"drift_pct_per_c": parameters["frequency_temperature"] * 100,
+            "drift_pct_per_mv": parameters["frequency_supply"] * 100 / 1000}
+
+
 def measure(folder, vdd):
     parameters = model.fit(folder)
     model.simulate(folder, "search", deck(os.environ["SIGNOFF_HEADER"], parameters))
-    return search_figures(read_table(folder / "search.txt"), vdd)
+    return {**search_figures(read_table(folder / "search.txt"), vdd), **drift_figures(parameters)}
 
 
 def main():

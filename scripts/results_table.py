@@ -12,7 +12,12 @@ BEGIN = "<!-- results table: written by scripts/results_table.py -->"
 END = "<!-- end of results table -->"
 CORNER_BEGIN = "<!-- corner table: written by scripts/results_table.py -->"
 CORNER_END = "<!-- end of corner table -->"
+HOST_BEGIN = "<!-- host table: written by scripts/results_table.py -->"
+HOST_END = "<!-- end of host table -->"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+
+# the channel's tolerance, in percent
+TOLERANCE = 1.0
 
 # datasheet lines by corner: label, row, format
 BY_CORNER = [
@@ -133,6 +138,60 @@ def corner_table(run):
     return lines
 
 
+def printed(run, bench, corner):
+    """Every figure that a bench printed at a corner (all its runs there but mismatch samples), by name."""
+    found = {}
+    for folder in sorted((run / "spec" / bench).glob(f"{corner}*")):
+        if folder.name != corner and not folder.name.startswith(corner + "_code_"):
+            continue
+        for log in ("command.log", "post.log"):
+            path = folder / log
+            if not path.exists():
+                continue
+            for line in path.read_text().splitlines():
+                name, equals, value = line.partition(" = ")
+                if equals:
+                    found.setdefault(name.strip(), []).append(float(value))
+    return found
+
+
+def host_table(run):
+    """Drift at a held code and what it allows before a new search, the pushing on held bias, and the
+    resample and DATA figures, by corner."""
+    values = measured(run)
+    lines = ["| Figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    cells = {label: [] for label in ("drift_c", "drift_mv", "allow_c", "allow_mv", "pushing", "resample", "data")}
+    for corner in CORNERS:
+        search = printed(run, "search", corner)
+        pulse = printed(run, "pulse", corner)
+        pushing = [value for where, value in values.get("pushing", []) if where == corner]
+        if not search.get("drift_pct_per_c") or not search.get("error_pct") or not pulse.get("resample_nj"):
+            sys.exit(f"the search or pulse bench printed no drift, error or resample figure at {corner}")
+        if not pushing:
+            sys.exit(f"no pushing figure at {corner}")
+        drift_c, drift_mv = search["drift_pct_per_c"][0], search["drift_pct_per_mv"][0]
+        room = TOLERANCE - search["error_pct"][0]
+        cells["drift_c"].append(f"{drift_c:+.3f}")
+        cells["drift_mv"].append(f"{drift_mv:+.3f}")
+        cells["allow_c"].append(f"{room / abs(drift_c):.0f}")
+        cells["allow_mv"].append(f"{room / abs(drift_mv):.0f}")
+        cells["pushing"].append(" / ".join(f"{value:.1f}" for value in pushing))
+        cells["resample"].append(" / ".join(f"{value:.2f}" for value in pulse["resample_nj"]))
+        cells["data"].append(" / ".join(f"{value:+.2f}" for value in pulse["data_shift_pct"]))
+    labels = [
+        ("drift_c", "Drift at a held code with temperature, bias sampled again (%/C)"),
+        ("drift_mv", "Drift at a held code with supply, bias sampled again (%/mV)"),
+        ("allow_c", "Temperature change before a new search is needed (C)"),
+        ("allow_mv", "Supply change before a new search is needed (mV)"),
+        ("pushing", "Pushing on held bias, supply stepped after the sample (%/V)"),
+        ("resample", "Energy of a resample, code 0 / 63 (nJ)"),
+        ("data", "DATA 1 pulse against the DATA 0 pulse before it, code 0 / 63 (%)"),
+    ]
+    for key, label in labels:
+        lines.append(f"| {label} | " + " | ".join(cells[key]) + " |")
+    return lines
+
+
 def replace_block(text, begin, end, lines):
     if begin not in text or end not in text:
         sys.exit(f"doc/datasheet.md has no '{begin}' marker pair")
@@ -157,7 +216,8 @@ def main():
 
     datasheet = Path("doc/datasheet.md")
     text = replace_block(datasheet.read_text(), BEGIN, END, lines)
-    datasheet.write_text(replace_block(text, CORNER_BEGIN, CORNER_END, corner_table(run)))
+    text = replace_block(text, CORNER_BEGIN, CORNER_END, corner_table(run))
+    datasheet.write_text(replace_block(text, HOST_BEGIN, HOST_END, host_table(run)))
 
 
 if __name__ == "__main__":

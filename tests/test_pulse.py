@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from pulsemeas.pulse import pulse_figures
+from pulsemeas.pulse import host_figures, pulse_figures
 from pulsemeas.waveform import MeasureError
 
 VDD = 1.8
@@ -84,3 +84,36 @@ def test_single_pulse_fails():
     table["v(on)"] = np.where(table["time"] < 6e-9, table["v(on)"], 0.0)
     with pytest.raises(MeasureError):
         pulse_figures(table, VDD)
+
+
+def host_record(frequencies=(3.5e9, 3.5e9), sample_current=500e-6):
+    """Bias enabled from 1 to 9 ns with a known supply current, then pulses at 12 and 20 ns."""
+    time = np.linspace(0.0, 26e-9, 104001)
+    bias_en = np.clip((time - 1e-9) / 50e-12 + 0.5, 0, 1) - np.clip((time - 9e-9) / 50e-12 + 0.5, 0, 1)
+    supply = -sample_current * bias_en
+    on = np.zeros_like(time)
+    differential = np.zeros_like(time)
+    for on_edge, hertz in zip((12e-9, 20e-9), frequencies):
+        off_edge = on_edge + 3e-9
+        on += np.clip((time - on_edge) / 50e-12 + 0.5, 0, 1) - np.clip((time - off_edge) / 50e-12 + 0.5, 0, 1)
+        inside = (time >= on_edge) & (time <= off_edge)
+        differential += np.where(inside, 0.6 * np.sin(2 * np.pi * hertz * (time - on_edge) + 0.3), 0.0)
+    return {"time": time, "v(on)": on * VDD, "v(outp,outn)": differential, "i(vdd)": supply,
+            "v(bias_en)": bias_en * VDD}
+
+
+def test_resample_energy_scales_the_sample_power():
+    # 900 uW for 56 cycles of 16 ns
+    assert host_figures(host_record(), VDD)["resample_nj"] == pytest.approx(0.8064, rel=0.01)
+
+
+@pytest.mark.parametrize("frequencies, shift", [((3.5e9, 3.493e9), -0.2), ((3.493e9, 3.5e9), 0.2004)])
+def test_data_shift_has_the_sign_of_the_second_pulse(frequencies, shift):
+    assert host_figures(host_record(frequencies), VDD)["data_shift_pct"] == pytest.approx(shift, abs=0.03)
+
+
+def test_missing_bias_enable_fails():
+    table = host_record()
+    del table["v(bias_en)"]
+    with pytest.raises(MeasureError):
+        host_figures(table, VDD)

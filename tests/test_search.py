@@ -75,3 +75,16 @@ def test_run_lasts_the_whole_search():
     text = search.deck("/header.spice", {"dac_offset": 95.0})
     assert f".tran 20p {search.stop_ns():.0f}n" in text
     assert "pulser_logic.vvp" in text and "Npulser vdd 0 iref on 0 bias_en sample run div_en div_rst cnt_en" in text
+
+
+@pytest.mark.parametrize("supply, temperature", [(0.2, -0.001), (-0.2, 0.001)])
+def test_drift_keeps_sign_and_scale(supply, temperature):
+    # relative slopes per volt and per degree, printed in percent per millivolt and per degree
+    figures = search.drift_figures({"frequency_supply": supply, "frequency_temperature": temperature})
+    assert figures["drift_pct_per_mv"] == pytest.approx(supply / 10)
+    assert figures["drift_pct_per_c"] == pytest.approx(temperature * 100)
+
+
+def test_drift_needs_the_fitted_slopes():
+    with pytest.raises(KeyError):
+        search.drift_figures({"frequency_supply": 0.2})
