@@ -46,6 +46,11 @@ XCvbp3 VBP_H VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCvbp4 VBP_H VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCvbp5 VBP_H VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
+* VBP supply share
+* With the loads' Vgs held, the ring still slows as VDD rises, because its tails' drains rise with it (55 %/V
+* at ss_hot with only the wire to VSS). About 7% of VBP_H on VSS gives the loads a little Vgs back as VDD rises.
+XCvbp_share VBP_H VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ 0.23 pF, 7% with the wire, worst pushing 24 %/V
+
 * VBX hold, 10 x 0.81 pF
 XCvbx1 VBX_H VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCvbx2 VBX_H VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
@@ -67,6 +72,6 @@ XCcancel3 VBN_H TAIL_ENB sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCcancel4 VBX_H TAIL_ENB sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ tap and dummy, 40 units
 
 Cwire_VBN_H VBN_H VSS 100f $ wire estimate
-Cwire_VBP_H VBP_H VSS 100f $ wire estimate
+Cwire_VBP_H VBP_H VSS 100f $ wire estimate, over the substrate, since it counts in the supply share; no VDD shield
 Cwire_VBX_H VBX_H VSS 100f $ wire estimate
 .ends bias_hold
