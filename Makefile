@@ -4,7 +4,7 @@ KIT_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 RTL = rtl/search.sv rtl/pulser_logic.sv
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup logic model layout flow test tt signoff check clean sweeps crossings
+.PHONY: all setup logic model layout flow test tt signoff check clean sweeps crossings decoupling
 
 all: logic
 
@@ -114,6 +114,13 @@ crossings: logic layout
 			> build/crossings/$$bench.$${crossing%%:*}.$${crossing#*=}.txt 2>&1; done; done
 	for corner in ss_1v9_cold ss_1v9_hot ff_1v7_hot ff_1v7_cold ss_passives_low ff_passives_high; do echo $$corner; done \
 		| xargs -P $(JOBS) -L 1 sh -c '$(PYTHON) sweeps/code_sweep.py $$0 --extracted 0 63 > build/crossings/code.$$0.txt'
+
+# the pulse bench behind a bond wire with on-chip decoupling, outside CI; printed figures land in build/decoupling
+DROOP_CASES = tt:32 ss_cold:32 tt:63
+decoupling: layout
+	@mkdir -p build/decoupling
+	for case in $(DROOP_CASES); do echo $${case%%:*} $${case#*:}; done \
+		| xargs -P 2 -L 1 sh -c '$(PYTHON) sweeps/decoupling.py $$0 $$1 > build/decoupling/$$0_code$$1.log'
 
 clean:
 	rm -rf build
