@@ -49,7 +49,7 @@ XCvbp5 VBP_H VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * VBP supply share
 * With the loads' Vgs held, the ring still slows as VDD rises, because its tails' drains rise with it (55 %/V
 * at ss_hot with only the wire to VSS). About 7% of VBP_H on VSS gives the loads a little Vgs back as VDD rises.
-XCvbp_share VBP_H VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ 0.23 pF, 7% with the wire, worst pushing 24 %/V
+XCvbp_share VBP_H VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ 0.23 pF, 7% with the wire, worst pushing 24.5 %/V
 
 * VBX hold, 10 x 0.81 pF
 XCvbx1 VBX_H VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20

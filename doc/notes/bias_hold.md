@@ -31,7 +31,7 @@ When the held nodes are already at their values and a new sample starts, VBN_H m
 
 ## VBP_H and the supply
 
-When VBP_H was held to VSS, a VDD step after the sample went one for one into the loads' gate-source voltage. A 50 mV step moved a pulse at code 32 by about 25%. With the hold capacitors on VDD the loads keep their Vgs, but the ring still has a pushing of its own, because its tails' drains follow VDD and the tail current rises with it. Holding VBP_H wholly to VDD (its 100 fF wire estimate moved to VDD as well) gave 15 %/V at tt and 34 %/V at ss_cold, and with only the wire estimate on VSS (2% of VBP_H) ss_hot reached 55 %/V. The ring slows as VDD rises at the slow corners and speeds up at the fast ones (doc/notes/failure_supply_pushing.md).
+When VBP_H was held to VSS, a VDD step after the sample went one for one into the loads' gate-source voltage. At -0.50 %/mV on VBP_H (tt, table below), a 50 mV step moved a pulse at code 32 by about 25%. With the hold capacitors on VDD the loads keep their Vgs, but the ring still has a pushing of its own, because its tails' drains follow VDD and the tail current rises with it. Holding VBP_H wholly to VDD (its 100 fF wire estimate moved to VDD as well) gave 15 %/V at tt and 34 %/V at ss_cold, and with only the wire estimate on VSS (2% of VBP_H) ss_hot reached 55 %/V. The ring slows as VDD rises at the slow corners and speeds up at the fast ones (doc/notes/failure_supply_pushing.md).
 
 So a small share of VBP_H is held to VSS on purpose. As VDD rises, VBP_H then follows by only 93%, the loads gain a little Vgs and the swing drops, which cancels most of the tail's effect at the slow corners. The share is the 0.23 pF capacitor plus the wire estimate, about 7% of the node. Since the wire counts in the share, VBP_H is routed over the substrate and not shielded by VDD. The pushing bench (benches/pushing.sp) runs at every corner, and the figures are in doc/notes/supply.md. The worst is 24.5 %/V at ss_hot, against the project's own row of 30 %/V. A larger share helps ss_hot but costs tt and ff_cold, which already sit at 22 and 24 %/V.
 
@@ -42,7 +42,7 @@ So a small share of VBP_H is held to VSS on purpose. As VDD rises, VBP_H then fo
 | 6.5% (0.21 pF added) | 19.6 | 17.1 | 26.6 | 22.6 | 17.8 |
 | 7% (0.23 pF added, kept) | 22.0 | 19.4 | 24.5 | 24.1 | 19.5 |
 
-Figures are pushing in %/V from `signoff sim signoff/pulser.toml pushing --corner CORNER --samples 0` on the extracted core. The first three rows were run on copies of this block with only the VBP_H capacitors changed.
+Figures are pushing in %/V from `signoff sim signoff/pulser.toml pushing --corner CORNER --samples 0` on the extracted core. The first and third rows were run on copies of this block with only the VBP_H capacitors changed, and the second on the block before the 0.23 pF capacitor was added.
 
 ## Wake-up kick and charge injection
 
