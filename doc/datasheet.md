@@ -141,6 +141,25 @@ At tt a 3 ns pulse with its wake-up takes 48.6 pJ at code 0 and 56.0 pJ at code 
 
 The logic (pulser_logic) is 901 cells and 216 taps on sky130hd, 7985 um2 of cells in a 130.9 um square die, routed with no violation. At the kit's slow and fast corners with a 5% derate its worst setup slack is 0.97 ns (slow) and its worst hold slack 0.14 ns (fast). The model agrees with the extracted core within 0.22% at every code and corner.
 
+## Supply, drift and host conditions
+
+The search runs at power-up, and a burst runs on the code it kept, so the host must keep the conditions of the last search close enough that the kept code stays on the channel. The table gives what each corner allows, from the same CI run:
+
+<!-- host table: written by scripts/results_table.py -->
+<!-- end of host table -->
+
+The drift rows come from the search bench's model fit, which runs the extracted core at code 32 with the bias sampled at 10 C and 50 mV either side of the corner (transistor runs). They are what a burst sees after a resample when temperature or supply has moved since the search. The allowed change is the 1% channel tolerance less the corner's own search error, divided by the drift, for temperature or supply alone. When both move, the two fractions add. As an example, a patch that searched at ss_cold and then warms on skin drifts fast by about 0.06% per degree, so it must search again after a few degrees more than the table's allowance at that corner. A new search takes 16 us with a 2 us window.
+
+Within a burst the bias is held, so a change of VDD after the resample moves the frequency by the pushing row's figure (the pushing bench steps VDD by 50 mV either way after the sample, at code 32). VBP_H, the gate of the PMOS loads, is held mostly against VDD, where the loads' sources sit, and 7% of it against VSS. That share gives the loads back a little gate voltage as VDD rises, which offsets the ring's own slowing through its tails (doc/notes/failure_supply_pushing.md). At 25 %/V, 10 mV of droop costs 0.25% of the 1% tolerance.
+
+A pulse draws about 9 mA at once, so a pulse's own droop through the bond wire moves its frequency within the pulse. The host must give the IP at least 2 nF between VDD and VSS within a supply loop of 1 nH or less (2 nF for each nH), on the IP's side of the bond wire. With that, the frequency moves by less than 0.3% within a 3 ns pulse at tt and ss_cold (`make decoupling`, doc/notes/supply.md, extracted core). Between about 100 pF and 1 nF the loop rings near the pulse's own length, which is the worst choice. A regulator that holds VDD within 12 mV over a pulse serves as well.
+
+The host must also observe these conditions:
+
+- REFCLK must run from a RESET_N release or a RESAMPLE edge until READY rises. If it stops during a count, RUN stays high and the ring draws its pulse current (about 9 mA at tt) until REFCLK returns.
+- READY does not expire, but the rows on held bias hold for 1 us after the sample, so the host raises RESAMPLE before every burst. The table gives the energy of a resample, the DAC and IREF from the start of BIAS_EN to its end, scaled to the 56 cycles of a resample.
+- DATA 1 pulses run slightly slower than DATA 0 pulses (the table's last row, the pulse bench's DATA 1 pulse 5 ns after its DATA 0 pulse on the same held bias, extracted core). The difference lies well inside the tolerance, and the search counts with the output buffer's dump pair, not with either DATA state.
+
 ## Curves
 
 The frequency of each code on held bias, from the tuning bench at each corner, with the model fitted in the same runs (extracted core, drawn by scripts/plots.py):
@@ -167,6 +186,6 @@ The divider count misses its own 1.5-count row at tt code 0 by 0.07 counts. The 
 
 A RESAMPLE edge that arrives late in REFCLK's high phase opens the clock gate at once and clips the first gated clock pulse below the cells' minimum width (5 of 128 phases, routed logic with slow and fast SDF; doc/notes/failure_resample_runt.md). Every resample was still served in the gate-level simulation, which does not model metastability, so a host that can should raise RESAMPLE while REFCLK is low.
 
-VBP_H, the held gate voltage of the PMOS loads, is held on capacitors to VSS while the loads' sources sit at VDD. Any change of VDD between a sample and a pulse therefore goes one for one into the loads' gate-source voltage and moves the frequency. No bench of this version steps the supply after the sample, so this pushing is not characterized here, and the supply must be held steady from the resample to the end of the burst.
+The wake-up kick on the held bias is over its budget. When the tails switch on, VBP_H steps by about 4 mV and VBN_H by 1 to 5 mV, which moves the frequency by 1.5 to 2.3% against the 0.3% allowed (pulse bench at tt, ss_cold and ff_hot, extracted core, doc/notes/bias_hold.md). The kick is the same in a count and in a pulse, so the search measures it and the frequency rows include it. Cancelling it would slow every code by 2 to 4% and needs the DAC's range moved up first.
 
 At slow devices, 1.9 V and 0 C, a supply crossing outside the sign-off corners, code 63 reaches only 3534 MHz, so the channel may be out of reach there (doc/notes/crossings.md, run with `make crossings` on an earlier commit). signoff/pending lists each of these items with its reason.
