@@ -32,7 +32,7 @@ build/search_tb.vvp: $(RTL) tests/rtl/search_tb.sv
 FLOW_RESULTS = build/flow/results/sky130hd/pulser_logic/base
 flow: build/flow/pulser_logic.spice build/flow/standby_ic.spice
 
-$(FLOW_RESULTS)/6_final.odb: $(RTL) scripts/flow.sh scripts/flow/config.mk scripts/flow/constraints.sdc
+$(FLOW_RESULTS)/6_final.odb: $(RTL) scripts/flow.sh scripts/flow/config.mk scripts/flow/constraints.sdc scripts/flow/clock_tree.tcl scripts/flow/async_load.tcl
 	bash scripts/flow.sh build/flow
 
 build/flow/pulser_logic_cells.v: $(FLOW_RESULTS)/6_final.odb scripts/flow/cells.tcl

@@ -1,8 +1,9 @@
-// RESAMPLE phase sweep on the routed logic with the kit's cell timing (SDF from OpenSTA).
-// After a power-up search the logic idles with its clock gated; RESAMPLE then rises once per
-// phase step across a REFCLK period, each time from the idle state. A monitor on every flop's
-// clock pin and one on the ideal AND of the clock gate's two inputs report, by number, each pulse
-// narrower than NARROW_NS, and each resample reports when READY and SAMPLE moved, for
+// Product search and RESAMPLE phase sweep on the routed logic with the kit's cell timing (SDF
+// from OpenSTA). After a search with the product's WINDOW and TARGET against a stand-in for the
+// ring and its counter, the logic idles with its clock gated; RESAMPLE then rises once per phase
+// step across a REFCLK period, each time from the idle state. A monitor on every flop's clock pin
+// and one on the ideal AND of the clock gate's two inputs report, by number, each pulse narrower
+// than NARROW_NS, and each resample reports when READY and SAMPLE moved, for
 // pulsemeas.resample_phase to judge.
 `timescale 1ns/1ps
 
@@ -39,13 +40,14 @@ module resample_phase;
     logic        refclk = 1'b0;
     logic        reset_n = 1'b1;
     logic        resample = 1'b0;
-    logic [7:0]  window = 8'd2;
-    logic [13:0] target = 14'd56;
+    logic [7:0]  window = `WINDOW;
+    logic [13:0] target = `TARGET;
     logic [6:0]  q = '0;
     wire  [5:0]  code;
     wire         bias_en, sample, run, div_en, div_rst, cnt_en, ready, range_err;
     logic        armed = 1'b0;
-    real         f_mhz;
+    logic        half = 1'b0;
+    real         ring_mhz;
 
     pulser_logic dut (.*);
 
@@ -53,13 +55,20 @@ module resample_phase;
 
     always #(PERIOD_NS / 2) refclk = ~refclk;
 
-    // linear stand-in for the ring and its counter
-    always @(posedge div_rst) q <= '0;
+    // Ring of 2900 + 21 x CODE MHz while RUN is high, the /2 while DIV_EN is high, and the
+    // ripple counter on the /2's rising edges while CNT_EN is high and DIV_RST low
     initial forever begin
-        f_mhz = 2900.0 + 21.0 * code;
-        #(2000.0 / f_mhz);
-        if (cnt_en === 1'b1 && div_rst === 1'b0) q <= q + 7'd1;
+        wait (run === 1'b1 && div_en === 1'b1);
+        ring_mhz = 2900.0 + 21.0 * code;
+        #(1000.0 / ring_mhz);
+        if (run === 1'b1 && div_en === 1'b1) half = ~half;
     end
+
+    always @(posedge half) if (cnt_en === 1'b1 && div_rst === 1'b0) q[0] <= #0.1 ~q[0];
+    for (genvar bit_index = 1; bit_index < 7; bit_index++) begin : ripple
+        always @(negedge q[bit_index - 1]) if (div_rst === 1'b0) q[bit_index] <= #0.1 ~q[bit_index];
+    end
+    always @(div_rst) if (div_rst !== 1'b0) q <= '0;
 
     `include "resample_monitors.vh"
 
@@ -84,7 +93,8 @@ module resample_phase;
         #40 reset_n = 1'b1;
         #100 armed = 1'b1;
         wait (ready === 1'b1);
-        $display("search code %0d range_err %b at %.4f", code, range_err, $realtime);
+        #(PERIOD_NS);
+        $display("search code %0d range_err %b ready %b at %.4f", code, range_err, ready, $realtime);
 
         for (int phase = 0; phase < PHASES; phase++) begin
             repeat (4) @(posedge refclk);
@@ -105,7 +115,7 @@ module resample_phase;
     end
 
     initial begin
-        #200_000;
+        #400_000;
         $display("resample_phase: the sweep did not finish");
         $fatal(1);
     end

@@ -1,5 +1,6 @@
 """Flow bench: the routed logic timed by OpenSTA at the kit's slow and fast corners, one at a time,
-and the detailed router's result. It reads what `make flow` built in build/flow."""
+the detailed router's result, and the outputs that do not come straight from a flop. It reads what
+`make flow` built in build/flow."""
 
 import json
 import math
@@ -21,6 +22,18 @@ SDC = ROOT / "scripts/flow/constraints.sdc"
 RUN = "sky130hd/pulser_logic/base"
 
 SLACK = re.compile(r"^worst slack (max|min) (\S+)$", re.M)
+
+# Cells of the routed netlist that hold state, and those that only pass a signal on (port and
+# repair buffers, inverters, delay cells)
+KIT = "sky130_fd_sc_hd__"
+FLOP = re.compile(rf"^{KIT}(df|edf|sdf)\w*_\d+$")
+PASSING = re.compile(rf"^{KIT}(buf|clkbuf|bufbuf|inv|clkinv|clkinvlp|dlygate\w*|dlymetal\w*|clkdlybuf\w*)_\d+$")
+OUTPUT_PINS = {"X", "Y", "Q", "Q_N", "Z", "HI", "LO", "COUT", "COUT_N", "SUM", "GCLK"}
+IDENTIFIER = r"(?:\\\S+|[A-Za-z_][\w$]*)(?:\s*\[\d+\])?"
+DECLARATION = re.compile(rf"^\s*(input|output|inout|wire)\s+(?:\[(\d+):(\d+)\]\s+)?({IDENTIFIER})\s*;$")
+INSTANCE = re.compile(rf"^\s*(\w+)\s+({IDENTIFIER})\s*\((.*)\)\s*;$", re.S)
+CONNECTION = re.compile(rf"\.(\w+)\(\s*({IDENTIFIER})?\s*\)")
+ASSIGN = re.compile(rf"^\s*assign\s+({IDENTIFIER})\s*=\s*({IDENTIFIER})\s*;$")
 CHECKS = re.compile(r"^== check_setup\n(.*?)^== end$", re.M | re.S)
 
 
@@ -94,6 +107,75 @@ def route_violations(metrics_text, drc_report_text):
     return metrics[names[0]] + metrics[names[1]]
 
 
+def net_name(text):
+    return re.sub(r"\s+", "", text)
+
+
+def read_netlist(text, top="pulser_logic"):
+    """Output port bits, the driver (cell, instance, pin) of every net, and each instance's inputs,
+    from a flat gate-level Verilog netlist as OpenROAD writes it."""
+    found = re.search(rf"\bmodule\s+{top}\b.*?;(.*?)\bendmodule\b", text, re.S)
+    if found is None:
+        raise MeasureError(f"the netlist has no complete module {top}")
+    outputs, drivers, inputs, aliases = [], {}, {}, {}
+    for statement in found.group(1).split(";"):
+        statement = statement.strip()
+        if not statement:
+            continue
+        statement += ";"
+        if match := DECLARATION.match(statement):
+            kind, high, low, name = match.groups()
+            if kind == "output":
+                if high is None:
+                    outputs.append(net_name(name))
+                else:
+                    step = 1 if int(high) >= int(low) else -1
+                    outputs += [f"{net_name(name)}[{bit}]" for bit in range(int(low), int(high) + step, step)]
+        elif match := ASSIGN.match(statement):
+            aliases[net_name(match[1])] = net_name(match[2])
+        elif match := INSTANCE.match(statement):
+            cell, instance, body = match[1], net_name(match[2]), match[3]
+            if not cell.startswith(KIT):
+                raise MeasureError(f"{instance} is a {cell}, which is not a kit cell")
+            pins = CONNECTION.findall(body)
+            if CONNECTION.sub("", body).replace(",", "").strip():
+                raise MeasureError(f"unparsed connections of {instance}")
+            inputs[instance] = {}
+            for pin, net in pins:
+                if not net:
+                    continue
+                if pin in OUTPUT_PINS:
+                    if net_name(net) in drivers:
+                        raise MeasureError(f"net {net_name(net)} has two drivers")
+                    drivers[net_name(net)] = (cell, instance, pin)
+                else:
+                    inputs[instance][pin] = net_name(net)
+        else:
+            raise MeasureError(f"unparsed statement in the netlist: {statement[:60]}")
+    if not outputs:
+        raise MeasureError("the netlist declares no output")
+    return outputs, drivers, inputs, aliases
+
+
+def unflopped_outputs(text, top="pulser_logic", depth=8):
+    """Output bits that are not the Q of a flop, through at most depth buffers, inverters and delay cells."""
+    outputs, drivers, inputs, aliases = read_netlist(text, top)
+    unflopped = []
+    for output in outputs:
+        net = output
+        for _ in range(depth + 1):
+            net = aliases.get(net, net)
+            driver = drivers.get(net)
+            if driver is None or not PASSING.match(driver[0]):
+                break
+            net = inputs[driver[1]].get("A")
+            if net is None:
+                break
+        if driver is None or not FLOP.match(driver[0]) or driver[2] not in ("Q", "Q_N"):
+            unflopped.append(output)
+    return unflopped
+
+
 def time_corner(name, liberty, results, folder):
     script = folder / f"sta_{name}.tcl"
     report = folder / f"sta_{name}.log"
@@ -119,10 +201,13 @@ def measure(folder, vdd, flow_folder=ROOT / "build/flow"):
     for needed in (results / "6_final.v", results / "6_final.spef", *CORNERS.values()):
         read(needed)
     by_corner = {name: time_corner(name, liberty, results, folder) for name, liberty in CORNERS.items()}
+    unflopped = unflopped_outputs(read(results / "6_final.v"))
+    (folder / "unflopped_outputs.txt").write_text("".join(f"{name}\n" for name in unflopped))
     worst = worst_slacks(by_corner)
     figures = {"setup_slack_ns": worst["setup"][0], "hold_slack_ns": worst["hold"][0],
                "route_violations": route_violations(read(flow_folder / "logs" / RUN / "5_2_route.json"),
-                                                    read(flow_folder / "reports" / RUN / "5_route_drc.rpt"))}
+                                                    read(flow_folder / "reports" / RUN / "5_route_drc.rpt")),
+               "unflopped_outputs": len(unflopped)}
     for name, slacks in by_corner.items():
         figures[f"setup_slack_{name}_ns"] = slacks["setup"]
         figures[f"hold_slack_{name}_ns"] = slacks["hold"]

@@ -347,15 +347,26 @@ def model_frequencies(folder, header, parameters, vdd):
     return tuning.code_frequencies(read_table(folder / "tuning_model.txt"), vdd, tuning.MODEL)
 
 
-def reset_unknowns(folder):
-    """Unknown outputs after reset in Icarus, for the RTL and for the routed cells."""
+def reset_results(log):
+    """Unknown outputs after reset, and analog-side outputs seen high while RESET_N was held, from one reset test log."""
+    found = {}
+    for name in ("reset_unknowns", "reset_outputs_on"):
+        values = re.findall(rf"^{name} = (\d+)$", log, re.MULTILINE)
+        if len(values) != 1:
+            raise MeasureError(f"the reset test printed {len(values)} values of {name}")
+        found[name] = int(values[0])
+    return found
+
+
+def reset_test(folder):
+    """The reset test in Icarus, for the RTL and for the routed cells, summed."""
     kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
     builds = {
         "rtl": [str(ROOT / "rtl/search.sv"), str(ROOT / "rtl/pulser_logic.sv")],
         "cells": ["-DFUNCTIONAL", "-DUNIT_DELAY=#1", str(kit / "primitives.v"), str(kit / "sky130_fd_sc_hd.v"),
                   str(ROOT / "build/flow/pulser_logic_gates.v")],
     }
-    total = 0
+    total = {"reset_unknowns": 0, "reset_outputs_on": 0}
     for name, sources in builds.items():
         binary = folder / f"reset_{name}.vvp"
         compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *sources, str(ROOT / "tests/rtl/reset_tb.sv")],
@@ -364,10 +375,10 @@ def reset_unknowns(folder):
             raise MeasureError(f"iverilog failed on the reset test ({name}): {compiled.stderr.strip()[:300]}")
         ran = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, cwd=folder)
         (folder / f"reset_{name}.log").write_text(ran.stdout + ran.stderr)
-        found = re.findall(r"^reset_unknowns = (\d+)$", ran.stdout, re.MULTILINE)
-        if ran.returncode != 0 or len(found) != 1:
-            raise MeasureError(f"the reset test ({name}) printed no result; see {folder}/reset_{name}.log")
-        total += int(found[0])
+        if ran.returncode != 0:
+            raise MeasureError(f"the reset test ({name}) failed; see {folder}/reset_{name}.log")
+        for figure, value in reset_results(ran.stdout).items():
+            total[figure] += value
     return total
 
 
@@ -387,7 +398,7 @@ def measure(folder, vdd):
             failures += bool(found)
             report.write(f"{number:3d} {case.label}: window {case.window}, target {case.target}: "
                          + ("; ".join(found) if found else "pass") + "\n")
-    return {"failures": failures, "cases": len(cases), "reset_unknowns": reset_unknowns(folder)}
+    return {"failures": failures, "cases": len(cases), **reset_test(folder)}
 
 
 def main():

@@ -1,7 +1,9 @@
-"""RESAMPLE phase sweep: a gate-level run of the routed logic with SDF timing at the kit's slow and
-fast corners (benches/resample_phase.sv), judged here. Every flop's clock pulses must be at least
-the Liberty minimum width at that pin's slew, the clock gate must pass no pulse narrower than the
-widest of those minimums, and each resample must be served from the idle state."""
+"""Routed search and RESAMPLE phase sweep: a gate-level run of the routed logic with SDF timing at
+the kit's slow and fast corners (benches/resample_phase.sv), judged here. The product's search must
+end on the code that the stand-in ring's counts call for, with READY high and no unknown output.
+Every flop's clock pulses must be at least the Liberty minimum width at that pin's slew, the clock
+gate must pass no pulse narrower than the widest of those minimums, and each resample must be
+served from the idle state."""
 
 import os
 import re
@@ -25,12 +27,18 @@ READY_FALL_NS = 0.5 * PERIOD_NS - 0.3 * PERIOD_NS
 SAMPLE_NS = 48 * PERIOD_NS
 READY_RISE_NS = 70 * PERIOD_NS
 
+# the product's search, against a stand-in ring of 2900 + 21 x CODE MHz
+WINDOW = 125
+TARGET = 3494
+RING_MHZ = (2900.0, 21.0)
+COUNT_TOLERANCE = 1.0
+
 NUMBER = r"-?\d+(?:\.\d+)?"
 PHASE_LINE = re.compile(
     rf"^phase (\d+) ({NUMBER}) request ({NUMBER}) gate_closed ([01xz]) ready_falls (\d+) ({NUMBER}) "
     rf"ready_rises (\d+) ({NUMBER}) sample_rises (\d+) ({NUMBER}) sample_falls (\d+) ({NUMBER}) "
     rf"code (\d+) range_err ([01xz])$")
-SEARCH_LINE = re.compile(rf"^search code (\d+) range_err ([01]) at ({NUMBER})$")
+SEARCH_LINE = re.compile(rf"^search code (\d+) range_err ([01xz]) ready ([01xz]) at ({NUMBER})$")
 NARROW_LINE = re.compile(rf"^narrow (\d+) (high|low) ({NUMBER}) ({NUMBER})$")
 EDGES_LINE = re.compile(r"^edges (\d+) (\d+)$")
 UNKNOWN_LINE = re.compile(rf"^unknown (\d+|outputs) ({NUMBER})$")
@@ -39,6 +47,18 @@ EXPECTED_LINES = [
     re.compile(r"^SDF WARNING: \S+:\d+: TIMINGCHECK not supported\.$"),
     re.compile(r"^\S+:\d+: \$finish called at \d+ \(1ps\)$"),
 ]
+
+
+def search_codes(window=WINDOW, target=TARGET, ring_mhz=RING_MHZ, tolerance=COUNT_TOLERANCE):
+    """Codes a search may keep: those whose count of /2 edges in the window is within the
+    tolerance of the nearest one, since each count is an integer read once."""
+    if window < 1 or target < 0:
+        raise MeasureError(f"no search with WINDOW {window} and TARGET {target}")
+    counts = [(ring_mhz[0] + ring_mhz[1] * code) * window * PERIOD_NS * 1e-3 / 2 for code in range(64)]
+    if not counts[0] <= target <= counts[-1]:
+        raise MeasureError(f"TARGET {target} lies outside the stand-in's counts {counts[0]:.0f} to {counts[-1]:.0f}")
+    best = min(abs(count - target) for count in counts)
+    return {code for code, count in enumerate(counts) if abs(count - target) <= best + tolerance}
 
 
 def group_body(text, start):
@@ -141,10 +161,10 @@ def monitor_include(clocks, gate, gate_pins):
     return "\n".join(lines) + "\n"
 
 
-def judge(log, names, minimums):
+def judge(log, names, minimums, codes):
     """Failed cases (the search and each phase) with their reasons, from one corner's run."""
     requests, reasons, edges = [], {}, {}
-    search, done = None, None
+    search, search_ready, done = None, None, None
     reports = []
 
     def monitor(number):
@@ -170,6 +190,7 @@ def judge(log, names, minimums):
             reports.append((monitor(match[1]), "unknown", 0.0, float(match[2])))
         elif match := SEARCH_LINE.match(line):
             search = (int(match[1]), match[2])
+            search_ready = match[3]
         elif match := DONE_LINE.match(line):
             done = int(match[1])
         elif not any(pattern.match(line) for pattern in EXPECTED_LINES):
@@ -185,6 +206,12 @@ def judge(log, names, minimums):
     if idle:
         raise MeasureError(f"the clock of {', '.join(idle[:3])} never moved")
     reasons["search"] = []
+    if search[0] not in codes:
+        reasons["search"].append(f"code {search[0]} where {sorted(codes)} were due")
+    if search[1] != "0":
+        reasons["search"].append(f"RANGE_ERR {search[1]} after the search")
+    if search_ready != "1":
+        reasons["search"].append(f"READY {search_ready} after the search")
     for name, level, width, moment in reports:
         earlier = [phase for request, phase in requests if request <= moment]
         case = earlier[-1] if earlier else "search"
@@ -212,7 +239,7 @@ def phase_reasons(match, search):
     return reasons
 
 
-def run_corner(name, liberty_path, results, folder):
+def run_corner(name, liberty_path, results, folder, codes):
     folder.mkdir(parents=True, exist_ok=True)
     environment = dict(os.environ, SWEEP_LIBERTY=str(liberty_path), SWEEP_ODB=str(results / "6_final.odb"),
                        SWEEP_SDC=str(SDC), SWEEP_SPEF=str(results / "6_final.spef"),
@@ -230,11 +257,11 @@ def run_corner(name, liberty_path, results, folder):
     names = monitor_names(clocks)
     (folder / "resample_monitors.vh").write_text(monitor_include(clocks, gate, gate_pins))
     run(["iverilog", "-g2012", "-gspecify", "-ginterconnect", "-s", "resample_phase", "-o", "sweep.vvp",
-         f"-DSTEP_PS={STEP_PS}", '-DSDF_FILE="pulser_logic.sdf"', "-I", ".",
+         f"-DSTEP_PS={STEP_PS}", f"-DWINDOW={WINDOW}", f"-DTARGET={TARGET}", '-DSDF_FILE="pulser_logic.sdf"', "-I", ".",
          str(KIT_VERILOG / "primitives.v"), str(KIT_VERILOG / "sky130_fd_sc_hd.v"), "pulser_logic.v",
          str(ROOT / "benches/resample_phase.sv")], folder, "iverilog.log")
     run(["vvp", "-n", "sweep.vvp"], folder, "sweep.log")
-    return judge((folder / "sweep.log").read_text(errors="replace"), names, minimums)
+    return judge((folder / "sweep.log").read_text(errors="replace"), names, minimums, codes)
 
 
 def run(command, folder, log_name, environment=None):
@@ -252,14 +279,17 @@ def measure(folder, vdd, flow_folder=ROOT / "build/flow"):
     for needed in (results / "6_final.odb", results / "6_final.spef", *CORNERS.values()):
         if not needed.is_file():
             raise MeasureError(f"{needed}: no such file")
-    failures = 0
+    codes = search_codes()
+    failures, search_failures = 0, 0
     with open(folder / "resample_phase.txt", "w") as record:
         for name, liberty in CORNERS.items():
-            failed = run_corner(name, liberty, results, folder / name)
-            failures += len(failed)
+            failed = run_corner(name, liberty, results, folder / name, codes)
+            search_failures += "search" in failed
+            failures += len(failed) - ("search" in failed)
             for case, reasons in failed.items():
                 record.write(f"{name} {case}: {'; '.join(reasons)}\n")
-    return {"failures": failures, "phases": PHASES * len(CORNERS), "step_ns": STEP_PS / 1000}
+    return {"failures": failures, "phases": PHASES * len(CORNERS), "step_ns": STEP_PS / 1000,
+            "search_failures": search_failures, "searches": len(CORNERS)}
 
 
 def main():

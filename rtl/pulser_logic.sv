@@ -1,8 +1,9 @@
 // Digital top of the pulser: clock gate, reset synchroniser, resample request and search.
-// REFCLK is gated at the pin, so no flop toggles while the pulser is idle. A RESAMPLE edge or
-// the reset opens the gate asynchronously; it closes only on a falling edge of the gated clock,
-// once the search is idle with no request in flight. Every flop but the first request
-// synchroniser holds its state in idle, so a short first clock after wake-up upsets nothing.
+// REFCLK is gated at the pin, so no flop toggles while the pulser is idle or held in reset. A
+// RESAMPLE edge or the release of RESET_N opens the gate asynchronously, but only while REFCLK is
+// low, so the first gated pulse is always a whole one. The gate closes on a falling edge of the
+// gated clock once the search is idle with no request in flight, and at once when RESET_N is
+// asserted.
 `timescale 1ns/1ps
 
 module pulser_logic (
@@ -33,9 +34,11 @@ module pulser_logic (
     logic request_sync;
     logic pending;
     logic wake;
+    logic force_enable;
     logic taken;
     logic busy;
     logic search_ready;
+    logic ready_clear_n;
     logic keep_running;
 
     // clock gate at the pin
@@ -81,13 +84,18 @@ module pulser_logic (
             ack_toggle <= request_sync;
     end
 
-    // gate enable: set at once, cleared on a falling edge when nothing is left to do
-    assign wake = pending | ~reset_n;
+    // Gate enable. A request or a released reset sets it only while REFCLK is low, so the gate
+    // never opens inside a high phase and clips the first pulse. RESET_N clears it, so the clock
+    // does not run in reset, and this also gives the enable a known state at power-up.
+    assign wake = reset_n & ~refclk & (pending | ~rst_sync_n);
     assign keep_running = busy | taken | ~rst_sync_n | (request_sync ^ ack_toggle) | (request_meta ^ request_sync);
 
-    always_ff @(negedge gclk or posedge wake) begin
-        if (wake)
-            clk_en <= 1'b1;
+    // one asynchronous load, since the front end takes no flop with both a set and a reset
+    assign force_enable = wake | ~reset_n;
+
+    always_ff @(negedge gclk or posedge force_enable) begin
+        if (force_enable)
+            clk_en <= reset_n;
         else
             clk_en <= keep_running;
     end
@@ -112,7 +120,15 @@ module pulser_logic (
         .busy     (busy)
     );
 
-    // READY falls with the request itself, even while the clock is stopped
-    assign ready = search_ready & ~pending;
+    // READY leaves a flop of its own on the falling edge, and a request clears it at once, even
+    // with the clock stopped.
+    assign ready_clear_n = rst_sync_n & ~pending;
+
+    always_ff @(negedge gclk or negedge ready_clear_n) begin
+        if (!ready_clear_n)
+            ready <= 1'b0;
+        else
+            ready <= search_ready;
+    end
 
 endmodule

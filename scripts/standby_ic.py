@@ -12,6 +12,7 @@ STORAGE = {
     "sky130_fd_sc_hd__dfrtp_4": RESET_FLOP,
     "sky130_fd_sc_hd__dfrtn_1": RESET_FLOP,
     "sky130_fd_sc_hd__dfstp_1": {"a_1032_413#": True, "a_1182_261#": False, "a_476_47#": False, "a_652_21#": True},
+    "sky130_fd_sc_hd__dfbbn_1": {"a_1415_315#": True, "a_1256_413#": False, "a_647_21#": True, "a_473_413#": False},
 }
 
 

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from pulsemeas.flow import corner_slacks, read, route_violations, worst_slacks
+from pulsemeas.flow import corner_slacks, read, route_violations, unflopped_outputs, worst_slacks
 from pulsemeas.waveform import MeasureError
 
 CASES = Path(__file__).parent / "cases"
@@ -10,6 +10,8 @@ SLOW = (CASES / "flow_sta_slow.log").read_text()
 FAST = (CASES / "flow_sta_fast.log").read_text()
 METRICS = (CASES / "flow_route_metrics.json").read_text()
 DRC = (CASES / "flow_route_drc.rpt").read_text()
+FLOPPED = (CASES / "flow_outputs_flopped.v").read_text()
+DECODED = (CASES / "flow_outputs_decoded.v").read_text()
 
 
 def test_slack_of_a_saved_report():
@@ -73,3 +75,35 @@ def test_report_and_metrics_that_disagree_fail():
 def test_garbled_route_metrics_fail(metrics):
     with pytest.raises(MeasureError):
         route_violations(metrics, DRC)
+
+
+def test_outputs_from_flops_through_buffers_inverters_and_an_alias():
+    assert unflopped_outputs(FLOPPED) == []
+
+
+def test_decoded_and_constant_outputs_are_counted():
+    assert unflopped_outputs(DECODED) == ["run", "code[1]"]
+
+
+def test_chain_longer_than_the_depth_is_counted():
+    assert unflopped_outputs(FLOPPED, depth=1) == ["sample"]
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: "",
+    lambda text: text.replace("endmodule", ""),
+    lambda text: text.replace("module pulser_logic", "module other_logic"),
+    lambda text: text.replace(" output run;\n output sample;\n output [1:0] code;\n", ""),
+    lambda text: text.replace(".X(sample));", ".X(sample)"),
+    lambda text: text.replace("sky130_fd_sc_hd__inv_1 _12_", "nokit_inv _12_"),
+    lambda text: text.replace(".Y(net3));", ".Y(net1));"),
+    lambda text: text.replace(" wire net1;", " wire net1 net2;"),
+])
+def test_garbled_netlist_fails(garble):
+    with pytest.raises(MeasureError):
+        unflopped_outputs(garble(FLOPPED))
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        unflopped_outputs(read(tmp_path / "6_final.v"))

@@ -163,3 +163,22 @@ def test_resample_without_a_long_sample_fails():
     case, changes = resampled_case(0.5)
     changes["d_sample"] = digital((0, "0"))
     assert logic.check_case(case, changes, LADDER)
+
+
+RESET_LOG = "reset_checks = 659\nreset_unknowns = 0\nreset_outputs_on = 0\ntests/rtl/reset_tb.sv:114: $finish called\n"
+
+
+def test_reset_results_of_a_clean_log():
+    assert logic.reset_results(RESET_LOG) == {"reset_unknowns": 0, "reset_outputs_on": 0}
+
+
+def test_reset_results_keep_each_count():
+    log = RESET_LOG.replace("reset_unknowns = 0", "reset_unknowns = 3").replace("reset_outputs_on = 0", "reset_outputs_on = 2")
+    assert logic.reset_results(log) == {"reset_unknowns": 3, "reset_outputs_on": 2}
+
+
+@pytest.mark.parametrize("log", ["", RESET_LOG.replace("reset_outputs_on = 0\n", ""),
+                                 RESET_LOG + "reset_unknowns = 0\n", RESET_LOG.replace("= 0\nreset_outputs", "= x\nreset_outputs")])
+def test_garbled_reset_log_fails(log):
+    with pytest.raises(MeasureError):
+        logic.reset_results(log)

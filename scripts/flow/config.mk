@@ -11,6 +11,7 @@ export PLATFORM = sky130hd
 export VERILOG_FILES = $(PULSER_ROOT)/rtl/search.sv $(PULSER_ROOT)/rtl/pulser_logic.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_CONFIG_DIR)/constraints.sdc
+export SYNTH_CANONICALIZE_TCL = $(FLOW_CONFIG_DIR)/async_load.tcl
 
 # Adders are built from plain gates. The kit's full-adder cells are slow at the slow corner and
 # double the router's pin-access time.
@@ -22,6 +23,13 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
+
+# Standby leakage. Ports get the smallest plain buffer in place of the delay cell that
+# buffer_ports picks, the tree is built of clkbuf_4 without dummy loads, and the inverters that
+# the flow copies beside every flop after the clock gate are long-channel ones.
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_1
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -buf_list sky130_fd_sc_hd__clkbuf_4 -dont_use_dummy_load
+export PRE_CTS_TCL = $(FLOW_CONFIG_DIR)/clock_tree.tcl
 
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.6

@@ -68,11 +68,14 @@ set_input_delay 0 -clock refclk $async_inputs
 set_max_delay [expr {0.5 * $period}] -ignore_clock_latency -from $async_inputs
 set_false_path -hold -from $async_inputs
 
-# WINDOW and TARGET are static while a search runs. They get the budget of a register elsewhere
-# on the chip clocked by REFCLK: they may arrive 30% of a period late and at once at the earliest.
+# WINDOW and TARGET are static while a search runs. They get the setup budget of a register
+# elsewhere on the chip clocked by REFCLK, 30% of a period. The host changes them only while the
+# pulser is in reset or idle, so hold is not checked; a hold check against the gated clock's
+# latency put some 20 delay cells on these pins, and each leaks in standby.
 set static_inputs [get_ports {window[*] target[*]}]
 set_input_delay -max $io_budget -clock refclk $static_inputs
 set_input_delay -min 0 -clock refclk $static_inputs
+set_false_path -hold -from $static_inputs
 
 # Outputs go to the DAC, the hold switches, the sequencer and the divider, none of them clocked,
 # and to the transmitter's controller. Each must settle 30% of a period ahead of the next rising

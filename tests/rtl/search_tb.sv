@@ -25,6 +25,10 @@ module search_tb;
     realtime     div_en_rise = 0;
     realtime     lead_min = 1.0e9;
     integer      ready_rises = 0;
+    integer      edges_since_release = 0;
+    integer      warmup_edge = 0;
+    realtime     div_rst_fall = 0;
+    realtime     release_lead_min = 1.0e9;
 
     pulser_logic dut (.*);
 
@@ -62,6 +66,14 @@ module search_tb;
 
     always @(posedge ready) ready_rises++;
 
+    // the warm-up starts on the third REFCLK edge after release: two in the synchroniser, one to start
+    always @(posedge refclk) edges_since_release++;
+    always @(posedge bias_en) if (warmup_edge == 0) warmup_edge = edges_since_release;
+
+    // the divider reset is released half a cycle ahead of the count
+    always @(negedge div_rst) div_rst_fall = $realtime;
+    always @(posedge cnt_en) if ($realtime - div_rst_fall < release_lead_min) release_lead_min = $realtime - div_rst_fall;
+
     // the divider's bias needs its 12 ns before the count opens
     always @(posedge div_en) div_en_rise = $realtime;
     always @(posedge cnt_en) if ($realtime - div_en_rise < lead_min) lead_min = $realtime - div_en_rise;
@@ -92,6 +104,9 @@ module search_tb;
         sample_cycles = 0;
         warm_min = 1000;
         lead_min = 1.0e9;
+        release_lead_min = 1.0e9;
+        warmup_edge = 0;
+        edges_since_release = 0;
         reset_n = 1'b1;
         wait (ready === 1'b1);
         want = best_code(tgt, win);
@@ -104,6 +119,14 @@ module search_tb;
         if (lead_min < 12.0) begin
             failures++;
             $display("FAIL target %0d: DIV_EN led CNT_EN by only %0.1f ns", tgt, lead_min);
+        end
+        if (warmup_edge != 3) begin
+            failures++;
+            $display("FAIL target %0d: BIAS_EN rose on REFCLK edge %0d after release", tgt, warmup_edge);
+        end
+        if (release_lead_min < 7.0 || release_lead_min > 9.0) begin
+            failures++;
+            $display("FAIL target %0d: DIV_RST fell %0.1f ns before CNT_EN rose", tgt, release_lead_min);
         end
         if (warm_min < 8) begin
             failures++;
