@@ -16,6 +16,8 @@ Each case has a slot of its own, long enough for the slowest search at its windo
 
 The expected code is the nearer of the two codes whose ideal counts (f x WINDOW x 8 ns) bracket TARGET. A code whose count is within 3 counts of the best distance is accepted too, because each count is an integer read once and the model's count starts half a count above zero. The first cut allowed 2 counts and failed 4 correct searches of 72, on a stand-in for the model whose counts read 1.5 to 2 below the ideal ones; 3 counts passed all of them. Targets sit at a fifth or four fifths of the way between two codes, so at WINDOW 72 and above the tolerance still admits only the nearer code. At WINDOW 0 to 2 one count spans several codes, and these cases check the window length and RANGE_ERR more than the choice.
 
-Mutants of the RTL were run through the bench and were each caught: the farther code kept (21 failing cases with the fitted model), READY not masked by a pending request, WINDOW 0 read as 0, and every sample short. tests/faults/keep_farther_code.patch plants the first.
+The bench also runs the reset test (tests/rtl/reset_tb.sv) in Icarus, on the RTL and on the routed cells with unit delays, and sums the two. It counts outputs that are ever unknown from the moment RESET_N is asserted (logic.reset_unknowns), and BIAS_EN, SAMPLE, RUN, DIV_EN and CNT_EN seen high while RESET_N is held low (logic.reset_outputs_on). The enables are checked every nanosecond, half-way between the stimulus steps, from 10 ns after RESET_N falls, which covers the unit delays of the cells. RESET_N is held with REFCLK stopped and running, at power-up and in the middle of the first sample. On the RTL of 2f59e8d, whose reset state left the DAC on, the test counts 1 (BIAS_EN).
 
-In the CI run of 981f855 the bench passed all 72 cases in 72 CPU-seconds, with no unknown output after reset in the RTL or the routed cells.
+Mutants of the RTL were run through the bench and were each caught: the farther code kept (21 failing cases with the fitted model), READY not masked by a pending request, WINDOW 0 read as 0, and every sample short. tests/faults/keep_farther_code.patch plants the first. On the RTL of commit 099d5e9 it still applies, and the bench counts 21 failures with it.
+
+In the CI run of 981f855 the bench passed all 72 cases in 72 CPU-seconds, with no unknown output after reset in the RTL or the routed cells. On commit 099d5e9 (`signoff sim signoff/pulser.toml logic --corner tt --samples 0`, routed cells from its own `make flow`) it passed all 72 cases in 81 CPU-seconds (68.7 s user, 11.9 s system), with no unknown output and no analog enable high in reset.
