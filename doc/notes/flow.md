@@ -83,7 +83,7 @@ One transient covers both cases. The logic idles with REFCLK running from 0 to 2
 
 The run (`signoff sim signoff/pulser.toml standby --corner ff_hot --samples 0`) took 736 CPU-seconds (728.0 s user, 7.8 s system) for both cases, against 805 for the idle case alone before. In reset the DAC, the sample switches and the ring stayed off (BIAS_EN and SAMPLE below 0.1 uV), READY fell and the gated clock stopped. The power is 0.04 uW above the idle power, with CODE at 32 in place of 30.
 
-The logic is 2% of the standby power, and REFCLK's own edges cost 9 nW, so a cheaper logic cannot bring the total to 4.0 uW. The cells leak about 70 nW at ff_hot in SPICE, about a hundredth of what the ff_100C_1v95 Liberty gives at 100 C. The analog blocks take the rest. An exploration deck outside the sign-off (the same blocks and held bias at ff_hot and code 30, each block on a supply of its own, 400 ns from the same initial state) put pulse_seq at 3.03 uW, osc_core at 1.19 uW, bias_dac at 0.57 uW and the other blocks below 0.02 uW. It adds up to 4.8 uW against the bench's 4.3 uW, so the split is approximate. pulse_seq's share is the leakage of its wide standard-threshold drivers, which are off in standby (48 um of PMOS on TAIL_EN alone).
+The logic is 2% of the standby power, and REFCLK's own edges cost 9 nW, so a cheaper logic cannot bring the total to 4.0 uW. The cells leak about 70 nW at ff_hot in SPICE, about a hundredth of what the ff_100C_1v95 Liberty gives at 100 C. The analog blocks take the rest. An exploration deck outside the sign-off (the same blocks, inputs and held bias at ff_hot and code 30, each block on a supply of its own, averaged from 100 to 196 ns) put pulse_seq at 2.59 uW, osc_core at 1.19 uW, bias_dac at 0.56 uW and the other blocks at 0.02 uW, 4.35 uW in all against the bench's 4.32. It must run in ngspice's hsa compatibility mode, as the sign-off does; without it the same deck read 4.8 uW. pulse_seq's share is the leakage of its wide standard-threshold drivers, which are off in standby (48 um of PMOS on TAIL_EN alone).
 
 The leakage settings in scripts/flow/config.mk were chosen before the bench had separate supplies, from the Liberty estimate, and they cut the estimate of the cells other than flops from 5.69 to 4.32 uW. In SPICE the whole logic reads 0.079 uW, which the bench could not tell apart before.
 
