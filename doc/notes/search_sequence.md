@@ -29,10 +29,10 @@ We count rising edges of REFCLK from the edge that enters the warm-up. The first
 | +1 | BIAS_EN falls | DIV_EN rises |
 | +1 | DIV_RST falls | RUN and CNT_EN rise |
 | + WINDOW | | RUN, DIV_EN and CNT_EN fall |
-| + 4 | the count is read | |
-| + 1 | DIV_RST rises, and the next step begins | |
+| + 4 | the decision cycle begins | |
+| + 1 | the count is taken, DIV_RST rises, and this is edge 0 of the next step | |
 
-So the counter's reset is released half a cycle (8 ns) before CNT_EN rises, and the divider's own bias has a whole cycle (16 ns) before the count. When the search ends, READY rises on the falling edge half a cycle after the last BIAS_EN falls.
+So the counter's reset is released half a cycle (8 ns) before CNT_EN rises, and the divider's own bias has a whole cycle (16 ns) before the count. At the end of the search, and of every resample, READY rises on the falling edge one and a half cycles after BIAS_EN falls.
 
 ## Reset
 
