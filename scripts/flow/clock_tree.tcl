@@ -23,7 +23,7 @@ if {$gated_net eq ""} {
     error "the clock gate has no output net"
 }
 
-# Synthesis builds the gate as a NAND with an inverter to the rising-edge flops, and the flow then
+# Synthesis puts an inverter after the gate to the flops of one clock edge, and the flow then
 # copies that inverter beside every flop. We make it the kit's long-channel clkinvlp_2 first, so
 # that the copies leak about a thirtieth as much while the clock is stopped.
 set swapped 0
