@@ -49,7 +49,9 @@ XCvbp5 VBP_H VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * VBP supply share
 * With the loads' Vgs held, the ring still slows as VDD rises, because its tails' drains rise with it (55 %/V
 * at ss_hot with only the wire to VSS). About 7% of VBP_H on VSS gives the loads a little Vgs back as VDD rises.
-XCvbp_share VBP_H VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5 $ 0.23 pF, 7% with the wire, worst pushing 24.5 %/V
+* The share is the MIM alone. The wire runs over a VDD plane, since 100 fF more or less of it to VSS moved the
+* pushing by 10 to 14 %/V.
+XCvbp_share VBP_H VSS sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6 $ 0.33 pF, 7% of VBP_H
 
 * VBX hold, 10 x 0.81 pF
 XCvbx1 VBX_H VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
@@ -72,6 +74,6 @@ XCcancel3 VBN_H TAIL_ENB sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCcancel4 VBX_H TAIL_ENB sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ tap and dummy, 40 units
 
 Cwire_VBN_H VBN_H VSS 100f $ wire estimate
-Cwire_VBP_H VBP_H VSS 100f $ wire estimate, over the substrate, since it counts in the supply share; no VDD shield
+Cwire_VBP_H VBP_H VDD 100f $ wire estimate, over a VDD plane
 Cwire_VBX_H VBX_H VSS 100f $ wire estimate
 .ends bias_hold

@@ -10,13 +10,13 @@ The IP is one analog macro (pulser_analog: bias_dac, bias_hold, pulse_seq, osc_c
 |---|---|---|
 | VDD, VSS | supply | 1.7 to 1.9 V |
 | REFCLK | in | 62.5 MHz reference; it is gated at the pin while the pulser is idle, and must run from a RESET_N release or a RESAMPLE edge until READY rises |
-| RESET_N | in | asynchronous reset, active low; the search starts when it is released |
+| RESET_N | in | asynchronous reset, active low; it stops the clock and holds the DAC, the sample switches, the ring and the divider off, so a held reset draws only standby power; the search starts on the third REFCLK edge after release |
 | IREF | in | 20 uA into the pin, switched off inside by BIAS_EN |
 | ON | in | pulse gate: the ring and the output buffer run while it is high |
 | DATA | in | BPSK polarity, steady while ON is high |
 | RESAMPLE | in | a rising edge requests a new bias sample before a burst |
-| WINDOW[7:0] | in | count window in REFCLK cycles (0 is read as 1) |
-| TARGET[13:0] | in | expected count of divide-by-two edges in the window, round(f x WINDOW x 8 ns); 3494 for a 2 us window on the channel |
+| WINDOW[7:0] | in | count window in REFCLK cycles (0 is read as 1); change it only while READY is high or RESET_N is low |
+| TARGET[13:0] | in | expected count of divide-by-two edges in the window, round(f x WINDOW x 8 ns); 3494 for a 2 us window on the channel; change it only while READY is high or RESET_N is low |
 | OUTP, OUTN | out | differential output into the pulse driver, 100 fF per side; both sit at VDD while ON is low |
 | CODE[5:0] | out | the code that the search kept |
 | READY | out | the held bias is valid at CODE; it falls at once on a RESAMPLE edge, even with REFCLK stopped |
@@ -40,9 +40,9 @@ DIV_RST  ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\___________________/~~~~~~~~
            warm-up 8  sample 48 or 16  2   WINDOW        read 4  decide 1
 ```
 
-RUN, DIV_EN and CNT_EN change on the falling edge of REFCLK, so the window opens half a cycle after the counter's reset is released and closes on one edge for all three. The count is read four cycles later as 128 times the falling edges of Q[6] plus Q[6:0].
+Every output to the analog side leaves a flop. CODE, BIAS_EN, SAMPLE and DIV_RST change on the rising edge of REFCLK, and RUN, DIV_EN and CNT_EN on the falling edge, so the window opens half a cycle (8 ns) after the counter's reset is released and closes on one edge for all three. The count is read four cycles later as 128 times the falling edges of Q[6] plus Q[6:0]. READY changes on a falling edge, and a RESAMPLE edge clears it at once. doc/notes/search_sequence.md gives every edge.
 
-**Burst.** Before a burst the host raises RESAMPLE. READY falls at once, the clock gate opens, and the bias is sampled again at the held code for 8 cycles of DAC warm-up and 48 cycles of sample, enough to recharge hold capacitors that leaked during a long standby. READY rises about 60 cycles (1 us) after the request, and pulses may follow for 1 us on the held bias. A request that arrives during a search or a resample is latched and served afterwards.
+**Burst.** Before a burst the host raises RESAMPLE. READY falls at once, the clock gate opens, and the bias is sampled again at the held code for 8 cycles of DAC warm-up and 48 cycles of sample, enough to recharge hold capacitors that leaked during a long standby. READY rises about 61 cycles (0.98 us) after the request, and pulses may follow for 1 us on the held bias. A request that arrives during a search or a resample is latched and served afterwards.
 
 ```
 gclk       _____/~\_/~\_ ... _/~\_/~\_/~\______________________________ (REFCLK gated inside)
@@ -183,8 +183,6 @@ The drawn core, 121.2 x 52.0 um (6305 um2), from layout/osc_core.tcl (drawn by s
 Start misses its 0.5 ns row on the extracted core: 0.73 ns at ss_cold code 63 and 0.62 ns at tt code 0. About 0.2 ns passes from ON to GATE and another 0.3 ns from GATE to 80% of the output (doc/notes/failure_start_extracted.md). Stop holds its row by only 2% at ss_cold code 63 (0.49 ns).
 
 The divider count misses its own 1.5-count row at tt code 0 by 0.07 counts. The divider adds about one edge while it pulls in from its free-running state at ring start.
-
-A RESAMPLE edge that arrives late in REFCLK's high phase opens the clock gate at once and clips the first gated clock pulse below the cells' minimum width (5 of 128 phases, routed logic with slow and fast SDF; doc/notes/failure_resample_runt.md). Every resample was still served in the gate-level simulation, which does not model metastability, so a host that can should raise RESAMPLE while REFCLK is low.
 
 The wake-up kick on the held bias is over its budget. When the tails switch on, VBP_H steps by about 4 mV and VBN_H by 1 to 5 mV, which moves the frequency by 1.5 to 2.3% against the 0.3% allowed (pulse bench at tt, ss_cold and ff_hot, extracted core, doc/notes/bias_hold.md). The kick is the same in a count and in a pulse, so the search measures it and the frequency rows include it. Cancelling it would slow every code by 2 to 4% and needs the DAC's range moved up first.
 

@@ -8,13 +8,13 @@ The pushing bench (benches/pushing.sp, pulsemeas/pushing.py) samples the bias at
 
 | Corner | Nominal (MHz) | +50 mV | -50 mV | Pushing (%/V) | VBP_H follows | Last against first | CPU (s) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 3294.7 | +1.10% | -1.01% | 22.0 | 93.0% | +0.004% | 19.4 |
-| ss_cold | 3349.6 | +0.97% | -0.58% | 19.4 | 93.2% | -0.023% | 20.2 |
-| ss_hot | 3547.5 | -0.61% | +1.22% | 24.5 | 93.3% | +0.011% | 16.1 |
-| ff_cold | 3404.6 | +1.20% | -1.18% | 24.1 | 92.8% | +0.013% | 18.8 |
-| ff_hot | 3519.9 | +0.95% | -0.98% | 19.5 | 92.8% | -0.012% | 18.0 |
+| tt | 3293.0 | +1.05% | -0.97% | 21.0 | 93.2% | -0.016% | about 20 |
+| ss_cold | 3346.4 | +1.03% | -0.65% | 20.7 | 93.2% | +0.020% | about 20 |
+| ss_hot | 3546.5 | -0.64% | +1.18% | 23.6 | 93.2% | -0.006% | about 20 |
+| ff_cold | 3403.8 | +1.12% | -1.20% | 24.0 | 93.3% | +0.013% | about 20 |
+| ff_hot | 3520.7 | +0.80% | -0.85% | 17.0 | 93.3% | -0.074% | about 20 |
 
-Each row is one run of `signoff sim signoff/pulser.toml pushing --corner CORNER --samples 0`, and the CPU time is user plus system time of that command, from /usr/bin/time. The project's own row `pushing` asks for at most 30 %/V at every corner. At 25 %/V a droop of 10 mV between the sample and a pulse moves the pulse by 0.25% of the 1% channel tolerance.
+Each row is one run of `signoff sim signoff/pulser.toml pushing --corner CORNER --samples 0` with the share set by a 0.33 pF MIM alone and VBP_H's wire over a VDD plane. The first runs of this bench, with a 0.23 pF MIM and the wire estimate to VSS making up the share, took 16 to 20 CPU-seconds each (user plus system, /usr/bin/time) and gave 19.4 to 24.5 %/V. With the wire on VSS a wire of 50 fF or 200 fF instead of 100 fF gave 28.8 %/V at ss_hot and 31.7 %/V at tt, so the share is now the capacitor's alone. With the wire on VDD the same two wires give 20.9 and 20.2 %/V at tt. The project's own row `pushing` asks for at most 30 %/V at every corner. At 25 %/V a droop of 10 mV between the sample and a pulse moves the pulse by 0.25% of the 1% channel tolerance.
 
 ## Droop within a pulse
 
