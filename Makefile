@@ -4,7 +4,7 @@ KIT_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 RTL = rtl/search.sv rtl/pulser_logic.sv
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup logic model layout flow test tt signoff check clean sweeps crossings
+.PHONY: all setup logic model layout flow test tt signoff check clean sweeps crossings mismatch
 
 all: logic
 
@@ -109,11 +109,20 @@ CROSSINGS = ss_cold:vdd=1.9 ss_hot:vdd=1.9 ff_hot:vdd=1.7 ff_cold:vdd=1.7
 crossings: logic layout
 	@mkdir -p build/crossings
 	signoff extract signoff/osc_core.toml osc_core
-	for crossing in $(CROSSINGS); do for bench in pulse divider; do \
-		signoff sim signoff/pulser.toml $$bench --corner $${crossing%%:*} --at $${crossing#*:} --samples 0 \
+	for crossing in $(CROSSINGS); do for bench in pulse divider crossing; do \
+		signoff sim signoff/pulser.toml $$bench --corner $${crossing%%:*} --at $${crossing#*:} --samples 0 -j 1 \
 			> build/crossings/$$bench.$${crossing%%:*}.$${crossing#*=}.txt 2>&1; done; done
 	for corner in ss_1v9_cold ss_1v9_hot ff_1v7_hot ff_1v7_cold ss_passives_low ff_passives_high; do echo $$corner; done \
 		| xargs -P $(JOBS) -L 1 sh -c '$(PYTHON) sweeps/code_sweep.py $$0 --extracted 0 63 > build/crossings/code.$$0.txt'
+
+# codes 0 and 63 at tt over 32 fixed mismatch samples, outside CI; figures and their summary land in build/mismatch
+MISMATCH_SAMPLES = 32
+mismatch: logic layout
+	@mkdir -p build/mismatch
+	signoff sim signoff/pulser.toml crossing --corner tt --at vdd=1.8 --samples $(MISMATCH_SAMPLES) -j 3 \
+		--out build/mismatch/signoff > build/mismatch/crossing.txt 2>&1 || { tail -5 build/mismatch/crossing.txt; exit 1; }
+	$(PYTHON) sweeps/mismatch_summary.py build/mismatch/signoff/spec/crossing > build/mismatch/summary.txt
+	cat build/mismatch/summary.txt
 
 clean:
 	rm -rf build
