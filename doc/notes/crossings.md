@@ -1,47 +1,66 @@
 # Crossings
 
-The five sign-off corners pair slow devices with the low supply and fast devices with the high one. We ran each block's shortest bench once at the crossings that the specification's ranges also allow: slow devices at 1.9 V (0 and 70 C), fast devices at 1.7 V (0 and 70 C), and the passives against the devices (slow devices with low resistance and capacitance at 1.7 V and 0 C, fast devices with high ones at 1.9 V and 70 C). `make crossings` makes them all and leaves the printed figures in build/crossings. It runs the pulse and divider benches through `signoff sim signoff/pulser.toml BENCH --corner CORNER --at vdd=V --samples 0`, which keeps the corner's process, temperature and passives and changes only the supply, and `sweeps/code_sweep.py` at codes 0 and 63 for the ring, its bias and the output buffer.
+The five sign-off corners pair slow devices with the low supply and fast devices with the high one. The specification's ranges also allow the crossings: slow devices at 1.9 V (0 and 70 C), fast devices at 1.7 V (0 and 70 C), and the passives against the devices (slow devices with low resistance and capacitance at 1.7 V and 0 C, fast devices with high ones at 1.9 V and 70 C). The supply crossings matter most for the span, because the short-channel tail copies in bias_dac tilt the load ratio with the supply on purpose (bias_dac.md). At slow devices the ring slows by about 10% from 1.7 V to 1.9 V.
 
-Every figure here is from the present core, extracted (Magic, capacitance only, one device per finger), with the other blocks on their SPICE netlists, in `make crossings` of 2026-12-22. The divider figures were run again the same day with DIV_EN one cycle ahead of the ring, as the search now drives it (`signoff sim signoff/pulser.toml divider --corner CORNER --at vdd=V --samples 0`). The code sweep was also run at the ss_cold sign-off corner for comparison (`python3 sweeps/code_sweep.py ss_cold --extracted 0 63`).
+## Crossing bench
 
-## Pulse bench (pulse_seq, osc_core, bias_dac, bias_hold)
+The crossing bench (`python3 -m pulsemeas.crossing`, a command bench of signoff/pulser.toml) runs the tuning bench's circuit on the extracted core at codes 0 and 63. For each code the bias is sampled from the operating point, SAMPLE falls at 2 ns and BIAS_EN at 18 ns, and the ring runs a 3 ns pulse from 30 ns on the held bias. The frequency is taken from the zero crossings between 1 ns after ON and release, as in the tuning bench. A run takes 6 to 10 CPU-s. Four rows of the project's own hold it to the specification's span at the supply crossings: crossing_low_ss and crossing_high_ss at ss_cold and ss_hot with 1.9 V, and crossing_low_ff and crossing_high_ff at ff_cold and ff_hot with 1.7 V. The design target is 3% inside that span, code 0 at most 3220 MHz and code 63 at least 3780 MHz.
 
-| Crossing | Start, code 0 / 63 (ns) | Stop (ns) | Swing (Vpp) | Correlation | Energy (pJ) |
+The frequencies in MHz, code 0 / code 63, from `signoff sim signoff/pulser.toml crossing --corner CORNER --at vdd=V --samples 0` (extracted core):
+
+| Devices, supply, temperature | Before (2f59e8d) | Present design |
+| --- | --- | --- |
+| tt, 1.8 V, 27 C | 2772 / 3815 | 2772 / 3945 |
+| ss, 1.7 V, 0 C (ss_cold) | 2790 / 3935 | 2790 / 4087 |
+| ss, 1.7 V, 70 C (ss_hot) | 2890 / 4302 | 2890 / 4499 |
+| ff, 1.9 V, 0 C (ff_cold) | 2957 / 3868 | 2957 / 3979 |
+| ff, 1.9 V, 70 C (ff_hot) | 3023 / 4022 | 3023 / 4144 |
+| ss, 1.9 V, 0 C | 2595 / 3581 | 2595 / 3697 |
+| ss, 1.9 V, 70 C | 2671 / 3732 | 2671 / 3875 |
+| ff, 1.7 V, 0 C | 2984 / 4036 | 2984 / 4161 |
+| ff, 1.7 V, 70 C | 3128 / 4260 | 3128 / 4404 |
+
+The LSB was raised from 0.714 to 0.8 uA for each replica finger (bias_dac.md), which lifts code 63 by 3% to 4% and leaves code 0 as it was. Every point now meets the specification's span, and code 0 meets the 3220 MHz target everywhere (3128 MHz at fast devices, 1.7 V and 70 C). Code 63 misses the 3780 MHz target at slow devices, 1.9 V and 0 C, with 3697 MHz, 0.7% above the specification.
+
+## What limits code 63
+
+Code 63 at slow devices and 1.9 V can't be raised further without losing the swing at ss_hot. Both depend only on the current at code 63, and they pull it opposite ways. With an LSB of 0.909 uA, code 63 reached 3844 MHz at slow devices, 1.9 V and 0 C, but the pulse bench's swing at ss_hot code 63 fell to 0.71 Vpp against the 0.8 Vpp of the swing row. At 0.8 uA it is 0.84 Vpp, and 0.833 uA gives 3741 MHz and 0.81 Vpp (failure_lsb_swing.md). The supply tilt trades the same two figures, since a smaller tilt lets more tail current flow at 1.7 V. A way out would need a code-63 current that falls with temperature.
+
+## Pulse, divider and code sweep at the crossings
+
+`make crossings` also runs the pulse and divider benches (`signoff sim signoff/pulser.toml BENCH --corner CORNER --at vdd=V --samples 0`) and `sweeps/code_sweep.py` at codes 0 and 63 for the ring on live bias, and leaves the printed figures in build/crossings. The figures below are from the present design.
+
+Pulse bench (pulse_seq, osc_core, bias_dac, bias_hold), code 0 / code 63:
+
+| Crossing | Start (ns) | Stop (ns) | Swing (Vpp) | Correlation | Energy (pJ) |
 |---|---|---|---|---|---|
-| ss, 1.9 V, 0 C | 0.66 / 0.55 | 0.38 / 0.36 | 2.02 / 1.68 | -0.997 / -0.999 | 52.1 / 60.4 |
-| ss, 1.9 V, 70 C | 0.65 / 0.68 | 0.41 / 0.36 | 1.79 / 1.41 | -0.999 / -0.996 | 53.0 / 60.6 |
-| ff, 1.7 V, 70 C | 0.58 / 0.61 | 0.38 / 0.32 | 1.43 / 1.13 | -0.998 / -0.998 | 44.8 / 51.4 |
-| ff, 1.7 V, 0 C | 0.59 / 0.51 | 0.39 / 0.37 | 1.77 / 1.46 | -0.998 / -0.998 | 44.3 / 51.2 |
+| ss, 1.9 V, 0 C | 0.66 / 0.54 | 0.38 / 0.39 | 2.02 / 1.64 | -0.997 / -0.998 | 52.1 / 61.3 |
+| ss, 1.9 V, 70 C | 0.65 / 0.66 | 0.41 / 0.39 | 1.79 / 1.36 | -0.999 / -0.995 | 53.0 / 61.4 |
+| ff, 1.7 V, 70 C | 0.58 / 0.60 | 0.38 / 0.34 | 1.43 / 1.09 | -0.998 / -0.998 | 44.8 / 52.1 |
+| ff, 1.7 V, 0 C | 0.59 / 0.50 | 0.39 / 0.35 | 1.77 / 1.43 | -0.998 / -0.998 | 44.3 / 51.9 |
 
-## Divider bench (cml_div2, static_div)
+Divider bench (cml_div2, static_div), with DIV_EN one cycle ahead of the ring:
 
 | Crossing | Ring at code 0 / 63 (MHz) | Count error, code 0 / 63 (counts) |
 |---|---|---|
-| ss, 1.9 V, 0 C | 2595 / 3581 | 1.47 / 1.69 |
-| ss, 1.9 V, 70 C | 2674 / 3748 | 1.21 / 1.03 |
-| ff, 1.7 V, 70 C | 3156 / 4296 | 1.49 / 0.25 |
-| ff, 1.7 V, 0 C | 3006 / 4058 | 0.89 / 1.06 |
+| ss, 1.9 V, 0 C | 2595 / 3701 | 1.47 / 0.76 |
+| ss, 1.9 V, 70 C | 2674 / 3893 | 1.21 / 0.70 |
+| ff, 1.7 V, 70 C | 3156 / 4441 | 1.49 / 0.07 |
+| ff, 1.7 V, 0 C | 3006 / 4187 | 0.89 / 1.00 |
 
-With DIV_EN two cycles ahead the same crossings gave 0.77 / 0.54, 0.96 / 0.79, 1.70 / 1.44 and 1.25 / 1.37 counts. The error is mostly the one edge that the divider adds or loses while it pulls in from its free-running state, so it moves by about a count with the phase at which the ring starts.
-
-## Ring and bias (code sweep, bias live from the DAC)
+Ring and bias on live bias (code sweep, the DAC on during the pulse):
 
 | Crossing | Code 0 (MHz) | Code 63 (MHz) | Count against pulse, code 0 / 63 (%) | Output, code 0 / 63 (Vpp) |
 |---|---|---|---|---|
-| ss_cold corner, 1.7 V, 0 C | 2757 | 3892 | -1.47 / -1.06 | 1.94 / 1.47 |
-| ss, 1.9 V, 0 C | 2555 | 3534 | -1.20 / -0.97 | 2.05 / 1.71 |
-| ss, 1.9 V, 70 C | 2641 | 3699 | -1.04 / -0.84 | 1.80 / 1.45 |
-| ff, 1.7 V, 70 C | 3111 | 4229 | -0.51 / -0.36 | 1.44 / 1.15 |
-| ff, 1.7 V, 0 C | 2967 | 4008 | -0.53 / -0.49 | 1.76 / 1.47 |
-| ss, low passives, 1.7 V, 0 C | 2732 | 3866 | -1.01 / -0.78 | 1.97 / 1.49 |
-| ff, high passives, 1.9 V, 70 C | 3018 | 4009 | -0.36 / -0.45 | 1.46 / 1.27 |
+| ss, 1.9 V, 0 C | 2540 | 3637 | -0.89 / -0.76 | 2.06 / 1.68 |
+| ss, 1.9 V, 70 C | 2633 | 3827 | -0.95 / -0.61 | 1.81 / 1.40 |
+| ff, 1.7 V, 70 C | 3105 | 4359 | -0.44 / -0.18 | 1.44 / 1.12 |
+| ff, 1.7 V, 0 C | 2957 | 4116 | -0.31 / -0.20 | 1.76 / 1.45 |
+| ss, low passives, 1.7 V, 0 C | 2715 | 3991 | -0.66 / -0.38 | 1.98 / 1.44 |
+| ff, high passives, 1.9 V, 70 C | 3015 | 4120 | -0.35 / -0.32 | 1.47 / 1.25 |
 
-## What misses
+With the DAC live during the pulse the ring runs 1% to 2% slower at code 63 than on held bias, so the code sweep gives 3637 MHz at slow devices, 1.9 V and 0 C, where the crossing bench and the divider bench, both on held bias as in use, give 3697 and 3701 MHz.
 
-Slow devices at 1.9 V and 0 C miss the span. Code 63 reaches only 3534 MHz there, against the 3670 MHz that the span row asks at the sign-off corners, and 3699 MHz at 70 C. The channel itself stays inside the range, 1.1% below code 63. The ring slows by 9% from 1.7 V to 1.9 V at slow devices, because the short-channel copies in bias_dac that set the tail current carry more at the higher supply by channel-length modulation, so the tails gain on the loads and the swing grows (1.71 Vpp at the output against 1.47 Vpp). The short copies were kept on purpose, since they pull the five corners together (doc/notes/bias_dac.md). This case is not mended, and signoff/pending lists it.
-
-Start misses its 0.5 ns at every crossing, as it does at the sign-off corners (0.68 ns worst, at slow devices, 1.9 V and 70 C, code 63). The divider's count error passes its own 1.5-count row at slow devices, 1.9 V and 0 C, code 63 (1.69 counts). Both rows are already pending at the sign-off corners.
-
-Every other figure passes. Swing stays at 1.13 Vpp or more, stop at 0.41 ns or less, and correlation at -0.996 or lower.
+Start misses its 0.5 ns at every crossing, as it does at the sign-off corners. The divider's count error stays within its 1.5 counts at every crossing. Every other figure passes.
 
 Not run at the crossings: the tuning bench over all 64 codes, the whole-circuit system bench and the standby bench, whose corner (fast devices, 1.9 V, 70 C) is already a sign-off corner.

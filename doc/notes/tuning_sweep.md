@@ -9,7 +9,7 @@ Before drawing a new bias we swept frequency and output swing against tail curre
 | ratio R | a diode-connected load carrying R times the tail current, so the load saturates at R times the tail at every corner | tracks well, keeps a large swing below R = 1 |
 | swing S | an ideal amplifier and a replica half-stage that hold the load's drop at S times VDD (replica-feedback biasing) | tracks best, but the ring stops above about 1 mA at S = 0.33, and where it runs the XOR gives well under 0.8 Vpp (failure_fixed_swing_loop.md) |
 
-We took the ratio candidate. A lower ratio gives more swing and spreads the corners further apart, and a higher one the reverse, so the ratio was set near 0.7 with the drawn bias chain in place: the ring load is 11 fingers of W=3 L=0.15 and the DAC current flows through one such finger, while four more fingers copy it into a 15-unit diode for the 60-unit tails (doc/notes/bias_dac.md). The copies' channel-length modulation tilts the ratio with the supply, which pulls the corners together further (failure_long_copy.md).
+We took the ratio candidate. A lower ratio gives more swing and spreads the corners further apart, and a higher one the reverse, so the ratio was set near 0.7 with the drawn bias chain in place: the ring load is ten fingers of W=3 L=0.15, the DAC current flows through four such fingers at the current density of one, and eight more fingers copy it into two diodes of three tail fingers for the twelve-finger tails (doc/notes/bias_dac.md). The copies' channel-length modulation tilts the ratio with the supply, which pulls the corners together further (failure_long_copy.md).
 
 ## Candidates
 
@@ -67,13 +67,13 @@ Swing 0.33 (an output swing near zero means the ring had stopped):
 
 | Code | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| 0 | 2745 / -0.79 / 1.85 | 2757 / -1.47 / 1.94 | 2864 / -1.13 / 1.64 | 2956 / -0.22 / 1.65 | 3017 / -0.26 / 1.48 |
-| 1 | 2762 / -0.77 / 1.84 | 2775 / -1.46 / 1.94 | 2884 / -1.14 / 1.63 | 2969 / -0.20 / 1.65 | 3032 / -0.25 / 1.48 |
-| 31 | 3257 / -0.70 / 1.69 | 3307 / -1.27 / 1.71 | 3502 / -0.87 / 1.35 | 3387 / -0.21 / 1.57 | 3495 / -0.30 / 1.39 |
-| 32 | 3275 / -0.76 / 1.68 | 3324 / -1.27 / 1.70 | 3524 / -0.87 / 1.34 | 3399 / -0.15 / 1.56 | 3511 / -0.29 / 1.39 |
-| 62 | 3761 / -0.69 / 1.53 | 3874 / -1.10 / 1.47 | 4240 / -0.70 / 1.00 | 3833 / -0.23 / 1.48 | 3982 / -0.26 / 1.29 |
-| 63 | 3778 / -0.69 / 1.53 | 3892 / -1.06 / 1.47 | 4265 / -0.66 / 0.99 | 3847 / -0.22 / 1.47 | 3998 / -0.26 / 1.29 |
+| 0 | 2736 / -0.62 / 1.85 | 2745 / -1.25 / 1.95 | 2855 / -1.01 / 1.65 | 2950 / -0.11 / 1.65 | 3012 / -0.18 / 1.48 |
+| 1 | 2753 / -0.60 / 1.85 | 2764 / -1.22 / 1.95 | 2878 / -1.05 / 1.64 | 2965 / -0.10 / 1.65 | 3029 / -0.18 / 1.48 |
+| 31 | 3308 / -0.54 / 1.67 | 3361 / -1.05 / 1.69 | 3578 / -0.79 / 1.32 | 3429 / -0.02 / 1.56 | 3544 / -0.18 / 1.38 |
+| 32 | 3327 / -0.59 / 1.67 | 3380 / -1.06 / 1.68 | 3600 / -0.74 / 1.31 | 3446 / -0.03 / 1.56 | 3562 / -0.20 / 1.37 |
+| 62 | 3872 / -0.45 / 1.50 | 4004 / -0.83 / 1.43 | 4420 / -0.48 / 0.92 | 3922 / 0.10 / 1.46 | 4089 / -0.13 / 1.27 |
+| 63 | 3891 / -0.46 / 1.49 | 4026 / -0.85 / 1.42 | 4449 / -0.54 / 0.90 | 3940 / 0.04 / 1.45 | 4107 / -0.17 / 1.26 |
 
-The whole-circuit search kept codes 25 to 42 over the corners, so the channel's DAC current, about 113 to 125 uA, lies within a ratio of about 1.11. The first sweep of this section, on the schematic core with 11 load fingers and 12 fF of estimated wiring, put the channel at 91 to 102 uA and d ln f / d ln I between about 0.67 (ff_cold) and 0.95 (ss_hot). The tuning bench gives the present picture on held bias for all 64 codes (doc/results.md).
+On the present design the tuning bench finds the channel at codes 26 (ss_hot) to 39 (tt), so the channel's current is 116 to 126 uA for each replica finger, within a ratio of about 1.09. The first sweep of this section, on the schematic core with 11 load fingers and 12 fF of estimated wiring, put the channel at 91 to 102 uA and d ln f / d ln I between about 0.67 (ff_cold) and 0.95 (ss_hot). The tuning bench gives the present picture on held bias for all 64 codes (doc/results.md).
 
 The candidates above come from schematic simulations with ideal bias sources; the code sweep comes from the extracted core with the drawn bias chain on its schematic.
