@@ -90,7 +90,7 @@ The present design (SCALE 4, COPY_GROUPS 2, the gate mirror at W=8 L=2):
 | present design | 2763 / 84 | 3929 / 112 | 2.86% | 3702 |
 | present design, testbench IREF mirror W=16 L=4 | 2781 / 50 | 3956 / 62 | 1.56% | 3844 |
 
-The 1% target for the code-63 sigma is not met. The testbench's IREF mirror (two W=4 L=1 pfets in benches/bench_lib.spice) alone moves the frequency by 1.8% at one sigma, and the last row shows the pulser with that mirror sixteen times larger, run on a copy of the repository. The pulser's own share is then about 1.5%, of which the ring's own loads, which no bias can correct, are 0.53%. Getting the rest to 0.8% would take about 16 replica fingers and 16 copies, a DAC current of 1.5 to 2.4 mA and about 8 nJ for each resample, and a larger reference diode (doc/notes/failure_replica_scale.md). In all 32 samples code 63 stays above 3670 MHz and code 0 below 3320 MHz. At 3 sigma below its mean, code 63 reads 3593 MHz with the testbench mirror as it is and 3770 MHz with the larger one.
+The 1% target for the code-63 sigma is not met. The testbench's IREF mirror (two W=4 L=1 pfets in benches/bench_lib.spice) alone moves the frequency by 1.8% at one sigma, and the last row shows the pulser with that mirror sixteen times larger, run on a copy of the repository. The pulser's own share is then about 1.5%, of which the ring's own loads, which no bias can correct, are 0.53%. Getting the rest to 0.8% would take about 16 replica fingers and 16 copies, a DAC current of 1.5 to 2.3 mA and about 8 nJ for each resample, and a larger reference diode (doc/notes/failure_replica_scale.md). In all 32 samples code 63 stays above 3670 MHz and code 0 below 3320 MHz. At 3 sigma below its mean, code 63 reads 3593 MHz with the testbench mirror as it is and 3770 MHz with the larger one.
 
 ## Tuning on held bias
 
