@@ -259,3 +259,62 @@ printed but not yet met.
        of 8a77f60), so the 48-cycle resample recovers fully leaked hold
        (doc/notes/failure_short_sample.md).
      - ``leaked_hold_shift`` at every corner.
+   * - 16
+     - VBP_H was held against VSS while the loads' sources sit at VDD, so a 50 mV step of VDD after
+       the sample moved a pulse at code 32 by -21% and +27% at tt (about 480 %/V).
+     - serious
+     - The five VBP_H capacitors are tied to VDD. With VBP_H wholly on VDD the ring still pushed
+       55 %/V at ss_hot through its tails' drains, so a 0.33 pF MIM holds 7% of VBP_H against VSS,
+       and the node's wire runs over a VDD plane (doc/notes/failure_supply_pushing.md). A host gives
+       2 nF of decoupling per nH of supply loop for a pulse's own droop (doc/notes/supply.md).
+     - ``pushing`` at every corner (17 to 24 %/V against 30); ``make decoupling``.
+   * - 17
+     - One replica finger and four tail copies set the whole tuning curve, with a sigma of about
+       3.2% at code 63 over 8 samples and span_high_mc passing by 22 MHz.
+     - serious
+     - FIX17
+     - ``make mismatch`` (32 samples, doc/notes/bias_dac.md); ``span_low_mc``, ``span_high_mc``,
+       ``step_max_mc``; the crossing rows.
+   * - 18
+     - Holding RESET_N low kept the DAC on at code 32, about 1.3 mW at tt.
+     - serious
+     - Reset puts the search in START, with BIAS_EN, SAMPLE, RUN, DIV_EN and CNT_EN low and the clock
+       gate closed. The search leaves START on the third REFCLK edge after release
+       (doc/notes/search_sequence.md).
+     - ``logic_reset_off`` (RTL and routed cells in Icarus); ``standby_reset`` at ff_hot.
+   * - 19
+     - DIV_RST, SAMPLE and BIAS_EN were decoded from the state after its flops, and a runt on
+       DIV_RST at routed loads could clear the counter inside the window.
+     - serious
+     - Every output to the analog side leaves a flop. BIAS_EN, SAMPLE and DIV_RST are decoded from
+       the next state and registered. DIV_RST still falls half a cycle before CNT_EN rises.
+     - ``flow_unflopped`` on the routed netlist (four such outputs before, none now);
+       ``routed_search``, a search on the routed netlist with the slow and fast SDF.
+   * - 20
+     - The frequency at a held code drifts with temperature (code 39 kept at ss_cold runs 6.2%
+       fast at ss_hot), while the search runs at power-up only.
+     - moderate
+     - The datasheet gives the drift per degree and per millivolt at a held code by corner, from
+       the search bench's model fit, and the change of temperature or supply after which a host
+       must search again.
+     - The search bench prints ``drift_pct_per_c`` and ``drift_pct_per_mv`` at every corner; the
+       datasheet's host table.
+   * - 21
+     - Stop has 2% margin at ss_cold code 63 (0.49 ns).
+     - moderate
+     - Not mended in this version. The stop budget of 0.40 ns is still open.
+     - ``stop`` at codes 0 and 63 at every corner.
+   * - 22
+     - Standby margin fell to 13% (4.37 uW at ff_hot).
+     - minor
+     - The standby bench feeds the analog blocks and the logic from separate supplies and prints
+       both. The logic draws 0.08 uW and the analog blocks the rest, most of it the off PMOS
+       drivers of pulse_seq. The RUN pull-up of TAIL_EN, off the start path, is now L=0.18.
+     - ``standby`` and ``standby_reset`` at ff_hot, with the parts printed.
+   * - 23
+     - The datasheet did not state that REFCLK must run until READY, that READY does not expire,
+       what a resample costs, or that DATA 1 pulses run slower.
+     - minor
+     - The datasheet states each. The pulse bench prints the resample energy and the DATA 1 shift.
+     - ``resample_nj`` and ``data_shift_pct`` on the pulse bench at every corner; the datasheet's
+       host table.
