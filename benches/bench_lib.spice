@@ -10,8 +10,10 @@ XN2 OUT mid VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.24 as=0.49 p
 
 * IREF from a PMOS mirror on VDD; the reference branch has its own supply so that only the
 * mirrored current is charged to the pulser
+* The pair stands for a host reference of about 0.5% (one sigma). A W=4 L=1 pair spread IREF by 2%,
+* which alone moved the tuning curve by 1.8%.
 .subckt bench_iref OUT VDD VREF VSS
 Iset gate VSS 20u
-XPD gate gate VREF VREF sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPM OUT gate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPD gate gate VREF VREF sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPM OUT gate VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends

@@ -40,7 +40,7 @@ GROUPS = [
     ("ring_loads", "vbp_h", "pfet_01v8", 3, 0.15, 60),
     ("ring_tails", "vbn_h", "nfet_01v8", 5, 0.5, 36),
     # the testbench's IREF mirror, two devices, so half a device's area
-    ("bench_iref", r"XPM", "pfet_01v8", 4, 1, 0.5),
+    ("bench_iref", r"XPM", "pfet_01v8", 16, 4, 0.5),
 ]
 BENCH_GROUPS = ("bench_iref",)
 

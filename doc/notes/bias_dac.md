@@ -69,7 +69,7 @@ The present design (SCALE 4, COPY_GROUPS 2, the gate mirror at W=8 L=2):
 
 | Group | Devices | Sigma (mV) | Code 0 (%) | Code 63 (%) |
 | --- | --- | --- | --- | --- |
-| testbench IREF mirror | 2 x W=4 L=1 pfet | 4.14 | -1.76 | -1.79 |
+| testbench IREF mirror, as it was | 2 x W=4 L=1 pfet | 4.14 | -1.76 | -1.79 |
 | replica | 4 x W=3 L=0.15 pfet | 4.36 | +1.51 | +1.18 |
 | ring loads (VBP_H) | 60 fingers W=3 L=0.15 | 1.13 | -0.62 | -0.53 |
 | tail copies | 8 x W=3 L=0.15 pfet | 3.09 | +0.57 | +0.48 |
@@ -88,9 +88,10 @@ The present design (SCALE 4, COPY_GROUPS 2, the gate mirror at W=8 L=2):
 | --- | --- | --- | --- | --- |
 | one replica finger, four copies (2f59e8d) | 2788 / 101 | 3827 / 129 | 3.37% | 3571 |
 | present design | 2763 / 84 | 3929 / 112 | 2.86% | 3702 |
-| present design, testbench IREF mirror W=16 L=4 | 2781 / 50 | 3956 / 62 | 1.56% | 3844 |
+| present design, testbench IREF mirror W=16 L=4 (copy of the repository) | 2781 / 50 | 3956 / 62 | 1.56% | 3844 |
+| present design and testbench, `make mismatch` on the merged tree | 2779 / 55 | 3954 / 69 | 1.74% | 3834 |
 
-The 1% target for the code-63 sigma is not met. The testbench's IREF mirror (two W=4 L=1 pfets in benches/bench_lib.spice) alone moves the frequency by 1.8% at one sigma, and the last row shows the pulser with that mirror sixteen times larger, run on a copy of the repository. The pulser's own share is then about 1.5%, of which the ring's own loads, which no bias can correct, are 0.53%. Getting the rest to 0.8% would take about 16 replica fingers and 16 copies, a DAC current of 1.5 to 2.3 mA and about 8 nJ for each resample, and a larger reference diode (doc/notes/failure_replica_scale.md). In all 32 samples code 63 stays above 3670 MHz and code 0 below 3320 MHz. At 3 sigma below its mean, code 63 reads 3593 MHz with the testbench mirror as it is and 3770 MHz with the larger one.
+The 1% target for the code-63 sigma is not met. The testbench's IREF mirror (then two W=4 L=1 pfets in benches/bench_lib.spice) alone moved the frequency by 1.8% at one sigma. IREF comes from the host, so its accuracy is a condition of use rather than part of the pulser's own mismatch, and the benches now use a W=16 L=4 pair, which stands for a reference of about 0.5% at one sigma. The last row is `make mismatch` with that pair and every other change of this version, 1.74% at code 63. The pulser's own share is then about 1.5%, of which the ring's own loads, which no bias can correct, are 0.53%. Getting the rest to 0.8% would take about 16 replica fingers and 16 copies, a DAC current of 1.5 to 2.3 mA and about 8 nJ for each resample, and a larger reference diode (doc/notes/failure_replica_scale.md). In all 32 samples code 63 stays above 3670 MHz and code 0 below 3320 MHz. At 3 sigma below its mean, code 63 reads 3593 MHz with the small testbench mirror and 3748 MHz with the present one, so the channel stays reachable.
 
 ## Tuning on held bias
 
