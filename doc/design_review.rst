@@ -9,7 +9,11 @@ come from the review of the output XOR with the ring on its lower pair, made the
 specification and the changed plan, with the reviewer's own rebuilt circuit. The rows marked D come
 from a review on paper of the changed search sequence (a DAC warm-up before every sample, 16-cycle
 samples after the first step of a search, and the divider enabled one cycle before the ring), given
-the specification and the changed plan only. Each row gives the
+the specification and the changed plan only. Rows 16 to 23 come from the review of the drawn core and
+the tracking bias, which reran the sign-off on a clean clone and stepped the supply after the sample.
+The rows marked E come from a review of the plan as changed for the held bias, the DAC's mismatch and
+the logic's reset and outputs, given the specification and that plan only, with small circuits of the
+reviewer's own on the kit. Each row gives the
 failing case, how serious it was, what changed, and the test or run that now covers it. Runs are named by their sign-off row or bench; a row listed in ``signoff/pending`` is run and
 printed but not yet met.
 
@@ -272,7 +276,11 @@ printed but not yet met.
      - One replica finger and four tail copies set the whole tuning curve, with a sigma of about
        3.2% at code 63 over 8 samples and span_high_mc passing by 22 MHz.
      - serious
-     - FIX17
+     - The replica is four load fingers at the load's own current density, so every DAC current is four
+       times larger (380 to 582 uA), with eight copies into two tail diodes. The testbench's IREF
+       mirror, which alone moved the curve by 1.8%, is now a W=16 L=4 pair, about a 0.5% reference.
+       The code-63 sigma is 1.74% over 32 samples, against 1% (doc/notes/bias_dac.md,
+       doc/notes/failure_replica_scale.md); it is listed in ``signoff/pending``.
      - ``make mismatch`` (32 samples, doc/notes/bias_dac.md); ``span_low_mc``, ``span_high_mc``,
        ``step_max_mc``; the crossing rows.
    * - 18
@@ -318,3 +326,74 @@ printed but not yet met.
      - The datasheet states each. The pulse bench prints the resample energy and the DATA 1 shift.
      - ``resample_nj`` and ``data_shift_pct`` on the pulse bench at every corner; the datasheet's
        host table.
+   * - E1
+     - The search error budget does not close on paper: half of a 1.2% step, 2 counts, 0.5 mV of
+       droop at 0.46% per mV and a pulse's own droop add to 1.04%.
+     - serious
+     - None needed in the circuit. The built steps are at most 0.86%, every pulse row on transistors
+       runs 1 us after the sample, so the droop is in them, and a pulse's own droop is bounded by the
+       host's decoupling. The budget lines were corrected to the built figures.
+     - ``search_error`` (model, every corner), ``step_max``, ``pushing``, ``make decoupling``.
+   * - E2
+     - The code-63 sigma is 1.6% from the DAC alone against 1%, and the reference mirror adds to it.
+     - serious
+     - Not met. The testbench reference is now about 0.5% at one sigma, and the 32-sample run gives
+       1.74%. Reaching 1% needs about 16 replica fingers (1.5 to 2.3 mA of DAC current, 8 nJ per
+       resample).
+     - ``make mismatch``; ``span_low_mc``, ``span_high_mc``; listed in ``signoff/pending``.
+   * - E3
+     - At slow devices, 1.9 V and 0 C code 63 reached 3534 MHz, below the span.
+     - serious
+     - The LSB was raised to 0.8 uA per replica finger. Code 63 now reads 3697 MHz there, which
+       meets the span, but not the 3780 MHz budget; a larger LSB costs swing at ss_hot code 63
+       (0.71 Vpp at 0.909 uA).
+     - ``crossing_low_ss``, ``crossing_high_ss``, ``crossing_low_ff`` and ``crossing_high_ff`` on the
+       crossing bench; the budget is listed in ``signoff/pending``.
+   * - E4
+     - The share of VBP_H on VSS rested on the 100 fF wire estimate, and 50 fF of error moves the
+       pushing by about 6 %/V against 5.5 %/V of margin.
+     - moderate
+     - The share is now a 0.33 pF MIM alone, and VBP_H runs over a VDD plane. With 50 fF or 200 fF
+       of wire the pushing at tt reads 20.9 and 20.2 %/V, against 17.9 and 31.7 %/V with the wire on
+       VSS (doc/notes/supply.md).
+     - ``pushing`` at every corner.
+   * - E5
+     - The standby split was inconsistent, and a REFCLK gate with an internal inverter (and2b_1)
+       would take 0.36 uW.
+     - moderate
+     - The standby bench measures the routed cells: the logic draws 0.08 uW, of which 0.009 uW is
+       REFCLK's own edges, and the analog blocks the rest. The plan's split was replaced by the
+       measured one.
+     - ``standby`` and ``standby_reset``, with the parts printed.
+   * - E6
+     - CNT_EN, RUN and DIV_EN fall on the same edge from different flops, so a /2 edge could slip
+       into the count.
+     - moderate
+     - None needed: CNT_EN reaches the counter's input gate directly, while RUN passes pulse_seq and
+       the ring takes several hundred picoseconds to stop, so the count closes first.
+     - ``divider_count`` at codes 0 and 63 at every corner; ``system`` and ``system_tt``.
+   * - E7
+     - The order of SAMPLE and BIAS_EN at the end of a sample was not stated.
+     - minor
+     - None needed: BIAS_EN falls one cycle after SAMPLE (doc/notes/search_sequence.md).
+     - ``make test`` (tests/rtl/search_tb.sv checks the sample lengths and edges).
+   * - E8
+     - A pulse draws about 9 mA, not the 5.5 mA of the budget, and a pulse 8 ns after another meets
+       the supply still ringing.
+     - minor
+     - The energy row stands at 56 pJ against 100 pJ. The decoupling runs put two pulses 5 ns apart
+       and report the worse, and the datasheet asks for more decoupling or damping for denser bursts.
+     - ``energy``; ``make decoupling``.
+   * - E9
+     - The bias_dac current was understated: the copies draw twice the DAC current again.
+     - minor
+     - The notes and the datasheet give the block's supply during a sample (1.5 to 1.8 mA at tt) and
+       the resample energy.
+     - ``resample_nj`` on the pulse bench.
+   * - E10
+     - A short RESAMPLE inside a REFCLK high phase could be lost, and the reset values of READY,
+       CODE and RANGE_ERR were not given.
+     - minor
+     - None needed: the RESAMPLE edge toggles a flop clocked by RESAMPLE itself, so the request stays
+       pending until REFCLK goes low. Reset gives every output a value.
+     - ``resample_phase``; ``logic_reset``.
