@@ -37,7 +37,7 @@ Crange range_err 0 5f
 
 * Bias as sampled at ff_hot: the pulse bench's 48-cycle sample at code 30, the code that the
 * idle state holds, 1 us after the switches opened.
-.ic v(xtop.vbn_h)=0.9445 v(xtop.vbp_h)=0.8925 v(xtop.vbx_h)=0.8647
+.ic v(xtop.vbn_h)=0.9531 v(xtop.vbp_h)=0.8848 v(xtop.vbx_h)=0.8647
 
 * Only the supplies and a few logic outputs are kept, since the routed logic has thousands of
 * nodes. Nothing but REFCLK moves outside the reset edge, so the step may grow to 1 ns.
