@@ -94,7 +94,7 @@ Two commands do everything on a fresh machine, from a clone of this repository:
 | `make setup tt` | installs what is missing, builds the logic, and runs the whole circuit (a 32 ns search on transistors with the logic in Icarus, then one pulse) at the typical corner |
 | `make setup check` | installs what is missing, builds everything (the model, the logic and its routed layout, the drawn core), runs the measurement and logic tests, then `signoff run` on every configuration in `signoff/` |
 
-Outside CI, `make sweeps` reruns the exploration sweeps behind the design notes (about 25 CPU-minutes) and `make crossings` runs the pulse and divider benches at the supply and passives crossings (doc/notes/crossings.md).
+Outside CI, `make sweeps` reruns the exploration sweeps behind the design notes (about 25 CPU-minutes), `make crossings` runs the pulse, divider and crossing benches at the supply and passives crossings (doc/notes/crossings.md), `make mismatch` runs codes 0 and 63 over 32 mismatch samples at tt (about 3 CPU-minutes, doc/notes/bias_dac.md), and `make decoupling` runs pulses behind a bond wire with on-chip decoupling (about 4 CPU-minutes, doc/notes/supply.md).
 
 The project needs these tools on the PATH: `signoff` (the sign-off command of this machine), ngspice 45 with d_cosim and Icarus Verilog's `ivlng`, OpenVAF (for the model), Icarus Verilog, Yosys with `read_slang`, Magic and Netgen (for the layout and its LVS), OpenROAD, OpenSTA and KLayout with the OpenROAD flow scripts in `$FLOW_HOME` (for the logic), and Python 3 with NumPy, SciPy, Matplotlib and pytest (`scripts/setup.sh` installs the Python packages). The SKY130 kit is read from `$PDK_ROOT`. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -104,8 +104,8 @@ The project needs these tools on the PATH: `signoff` (the sign-off command of th
 |---|---|---|
 | VDD, VSS | supply | 1.7 to 1.9 V |
 | REFCLK | in | 62.5 MHz reference, gated at the pin while idle |
-| RESET_N | in | asynchronous reset; the search starts when it is released |
-| IREF | in | 20 uA into the pulser, switched off inside by BIAS_EN |
+| RESET_N | in | asynchronous reset; it stops the clock and keeps the DAC, ring and divider off, and the search starts on the third REFCLK edge after release |
+| IREF | in | 20 uA into the pulser, switched off inside by BIAS_EN; the benches feed it from a mirror of about 0.5% at one sigma |
 | ON | in | pulse gate |
 | DATA | in | BPSK polarity, steady while ON is high |
 | RESAMPLE | in | rising edge requests a new bias sample before a burst |
@@ -116,7 +116,7 @@ The project needs these tools on the PATH: `signoff` (the sign-off command of th
 
 ## Operation
 
-At power-up the search tries codes from bit 5 down. Each step turns the DAC on for 8 REFCLK cycles, samples the bias at the trial code (48 cycles on the first step, 16 after), opens the sample switches, turns the DAC and IREF off, and runs the ring on the held bias for WINDOW cycles while the static counter counts divide-by-two edges. The divider is enabled one cycle before the ring. RUN, DIV_EN and CNT_EN fall on the same REFCLK edge, so the count is frozen, and it is read four cycles later as 128 times the falling edges of Q[6] plus Q[6:0]. A count at or below TARGET keeps the trial bit. After six steps the nearer of the two bracketing codes is kept, the bias is sampled again at it, and READY rises. A RESAMPLE pulls READY low at once, even with the clock stopped, and samples the bias again at the held code for 48 cycles, so that hold capacitors that leaked during a long standby recharge; one that arrives while busy is served afterwards.
+At power-up the search tries codes from bit 5 down. Every output to the analog side leaves a flop, and reset holds BIAS_EN, SAMPLE, RUN, DIV_EN and CNT_EN low. Each step turns the DAC on for 8 REFCLK cycles, samples the bias at the trial code (48 cycles on the first step, 16 after), opens the sample switches, turns the DAC and IREF off, and runs the ring on the held bias for WINDOW cycles while the static counter counts divide-by-two edges. The divider is enabled one cycle before the ring, and the counter's reset is released half a cycle before CNT_EN opens. RUN, DIV_EN and CNT_EN fall on the same REFCLK edge, so the count is frozen, and it is read four cycles later as 128 times the falling edges of Q[6] plus Q[6:0]. A count at or below TARGET keeps the trial bit. After six steps the nearer of the two bracketing codes is kept, the bias is sampled again at it, and READY rises. A RESAMPLE pulls READY low at once, even with the clock stopped, and samples the bias again at the held code for 48 cycles, so that hold capacitors that leaked during a long standby recharge; one that arrives while busy is served afterwards.
 
 A pulse is ON high on the held bias. TAIL_EN turns every tail on two gates after ON, GATE releases the first stage about two stage delays later, OUT_EN steers the output buffer's quad from its dump pair to the data connection, and XOR_EN turns the buffer's tail on just before the first ring transition. The ring drives only the buffer's lower pair, so it sees the same load in a pulse and in a count. While ON is low and the ring runs for a count, the buffer's current flows through the dump pair into loads of its own, and the outputs sit at VDD, so the output stays quiet during a search.
 
