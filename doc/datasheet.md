@@ -65,7 +65,7 @@ A pulse is ON high. TAIL_EN turns every tail on two gates after ON, GATE release
 |---|---|
 | Supply | 1.7 to 1.9 V |
 | Temperature | 0 to 70 C |
-| IREF | 20 uA into the pin, from a PMOS mirror on VDD |
+| IREF | 20 uA into the pin, from a PMOS mirror on VDD, within about 0.5% at one sigma (1% of IREF moves the whole tuning curve by about 0.9%) |
 | REFCLK | 62.5 MHz |
 | Output load | 100 fF per side (the pulse driver's input) |
 | Hold time of the sampled bias | up to 1 us before a pulse |

@@ -48,7 +48,7 @@ IREF is a 50 kOhm load while BIAS_EN is high, so the reference source sees a loa
 
 Two equal lags reach 80% of their step after 2.994 time constants and fall to 10% after 3.890, which is where the two divisors come from. The start and stop are taken on half-cycle peaks, so they are known to about half a ring period.
 
-At tt the DC sweep gives 93.57 uA at code 0 and 0.687 uA per LSB, against 95 uA (19 reference devices at 5 uA) and 10 uA / 14 = 0.714 uA by hand. The least-squares DAC leaves at most 0.011 uA (0.016 LSB) at any code, so the bits add up as a current-steering DAC should. A bit with half its sinks shows as half its weight: with tests/faults/dac_bit_half_sinks.patch applied, the fit at tt gives dac_bit4 = 5.50 uA against 10.99 uA.
+With the DAC of a single replica finger, the DC sweep at tt gave 93.57 uA at code 0 and 0.687 uA per LSB, against 95 uA (19 reference devices at 5 uA) and 10 uA / 14 = 0.714 uA by hand. The present DAC, four replica fingers with every current four times larger, fits at about 374 uA and 3.08 uA per LSB. The least-squares DAC leaves at most 0.011 uA (0.016 LSB) at any code, so the bits add up as a current-steering DAC should. A bit with half its sinks shows as half its weight: with tests/faults/dac_bit_half_sinks.patch applied, the fit at tt gives dac_bit4 = 5.50 uA against 10.99 uA.
 
 The fit's pulses start from an operating point with the sample switches closed, not from a 768 ns sample after the previous code and 1 us of hold as in the tuning bench. A run of the fit deck at all 64 codes at tt, outside the benches, gave every frequency within -0.25% to +0.09% of the tuning bench's.
 
@@ -93,4 +93,4 @@ Measured with /usr/bin/time around `signoff sim` on commit b50156e, with up to t
 
 The fit is the cost: eleven 36 ns pulses of the extracted core at about 3 s each, and the DC sweep. The search itself takes about 3 s and the model's 64 codes in the tuning bench about 1 s.
 
-The planted fault (tests/faults/dac_bit_half_sinks.patch) was applied to a copy of the tree and the search bench run at every corner. The search lands on code 32 at ss_hot with an error of 1.74% and at ff_hot with 0.995%, against 0.14% and 0.08% without the fault, and stays within 0.22% at tt, ss_cold and ff_cold.
+The planted fault (tests/faults/dac_bit_half_sinks.patch) was applied to a copy of the tree and the search bench run at every corner. The search lands on code 32 at ss_hot with an error of 1.74% and at ff_hot with 0.995%, against 0.14% and 0.08% without the fault, and stays within 0.22% at tt, ss_cold and ff_cold. On the present DAC, with the patch regenerated for its netlist, the search errs by 2.10% at ss_hot and 1.85% at ff_hot.
