@@ -10,4 +10,4 @@ Almost all of the analog part is the leakage of L=0.15 devices that are off with
 | XPSETTLED, XPGATE and XPOEN at L=0.18, each 20% wider for the same drive | about 0.6 uW less by the leakage figures | 0.738 / 0.728 ns against 0.709 / 0.699 ns | no |
 | high-threshold pfets for XPTEN1, XPTEN2 and XPXOREN (scratch deck) | pulse_seq from 2.59 to 0.64 uW | not run; the hvt pfet drives about 27% less at ss_cold | no |
 
-Every remaining lever costs start, which already misses its row, or the tuning of the copies. The fix that keeps both is a header switch on pulse_seq's drivers or a ring tail with more drain room, which belongs with the rework of the start path.
+Every remaining lever costs start, which already misses its row, or the tuning that the copies set, so the budget waits for the rework of the start path.
