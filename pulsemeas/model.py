@@ -66,13 +66,19 @@ def runs(vdd, temp):
     return found
 
 
-def fit_deck(header, netlist, vdd, temp):
+def held_pulse_sources():
+    """The code, bias enable, sample and ON sources of one pulse on held bias, with the code on Vcode."""
     sources = ["Vcode code_set 0 0", *(code_bit_source(bit) for bit in range(BITS))]
     sources += [
         f"Vbias bias_src 0 {pwl([(0, '{vdd}'), (BIAS_END_NS, '{vdd}'), (BIAS_END_NS + EDGE_NS, 0)])}",
         f"Vsample sample_src 0 {pwl([(0, '{vdd}'), (SAMPLE_END_NS, '{vdd}'), (SAMPLE_END_NS + EDGE_NS, 0)])}",
         f"Von on_src 0 {pwl([(0, 0), (ON_START_NS, 0), (ON_START_NS + EDGE_NS, '{vdd}'), (ON_START_NS + ON_NS, '{vdd}'), (ON_START_NS + ON_NS + EDGE_NS, 0)])}",
     ]
+    return sources
+
+
+def fit_deck(header, netlist, vdd, temp):
+    sources = held_pulse_sources()
     control = [
         ".control",
         "set num_threads=1",

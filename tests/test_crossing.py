@@ -1,16 +1,16 @@
 import numpy as np
 import pytest
 
-from pulsemeas import crossing
+from pulsemeas import crossing, model
 from pulsemeas.waveform import MeasureError
 
 VDD = 1.9
 
 
 def pulse(frequency, on=True, points=20001):
-    time = np.linspace(0.0, crossing.STOP_NS * 1e-9, points)
-    on_edge = crossing.ON_START_NS * 1e-9
-    off_edge = on_edge + crossing.ON_NS * 1e-9
+    time = np.linspace(0.0, model.STOP_NS * 1e-9, points)
+    on_edge = model.ON_START_NS * 1e-9
+    off_edge = on_edge + model.ON_NS * 1e-9
     level = VDD * ((time > on_edge) & (time < off_edge)) * on
     ring = np.where(level > 0, 0.6 * np.sin(2 * np.pi * frequency * (time - on_edge) + 0.4), 0.0)
     return {"time": time, "v(on)": level, "v(outp,outn)": ring}
