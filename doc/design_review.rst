@@ -268,10 +268,10 @@ printed but not yet met.
        the sample moved a pulse at code 32 by -21% and +27% at tt (about 480 %/V).
      - serious
      - The five VBP_H capacitors are tied to VDD. With VBP_H wholly on VDD the ring still pushed
-       55 %/V at ss_hot through its tails' drains, so a 0.33 pF MIM holds 7% of VBP_H against VSS,
+       55 %/V at ss_hot through its tails' drains, so a 0.38 pF MIM holds 8% of VBP_H against VSS,
        and the node's wire runs over a VDD plane (doc/notes/failure_supply_pushing.md). A host gives
        2 nF of decoupling per nH of supply loop for a pulse's own droop (doc/notes/supply.md).
-     - ``pushing`` at every corner (17 to 24 %/V against 30); ``make decoupling``.
+     - ``pushing`` at every corner (20 to 27 %/V against 30); ``make decoupling``.
    * - 17
      - One replica finger and four tail copies set the whole tuning curve, with a sigma of about
        3.2% at code 63 over 8 samples and span_high_mc passing by 22 MHz.
@@ -353,7 +353,7 @@ printed but not yet met.
      - The share of VBP_H on VSS rested on the 100 fF wire estimate, and 50 fF of error moves the
        pushing by about 6 %/V against 5.5 %/V of margin.
      - moderate
-     - The share is now a 0.33 pF MIM alone, and VBP_H runs over a VDD plane. With 50 fF or 200 fF
+     - The share is now a MIM alone (0.38 pF), and VBP_H runs over a VDD plane. With 50 fF or 200 fF
        of wire the pushing at tt reads 20.9 and 20.2 %/V, against 17.9 and 31.7 %/V with the wire on
        VSS (doc/notes/supply.md).
      - ``pushing`` at every corner.

@@ -150,7 +150,7 @@ The search runs at power-up, and a burst runs on the code it kept, so the host m
 
 The drift rows come from the search bench's model fit, which runs the extracted core at code 32 with the bias sampled at 10 C and 50 mV either side of the corner (transistor runs). They are what a burst sees after a resample when temperature or supply has moved since the search. The allowed change is the 1% channel tolerance less the corner's own search error, divided by the drift, for temperature or supply alone. When both move, the two fractions add. As an example, a patch that searched at ss_cold and then warms on skin drifts fast by about 0.06% per degree, so it must search again after a few degrees more than the table's allowance at that corner. A new search takes 16 us with a 2 us window.
 
-Within a burst the bias is held, so a change of VDD after the resample moves the frequency by the pushing row's figure (the pushing bench steps VDD by 50 mV either way after the sample, at code 32). VBP_H, the gate of the PMOS loads, is held mostly against VDD, where the loads' sources sit, and 7% of it against VSS. That share gives the loads back a little gate voltage as VDD rises, which offsets the ring's own slowing through its tails (doc/notes/failure_supply_pushing.md). At 25 %/V, 10 mV of droop costs 0.25% of the 1% tolerance.
+Within a burst the bias is held, so a change of VDD after the resample moves the frequency by the pushing row's figure (the pushing bench steps VDD by 50 mV either way after the sample, at code 32). VBP_H, the gate of the PMOS loads, is held mostly against VDD, where the loads' sources sit, and 8% of it against VSS. That share gives the loads back a little gate voltage as VDD rises, which offsets the ring's own slowing through its tails (doc/notes/failure_supply_pushing.md). At 25 %/V, 10 mV of droop costs 0.25% of the 1% tolerance.
 
 A pulse draws about 9 mA at once, so a pulse's own droop through the bond wire moves its frequency within the pulse. The host must give the IP at least 2 nF between VDD and VSS within a supply loop of 1 nH or less (2 nF for each nH), on the IP's side of the bond wire. With that, the frequency moves by less than 0.3% within a 3 ns pulse at tt and ss_cold (`make decoupling`, doc/notes/supply.md, extracted core). Between about 100 pF and 1 nF the loop rings near the pulse's own length, which is the worst choice. A regulator that holds VDD within 12 mV over a pulse serves as well.
 

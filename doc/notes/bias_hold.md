@@ -1,6 +1,6 @@
 # bias_hold
 
-VBN, VBP and VBX are sampled onto MIM capacitors through transmission gates while SAMPLE is high. VBN_H and VBX_H each hold 10 cap_mim_m3_1 of 20 x 20 um (8.1 pF) to VSS. VBP_H holds 5 of them (4.1 pF) to VDD, where the sources of the ring's PMOS loads sit, and one 12.6 x 12.6 um capacitor (0.33 pF) to VSS. VBX_H biases the output XOR and the tap and dummy buffers, and its switch copies the VBN switch. The VBN gate uses lvt devices (nfet W=4 L=0.25, pfet W=4 L=0.35) because a standard nfet barely conducts at 0.93 V. The VBP gate uses standard devices with the pfet at L=0.35, since VBP rises towards VDD during the hold and an L=0.15 pfet would leak. Each switch has a half-size dummy on the held side. SAMPLEB comes from a local inverter, and a second inverter makes a late copy of SAMPLE for the PMOS dummies so that they close only after the PMOS switches have opened. Three 3 x 3 um MIM capacitors (59 fF) from VBN_H to TAIL_ENB cancel the charge that the ring tails push onto VBN_H when they switch on, and one 2.5 x 2.5 um capacitor does the same on VBX_H for the tap and dummy buffers. The XOR's 160 units switch on GATE and are not cancelled, since they move only the output amplitude. Each held net carries a 100 fF wire estimate, to VSS for VBN_H and VBX_H and to VDD for VBP_H, which runs over a VDD plane.
+VBN, VBP and VBX are sampled onto MIM capacitors through transmission gates while SAMPLE is high. VBN_H and VBX_H each hold 10 cap_mim_m3_1 of 20 x 20 um (8.1 pF) to VSS. VBP_H holds 5 of them (4.1 pF) to VDD, where the sources of the ring's PMOS loads sit, and one 13.5 x 13.5 um capacitor (0.38 pF) to VSS. VBX_H biases the output XOR and the tap and dummy buffers, and its switch copies the VBN switch. The VBN gate uses lvt devices (nfet W=4 L=0.25, pfet W=4 L=0.35) because a standard nfet barely conducts at 0.93 V. The VBP gate uses standard devices with the pfet at L=0.35, since VBP rises towards VDD during the hold and an L=0.15 pfet would leak. Each switch has a half-size dummy on the held side. SAMPLEB comes from a local inverter, and a second inverter makes a late copy of SAMPLE for the PMOS dummies so that they close only after the PMOS switches have opened. Three 3 x 3 um MIM capacitors (59 fF) from VBN_H to TAIL_ENB cancel the charge that the ring tails push onto VBN_H when they switch on, and one 2.5 x 2.5 um capacitor does the same on VBX_H for the tap and dummy buffers. The XOR's 160 units switch on GATE and are not cancelled, since they move only the output amplitude. Each held net carries a 100 fF wire estimate, to VSS for VBN_H and VBX_H and to VDD for VBP_H, which runs over a VDD plane.
 
 | Port | Direction | Level |
 | --- | --- | --- |
@@ -33,7 +33,7 @@ When the held nodes are already at their values and a new sample starts, VBN_H m
 
 When VBP_H was held to VSS, a VDD step after the sample went one for one into the loads' gate-source voltage. At -0.50 %/mV on VBP_H (tt, table below), a 50 mV step moved a pulse at code 32 by about 25%. With the hold capacitors on VDD the loads keep their Vgs, but the ring still has a pushing of its own, because its tails' drains follow VDD and the tail current rises with it. Holding VBP_H wholly to VDD (its 100 fF wire estimate moved to VDD as well) gave 15 %/V at tt and 34 %/V at ss_cold, and with only the wire estimate on VSS (2% of VBP_H) ss_hot reached 55 %/V. The ring slows as VDD rises at the slow corners and speeds up at the fast ones (doc/notes/failure_supply_pushing.md).
 
-So a small share of VBP_H is held to VSS on purpose. As VDD rises, VBP_H then follows by only 93%, the loads gain a little Vgs and the swing drops, which cancels most of the tail's effect at the slow corners. The share is a 0.33 pF capacitor, about 7% of the node. At first it was a 0.23 pF capacitor plus the wire estimate to VSS, but the wire is only an estimate, and 50 fF or 200 fF instead of 100 fF moved the pushing to 28.8 %/V at ss_hot and 31.7 %/V at tt. VBP_H therefore runs over a VDD plane, so its wire loads the VDD side, where 50 or 200 fF give 20.9 and 20.2 %/V at tt. The pushing bench (benches/pushing.sp) runs at every corner, and the figures are in doc/notes/supply.md. The worst is 24.0 %/V at ff_cold, against the project's own row of 30 %/V. A larger share helps ss_hot but costs tt and ff_cold, which sit at 21 and 24 %/V.
+So a small share of VBP_H is held to VSS on purpose. As VDD rises, VBP_H then follows by only 93%, the loads gain a little Vgs and the swing drops, which cancels most of the tail's effect at the slow corners. The share is a 0.38 pF capacitor, about 8% of the node, since the four-finger DAC left ss_hot at 31.0 %/V with 7%. At first it was a 0.23 pF capacitor plus the wire estimate to VSS, but the wire is only an estimate, and 50 fF or 200 fF instead of 100 fF moved the pushing to 28.8 %/V at ss_hot and 31.7 %/V at tt. VBP_H therefore runs over a VDD plane, so its wire loads the VDD side, where 50 or 200 fF give 20.9 and 20.2 %/V at tt. The pushing bench (benches/pushing.sp) runs at every corner, and the figures are in doc/notes/supply.md. The worst is 27.2 %/V at ff_cold, against the project's own row of 30 %/V. A larger share helps ss_hot but costs tt and ff_cold, which sit at 25 and 27 %/V.
 
 | Share of VBP_H on VSS | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
@@ -41,9 +41,12 @@ So a small share of VBP_H is held to VSS on purpose. As VDD rises, VBP_H then fo
 | 2% (wire estimate only) | 3.9 | 19.4 | 55.2 | 8.1 | 2.6 |
 | 6.5% (0.21 pF added) | 19.6 | 17.1 | 26.6 | 22.6 | 17.8 |
 | 7% (0.23 pF added, wire to VSS) | 22.0 | 19.4 | 24.5 | 24.1 | 19.5 |
-| 7% (0.33 pF, wire to VDD, kept) | 21.0 | 20.7 | 23.6 | 24.0 | 17.0 |
+| 7% (0.33 pF, wire to VDD) | 21.0 | 20.7 | 23.6 | 24.0 | 17.0 |
+| 7%, DAC of four replica fingers (CI run of 5539b0d) | 21.3 | 15.3 | 31.0 | 23.8 | 17.1 |
+| 7.7% (0.36 pF), four-finger DAC | 23.0 | 19.4 | 27.6 | 25.0 | 19.4 |
+| 8% (0.38 pF), four-finger DAC, kept | 25.3 | 21.0 | 24.7 | 27.2 | 20.3 |
 
-Figures are pushing in %/V from `signoff sim signoff/pulser.toml pushing --corner CORNER --samples 0` on the extracted core. The first and third rows were run on copies of this block with only the VBP_H capacitors changed, and the second on the block before the 0.23 pF capacitor was added. The last row is the block as it stands.
+Figures are pushing in %/V from `signoff sim signoff/pulser.toml pushing --corner CORNER --samples 0` on the extracted core. The first and third rows were run on copies of this block with only the VBP_H capacitors changed, and the second on the block before the 0.23 pF capacitor was added. The last row is the block as it stands. The rows with the four-finger DAC come after the DAC's change for mismatch (doc/notes/bias_dac.md).
 
 ## Wake-up kick and charge injection
 

@@ -1,6 +1,6 @@
 # Supply
 
-The ring runs on bias that was sampled and held, so it can't follow a change of VDD the way a live bias would. VBP_H, the gate of the PMOS loads, is held mostly to VDD, where the loads' sources sit, and 7% of it to VSS (doc/notes/bias_hold.md). What remains is the ring's own pushing, which this note gives for a step of VDD after the sample and for the droop that a pulse causes in its own supply. Every figure here comes from the extracted osc_core (Magic, capacitance only, identical fingers merged) with the other blocks as their SPICE netlists, at code 32 unless a code is given.
+The ring runs on bias that was sampled and held, so it can't follow a change of VDD the way a live bias would. VBP_H, the gate of the PMOS loads, is held mostly to VDD, where the loads' sources sit, and 8% of it to VSS (doc/notes/bias_hold.md). What remains is the ring's own pushing, which this note gives for a step of VDD after the sample and for the droop that a pulse causes in its own supply. Every figure here comes from the extracted osc_core (Magic, capacitance only, identical fingers merged) with the other blocks as their SPICE netlists, at code 32 unless a code is given.
 
 ## Pushing on held bias
 
@@ -8,13 +8,13 @@ The pushing bench (benches/pushing.sp, pulsemeas/pushing.py) samples the bias at
 
 | Corner | Nominal (MHz) | +50 mV | -50 mV | Pushing (%/V) | VBP_H follows | Last against first | CPU (s) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 3293.0 | +1.05% | -0.97% | 21.0 | 93.2% | -0.016% | about 20 |
-| ss_cold | 3346.4 | +1.03% | -0.65% | 20.7 | 93.2% | +0.020% | about 20 |
-| ss_hot | 3546.5 | -0.64% | +1.18% | 23.6 | 93.2% | -0.006% | about 20 |
-| ff_cold | 3403.8 | +1.12% | -1.20% | 24.0 | 93.3% | +0.013% | about 20 |
-| ff_hot | 3520.7 | +0.80% | -0.85% | 17.0 | 93.3% | -0.074% | about 20 |
+| tt | 3370.4 | +1.26% | -1.19% | 25.3 | 92.3% | +0.003% | about 20 |
+| ss_cold | 3448.6 | +1.05% | -0.85% | 21.0 | 92.3% | +0.001% | about 20 |
+| ss_hot | 3667.2 | -0.57% | +1.23% | 24.7 | 92.4% | -0.125% | about 20 |
+| ff_cold | 3466.5 | +1.32% | -1.36% | 27.2 | 92.4% | +0.016% | about 20 |
+| ff_hot | 3581.6 | +1.02% | -0.94% | 20.3 | 92.4% | +0.033% | about 20 |
 
-Each row is one run of `signoff sim signoff/pulser.toml pushing --corner CORNER --samples 0` with the share set by a 0.33 pF MIM alone and VBP_H's wire over a VDD plane. The first runs of this bench, with a 0.23 pF MIM and the wire estimate to VSS making up the share, took 16 to 20 CPU-seconds each (user plus system, /usr/bin/time) and gave 19.4 to 24.5 %/V. With the wire on VSS a wire of 50 fF or 200 fF instead of 100 fF gave 28.8 %/V at ss_hot and 31.7 %/V at tt, so the share is now the capacitor's alone. With the wire on VDD the same two wires give 20.9 and 20.2 %/V at tt. The project's own row `pushing` asks for at most 30 %/V at every corner. At 25 %/V a droop of 10 mV between the sample and a pulse moves the pulse by 0.25% of the 1% channel tolerance.
+Each row is one run of `signoff sim signoff/pulser.toml pushing --corner CORNER --samples 0` on the present design, with four replica fingers in the DAC, the share set by a 0.38 pF MIM alone (8%) and VBP_H's wire over a VDD plane. With the larger DAC a 0.33 pF share (7%) left ss_hot at 31.0 %/V in the CI run of 5539b0d, and 0.36 pF left it at 27.6 %/V. The first runs of this bench, with a 0.23 pF MIM and the wire estimate to VSS making up the share, took 16 to 20 CPU-seconds each (user plus system, /usr/bin/time) and gave 19.4 to 24.5 %/V. With the wire on VSS a wire of 50 fF or 200 fF instead of 100 fF gave 28.8 %/V at ss_hot and 31.7 %/V at tt, so the share is now the capacitor's alone. With the wire on VDD the same two wires give 20.9 and 20.2 %/V at tt. The project's own row `pushing` asks for at most 30 %/V at every corner. At 25 %/V a droop of 10 mV between the sample and a pulse moves the pulse by 0.25% of the 1% channel tolerance.
 
 ## Droop within a pulse
 
