@@ -48,7 +48,7 @@ XCvbp5 VBP_H VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * VBP supply share
 * With the loads' Vgs held, the ring still slows as VDD rises, because its tails' drains rise with it (55 %/V
-* at ss_hot with only the wire to VSS). About 7% of VBP_H on VSS gives the loads a little Vgs back as VDD rises.
+* at ss_hot with only the wire to VSS). About 8% of VBP_H on VSS gives the loads a little Vgs back as VDD rises.
 * The share is the MIM alone. The wire runs over a VDD plane, since 100 fF more or less of it to VSS moved the
 * pushing by 10 to 14 %/V.
 XCvbp_share VBP_H VSS sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5 $ 0.38 pF, 8% of VBP_H

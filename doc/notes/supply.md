@@ -45,7 +45,7 @@ With an ideal supply the ring itself drifts by up to 0.13% within a pulse. Betwe
 
 A host must therefore give the IP at least 2 nF between VDD and VSS within a supply loop of 1 nH or less. 2 nF passed in every case run here, but the ringing left by an earlier pulse can meet a pulse at a worse phase than in these runs, so a host with room should give more (5 nF held the droop under 5 mV) or damp the loop. The capacitance scales with the loop's inductance (2 nF for each nH), since it is the ratio that sets how far VDD rings. It can be the host's own decoupling of the rail, as long as it sits on the IP's side of the bond wire. Off-chip decoupling on the board side does not help against the bond wire. In the kit's MIM capacitor (cap_mim_m3_1, 2 fF/um2) 2 nF takes 1.0 mm2, or about 0.5 mm2 with the second MIM layer (cap_mim_m3_2) stacked on top, against 6305 um2 for the drawn core. That is too large to go inside the IP, which is why it is left to the host. A supply that holds VDD within about 12 mV from the second nanosecond of a pulse to its end (0.3% at 25 %/V) serves as well, for example a regulator close to the IP.
 
-`make decoupling` ran 24 transients (three cases of eight networks) in 262 CPU-seconds (253 s user and 9 s system), two at a time, and writes the tables to build/decoupling/CORNER_codeCODE.txt.
+The decoupling runs were made on the design with a single replica finger in the DAC and the share of 0.23 pF plus the wire, before the changes above, and were not run again. `make decoupling` ran 24 transients (three cases of eight networks) in 262 CPU-seconds (253 s user and 9 s system), two at a time, and writes the tables to build/decoupling/CORNER_codeCODE.txt.
 
 ## Not run
 
