@@ -36,6 +36,9 @@ BY_CORNER = [
     ("Output during the search (mV)", "system_quiet", "{:.1f}"),
     ("Pulse after a resample from leaked hold (Vpp)", "leaked_hold_swing", "{:.2f}"),
     ("-10 dB bandwidth of a 3 ns pulse, model (MHz)", "bandwidth", "{:.0f}"),
+    ("Code 0 at the crossing supply, 1.9 V slow and 1.7 V fast (MHz)", ("crossing_low_ss", "crossing_low_ff"), "{:.0f}"),
+    ("Code 63 at the crossing supply, 1.9 V slow and 1.7 V fast (MHz)", ("crossing_high_ss", "crossing_high_ff"), "{:.0f}"),
+    ("Standby, idle / RESET_N held low (uW)", ("standby", "standby_reset"), "{:.2f}"),
 ]
 
 # what each bench simulates
@@ -130,8 +133,9 @@ def corner_table(run):
     lines = ["| Figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
     for label, row, style in BY_CORNER:
         cells = []
+        names = row if isinstance(row, tuple) else (row,)
         for corner in CORNERS:
-            found = [value for where, value in values.get(row, [])
+            found = [value for name in names for where, value in values.get(name, [])
                      if where.split()[0] == corner and "sample" not in where]
             cells.append(" / ".join(style.format(value) for value in found) if found else "")
         lines.append(f"| {label} | " + " | ".join(cells) + " |")
