@@ -53,8 +53,10 @@ SOURCES = {
     "logic": "RTL around the model",
     "flow": "routed logic",
     "resample_phase": "routed logic with slow and fast SDF",
+    "pushing": "extracted core",
+    "crossing": "extracted core",
 }
-ROW_SOURCES = {"logic_reset": "RTL and routed cells in Icarus"}
+ROW_SOURCES = {"logic_reset": "RTL and routed cells in Icarus", "logic_reset_off": "RTL and routed cells in Icarus"}
 
 
 def rows():
@@ -146,7 +148,7 @@ def printed(run, bench, corner):
     """Every figure that a bench printed at a corner (all its runs there but mismatch samples), by name."""
     found = {}
     for folder in sorted((run / "spec" / bench).glob(f"{corner}*")):
-        if folder.name != corner and not folder.name.startswith(corner + "_code_"):
+        if folder.name != corner and not folder.name.startswith(corner + "_code_") or "_sample_" in folder.name:
             continue
         for log in ("command.log", "post.log"):
             path = folder / log

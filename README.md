@@ -19,34 +19,36 @@ The pulser is the pulse oscillator of an impulse-radio UWB transmitter for a wea
 
 ## Results
 
-All figures come from the CI run (`bash .ci/run`, `signoff run` on signoff/osc_core.toml and signoff/pulser.toml) on a clean clone of commit 981f855 on 2026-12-22, started at 22:33. Every transistor bench runs on the extracted osc_core (Magic, capacitance only, with identical fingers merged into multiplied devices) and the other analog blocks on their SPICE netlists, at five corners and with eight mismatch samples at tt. The model rows run on pulser_model, which each bench fits to that same circuit at its own corner and sample. doc/results.md lists every row with its margin, doc/datasheet.md gives them by corner, and signoff/pending gives the reason for each row that is not met. osc_core signs off (SIGNOFF PASS), and the pulser is SIGNOFF OPEN with only pending rows failing.
+All figures come from the CI run (`bash .ci/run`, `signoff run` on signoff/osc_core.toml and signoff/pulser.toml) on a clean clone of commit c9422cc on 2026-12-23, started at 02:23. Every transistor bench runs on the extracted osc_core (Magic, capacitance only, with identical fingers merged into multiplied devices) and the other analog blocks on their SPICE netlists, at five corners and with eight mismatch samples at tt. The model rows run on pulser_model, which each bench fits to that same circuit at its own corner and sample. doc/results.md lists every row with its margin, doc/datasheet.md gives them by corner, and signoff/pending gives the reason for each row or budget that is not met. osc_core signs off (SIGNOFF PASS), and the pulser is SIGNOFF OPEN with only pending rows failing.
 
 | Figure | Limit | Typical (tt) | Worst over the corners | Status |
 |---|---|---|---|---|
-| Frequency error after a 2 us search, model | 1% | 0.20% (code 43) | 0.20% at tt, 0.22% in mismatch | met |
-| Model against the extracted core, worst code | 1% | 0.17% | 0.22% at ss_cold | met |
-| Frequency error after a 32 ns search, whole circuit | 5% | 1.63% (code 40) | 2.00% at ss_cold | met |
-| Output during the search (ON low) | 40 mV | 2.4 mV | 2.5 mV at ss_hot | met |
-| Pulse after a resample from fully leaked hold, change and swing | 0.5%, 0.8 Vpp | 0.001%, 1.62 Vpp | 0.052% at ss_cold, 1.32 Vpp at ss_hot | met |
-| Frequency at code 0 | at most 3320 MHz | 2772 MHz | 3022 MHz at ff_hot | met |
-| Frequency at code 63 | at least 3670 MHz | 3813 MHz | 3813 MHz at tt, 3692 MHz in mismatch | met |
-| Largest step per code | 1.5% | 0.64% | 0.98% at ss_cold, 0.76% in mismatch | met |
-| Smallest step per code | above 0 | 0.41% | 0.22% at ss_cold, 0.32% in mismatch | met |
-| ON edge to 80% amplitude, codes 0 and 63 | 0.5 ns | 0.62, 0.52 ns | 0.73 ns at ss_cold code 63 | open |
-| Release to below 10%, static level included | 0.5 ns | 0.38, 0.37 ns | 0.49 ns at ss_cold code 63 | met |
-| Differential swing into 100 fF per side | 0.8 Vpp | 1.83, 1.51 Vpp | 0.94 Vpp at ss_hot code 63 | met |
-| Correlation of the DATA 0 and DATA 1 pulses | -0.9 | -0.999, -0.998 | -0.991 at ss_hot | met |
-| Energy of a 3 ns pulse with wake-up | 100 pJ | 48.6, 56.0 pJ | tt only | met |
-| Standby power, logic as routed cells and held bias (ff_hot) | 5 uW | | 4.40 uW | met |
-| Divider count against the ring's period, 32 ns | 1.5 counts | 1.57, 0.89 | 1.57 at tt code 0 | open |
+| Frequency error after a 2 us search, model | 1% | 0.10% (code 38) | 0.31% at ss_cold, 0.25% in mismatch | met |
+| Model against the extracted core, worst code | 1% | 0.14% | 0.21% at ss_hot | met |
+| Frequency error after a 32 ns search, whole circuit | 5% | 1.51% (code 35) | 2.08% at ss_cold | met |
+| Output during the search (ON low) | 40 mV | 2.4 mV | 2.4 mV at ss_hot | met |
+| Pulse after a resample from fully leaked hold, change and swing | 0.5%, 0.8 Vpp | 0.065%, 1.63 Vpp | 0.065% at tt, 1.32 Vpp at ss_hot | met |
+| Frequency at code 0 | at most 3320 MHz | 2784 MHz | 3026 MHz at ff_hot | met |
+| Frequency at code 63 | at least 3670 MHz | 3960 MHz | 3960 MHz at tt, 3856 MHz in mismatch | met |
+| Codes 0 and 63 at slow devices and 1.9 V, fast devices and 1.7 V | 3320, 3670 MHz | | 3143 MHz (ff_hot, 1.7 V), 3710 MHz (ss_cold, 1.9 V) | met |
+| Largest step per code | 1.5% | 0.74% | 0.83% at ss_hot, 0.88% in mismatch | met |
+| Smallest step per code | above 0 | 0.42% | 0.34% at ff_cold, 0.31% in mismatch | met |
+| Frequency pushing on held bias, 50 mV step after the sample | 30 %/V | 25.3 %/V | 27.2 %/V at ff_cold | met |
+| ON edge to 80% amplitude, codes 0 and 63 | 0.5 ns | 0.63, 0.53 ns | 0.78 ns at ss_hot code 63 | open |
+| Release to below 10%, static level included | 0.5 ns | 0.39, 0.25 ns | 0.48 ns at ss_cold code 63 | met |
+| Differential swing into 100 fF per side | 0.8 Vpp | 1.83, 1.46 Vpp | 0.83 Vpp at ss_hot code 63 | met |
+| Correlation of the DATA 0 and DATA 1 pulses | -0.9 | -0.999, -0.998 | -0.989 at ss_hot | met |
+| Energy of a 3 ns pulse with wake-up | 100 pJ | 48.8, 57.1 pJ | tt only | met |
+| Standby power, logic as routed cells and held bias (ff_hot), idle and in reset | 5 uW | | 4.43 uW, 4.47 uW | met |
+| Divider count against the ring's period, 32 ns | 1.5 counts | 1.42, 1.57 | 1.57 at tt code 63 | open |
 | Logic bench around the model, failures in 72 searches | 0 | 0 | tt only | met |
-| Unknown outputs after reset, RTL and routed cells | 0 | 0 | tt only | met |
-| Routed logic: setup and hold slack at slow and fast with 5% derate, route violations | 0 ns, 0 ns, 0 | | 0.97 ns (slow), 0.14 ns (fast), 0 | met |
-| RESAMPLE phases with a clipped clock pulse (routed logic, SDF) | 0 of 128 | | 5 of 128 | open |
-| -10 dB bandwidth of a 3 ns pulse, model (stretch) | 425 to 575 MHz | 514 MHz | 523 MHz at ss_hot | met |
+| Unknown outputs after reset, and analog enables high in reset, RTL and routed cells | 0, 0 | 0, 0 | tt only | met |
+| Routed logic: setup and hold slack at slow and fast with 5% derate, route violations, outputs not from a flop | 0 ns, 0 ns, 0, 0 | | 0.67 ns (slow), 0.15 ns (fast), 0, 0 | met |
+| RESAMPLE phases with a clipped clock pulse, and searches that fail, routed logic with SDF | 0 of 128, 0 of 2 | | 0, 0 | met |
+| -10 dB bandwidth of a 3 ns pulse, model (stretch) | 425 to 575 MHz | 514 MHz | 522 MHz at ss_hot | met |
 | osc_core drawn: DRC, LVS, swing on the extracted core | 0 errors, match, 0.8 Vpp | 1.84 Vpp | 1.44 Vpp at ff_hot | met |
 
-Start misses on the extracted core: about 0.2 ns pass from ON to GATE and another 0.3 ns from GATE to 80% of the output (doc/notes/failure_start_extracted.md). A RESAMPLE edge late in REFCLK's high phase opens the clock gate at once and clips the first gated clock pulse below the cells' minimum width (doc/notes/failure_resample_runt.md). signoff/pending lists these with the divider count, and the supply crossings that were run outside CI are in doc/notes/crossings.md.
+Start misses on the extracted core: about 0.2 ns pass from ON to GATE and another 0.3 ns from GATE to 80% of the output (doc/notes/failure_start_extracted.md). signoff/pending lists it with the divider count and four budgets of the plan that are not met: the code-63 sigma in mismatch (1.74% against 1%), the 3% margin of code 63 at slow devices and 1.9 V, the standby budget of 4.0 uW, and the wake-up kick on the held bias.
 
 ![Frequency against code](doc/img/tuning.png)
 
@@ -54,28 +56,30 @@ Start misses on the extracted core: about 0.2 ns pass from ON to GATE and anothe
 
 ![Spectrum of a 3 ns pulse](doc/img/spectrum.png)
 
-The drawn core is 121.2 x 52.0 um (6305 um2), drawn by layout/osc_core.tcl from the kit's device generators. The routed logic is 901 cells and 216 taps in a 130.9 um square (doc/notes/flow.md).
+The drawn core is 121.2 x 52.0 um (6305 um2), drawn by layout/osc_core.tcl from the kit's device generators. The routed logic is 893 cells and 220 taps (doc/notes/flow.md).
 
 ![osc_core layout](doc/img/osc_core_layout.png)
 
 ### CPU time of the sign-off
 
-The whole CI run took 7,839 core-seconds by /usr/bin/time (7,708 s user and 131 s system, setup, builds and the flow included) and 23.5 minutes on 8 cores, within the 12,000 core-seconds that a 2-core machine can spend in CI's 120 minutes. Two earlier CI runs of a smaller sign-off on this workplace took 13,676 and 14,869 core-seconds, so the same sign-off can cost close to twice as much on a slower or busier machine, and signoff/pending keeps the budget open. Each figure below is the time of each run of the same CI run, from its first to its last file under build/signoff, with eight runs at a time on 8 cores and one ngspice thread each.
+The whole CI run took 7,134 core-seconds by /usr/bin/time (7,016 s user and 118 s system, setup, builds and the flow included) and 21.0 minutes on 8 cores, within the 12,000 core-seconds that a 2-core machine can spend in CI's 120 minutes. Earlier CI runs of a smaller sign-off on 8-core machines of this workplace took 13,676 and 14,869 core-seconds, so the same sign-off can cost close to twice as much on a slower or busier machine, and signoff/pending keeps the budget open. Each figure below is the time of each run of the same CI run, from its first to its last file under build/signoff, with eight runs at a time on 8 cores and one ngspice thread each.
 
 | Bench | Runs | CPU per run (s) | CPU in all (s) |
 |---|---|---|---|
-| tuning (all 64 codes on held bias, then the model fitted and run at every code) | 13 | 205 | 2666 |
-| system (32 ns search, a pulse, a resample from leaked hold, a second pulse) | 5 | 459 | 2296 |
-| standby (ff_hot, logic as routed cells) | 1 | 716 | 716 |
-| search (model fit, then the 2 us search on the model with the logic) | 13 | 38 | 497 |
-| divider | 10 | 43 | 427 |
-| pulse | 26 | 9 | 244 |
-| spectrum (model fit and a 3 ns pulse) | 5 | 36 | 181 |
-| logic (model fit and 72 searches around it, reset test) | 1 | 72 | 72 |
-| resample_phase (routed logic, slow and fast SDF) | 1 | 16 | 16 |
+| tuning (all 64 codes on held bias, then the model fitted and run at every code) | 13 | 186 | 2421 |
+| system (32 ns search, a pulse, a resample from leaked hold, a second pulse) | 5 | 426 | 2131 |
+| standby (ff_hot, logic as routed cells, idle then in reset) | 1 | 684 | 684 |
+| divider | 10 | 40 | 399 |
+| search (model fit, then the 2 us search on the model with the logic) | 13 | 29 | 375 |
+| pulse | 26 | 9 | 238 |
+| spectrum (model fit and a 3 ns pulse) | 5 | 30 | 148 |
+| pushing (code 32 on held bias, VDD stepped 50 mV each way) | 5 | 17 | 83 |
+| logic (model fit and 72 searches around it, reset test) | 1 | 53 | 53 |
+| crossing (codes 0 and 63 on held bias at the crossing supply) | 4 | 6 | 22 |
+| resample_phase (routed logic, slow and fast SDF, RESAMPLE sweep and two searches) | 1 | 17 | 17 |
 | flow (OpenSTA on the routed logic) | 1 | 2 | 2 |
-| `make flow` (the OpenROAD flow, before the sign-off) | 1 | | about 245 |
-| planted faults (DAC bit, farther code, uncrossed quad) | 3 | | 370 |
+| `make flow` (the OpenROAD flow, before the sign-off) | 1 | | 179 |
+| planted faults (DAC bit, farther code, uncrossed quad) | 3 | | 294 |
 | osc_core.toml (DRC, LVS, extraction, swing at five corners, layout fault) | | | about 60 |
 
 What brought it down, in the order it was done:

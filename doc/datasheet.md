@@ -57,7 +57,7 @@ OUTP-OUTN  ------------------------------------/\/\/\---/\/\/\---/\/\/\--
 
 A pulse is ON high. TAIL_EN turns every tail on two gates after ON, GATE releases the ring's first stage about two stage delays later, and the output buffer steers its current from its dump pair to the outputs. When ON falls every tail switches off and both outputs return to VDD, which is zero differential. DATA selects the phase and must not change while ON is high.
 
-**Standby.** Between bursts the tails, the DAC, the reference current and the divider are off, REFCLK is gated at the pin, and only leakage and the held bias remain.
+**Standby.** Between bursts the tails, the DAC, the reference current and the divider are off, REFCLK is gated at the pin, and only leakage and the held bias remain. A held RESET_N leaves the pulser in the same state, with the clock stopped.
 
 ## Conditions
 
@@ -72,43 +72,52 @@ A pulse is ON high. TAIL_EN turns every tail on two gates after ON, GATE release
 
 ## Results
 
-Every figure in this section and the next comes from the CI run on a clean clone of commit 981f855 on 2026-12-22 (`bash .ci/run`, started at 22:33, 23.5 minutes on 8 cores), unless it names another run. The table holds every row of the specification and of the project's own, with its limit, its worst corner and its margin. The source column says what each bench simulates: the extracted core is osc_core from its layout (Magic, capacitance only) with the other analog blocks on their schematics, and the model is pulser_model fitted to that circuit by the bench itself at the same corner and mismatch sample. A negative margin is a missed row, and signoff/pending gives its reason.
+Every figure in this section and the next comes from the CI run on a clean clone of commit c9422cc on 2026-12-23 (`bash .ci/run`, started at 02:23, 21.0 minutes on 8 cores), unless it names another run. The table holds every row of the specification and of the project's own, with its limit, its worst corner and its margin. The source column says what each bench simulates: the extracted core is osc_core from its layout (Magic, capacitance only) with the other analog blocks on their schematics, and the model is pulser_model fitted to that circuit by the bench itself at the same corner and mismatch sample. A negative margin is a missed row, and signoff/pending gives its reason.
 
 <!-- results table: written by scripts/results_table.py -->
 | Row | Figure | Limit | Worst | Where | Margin | Typical (tt) | Source |
 |---|---|---|---|---|---|---|---|
-| search_error | Frequency error after a 2 us search (model) | at most 1 % | 0.202 | tt | 79.8% | 0.202 | model fitted to the extracted core |
-| search_error_mc | Frequency error after a 2 us search, mismatch (model) | at most 1 % | 0.2175 | tt sample 5 | 78.2% |  | model fitted to the extracted core |
-| step_max | Largest frequency rise per code step (extracted) | at most 1.5 % | 0.9801 | ss_cold | 34.7% | 0.6372 | extracted core |
-| step_max_mc | Largest frequency rise per code step, mismatch (extracted) | at most 1.5 % | 0.7623 | tt sample 3 | 49.2% |  | extracted core |
-| step_min | Smallest frequency rise per code step (extracted) | at least 0 % | 0.2174 | ss_cold | 0.217 % | 0.4063 | extracted core |
-| step_min_mc | Smallest frequency rise per code step, mismatch (extracted) | at least 0 % | 0.3209 | tt sample 5 | 0.321 % |  | extracted core |
-| span_low | Frequency at code 0 (extracted) | at most 3320 MHz | 3022 | ff_hot | 9.0% | 2772 | extracted core |
-| span_low_mc | Frequency at code 0, mismatch (extracted) | at most 3320 MHz | 2974 | tt sample 2 | 10.4% |  | extracted core |
-| span_high | Frequency at code 63 (extracted) | at least 3670 MHz | 3813 | tt | 3.9% | 3813 | extracted core |
-| span_high_mc | Frequency at code 63, mismatch (extracted) | at least 3670 MHz | 3692 | tt sample 8 | 0.6% |  | extracted core |
-| model_agreement | Model against extracted frequency, worst code | at most 1 % | 0.2213 | ss_cold | 77.9% | 0.1714 | extracted core |
-| start | ON edge to 80% of final amplitude (extracted) | at most 0.5 ns | 0.728 | ss_cold code=63 | -45.6% | 0.623 (code=0), 0.5219 (code=63) | extracted core |
-| stop | Release to below 10% of amplitude, static level included (extracted) | at most 0.5 ns | 0.4917 | ss_cold code=63 | 1.7% | 0.3817 (code=0), 0.369 (code=63) | extracted core |
-| swing | Differential swing into 100 fF per side (extracted) | at least 0.8 V | 0.9409 | ss_hot code=63 | 17.6% | 1.835 (code=0), 1.507 (code=63) | extracted core |
-| correlation | Correlation of the DATA 0 and DATA 1 pulses (extracted) | at most -0.9 | -0.9909 | ss_hot code=63 | 10.1% | -0.9991 (code=0), -0.9981 (code=63) | extracted core |
-| correlation_mc | Correlation of the DATA 0 and DATA 1 pulses, mismatch (extracted) | at most -0.9 | -0.9971 | tt code=63 sample 8 | 10.8% |  | extracted core |
-| energy | Energy of a 3 ns pulse with wake-up (transistors) | at most 100 pJ | 55.99 | tt code=63 | 44.0% | 48.55 (code=0), 55.99 (code=63) | extracted core |
-| standby | Standby power with logic and held bias (transistors) | at most 5 uW | 4.396 | ff_hot | 12.1% |  | transistors, logic as routed cells |
-| system_tt | Frequency error after a 32 ns search, typical (transistors) | at most 5 % | 1.633 | tt | 67.3% | 1.633 | whole circuit, extracted core |
-| system | Frequency error after a 32 ns search (transistors) | at most 5 % | 1.999 | ss_cold | 60.0% | 1.633 | whole circuit, extracted core |
+| search_error | Frequency error after a 2 us search (model) | at most 1 % | 0.3063 | ss_cold | 69.4% | 0.1024 | model fitted to the extracted core |
+| search_error_mc | Frequency error after a 2 us search, mismatch (model) | at most 1 % | 0.2527 | tt sample 4 | 74.7% |  | model fitted to the extracted core |
+| step_max | Largest frequency rise per code step (extracted) | at most 1.5 % | 0.8269 | ss_hot | 44.9% | 0.7397 | extracted core |
+| step_max_mc | Largest frequency rise per code step, mismatch (extracted) | at most 1.5 % | 0.8847 | tt sample 1 | 41.0% |  | extracted core |
+| step_min | Smallest frequency rise per code step (extracted) | at least 0 % | 0.3395 | ff_cold | 0.339 % | 0.4246 | extracted core |
+| step_min_mc | Smallest frequency rise per code step, mismatch (extracted) | at least 0 % | 0.3081 | tt sample 5 | 0.308 % |  | extracted core |
+| span_low | Frequency at code 0 (extracted) | at most 3320 MHz | 3026 | ff_hot | 8.8% | 2784 | extracted core |
+| span_low_mc | Frequency at code 0, mismatch (extracted) | at most 3320 MHz | 2873 | tt sample 2 | 13.5% |  | extracted core |
+| span_high | Frequency at code 63 (extracted) | at least 3670 MHz | 3960 | tt | 7.9% | 3960 | extracted core |
+| span_high_mc | Frequency at code 63, mismatch (extracted) | at least 3670 MHz | 3856 | tt sample 7 | 5.1% |  | extracted core |
+| model_agreement | Model against extracted frequency, worst code | at most 1 % | 0.2109 | ss_hot | 78.9% | 0.1411 | extracted core |
+| start | ON edge to 80% of final amplitude (extracted) | at most 0.5 ns | 0.7848 | ss_hot code=63 | -57.0% | 0.6279 (code=0), 0.5273 (code=63) | extracted core |
+| stop | Release to below 10% of amplitude, static level included (extracted) | at most 0.5 ns | 0.4791 | ss_cold code=63 | 4.2% | 0.3937 (code=0), 0.2532 (code=63) | extracted core |
+| swing | Differential swing into 100 fF per side (extracted) | at least 0.8 V | 0.8294 | ss_hot code=63 | 3.7% | 1.825 (code=0), 1.461 (code=63) | extracted core |
+| correlation | Correlation of the DATA 0 and DATA 1 pulses (extracted) | at most -0.9 | -0.9891 | ss_hot code=63 | 9.9% | -0.9991 (code=0), -0.998 (code=63) | extracted core |
+| correlation_mc | Correlation of the DATA 0 and DATA 1 pulses, mismatch (extracted) | at most -0.9 | -0.9967 | tt code=63 sample 8 | 10.7% |  | extracted core |
+| energy | Energy of a 3 ns pulse with wake-up (transistors) | at most 100 pJ | 57.09 | tt code=63 | 42.9% | 48.81 (code=0), 57.09 (code=63) | extracted core |
+| standby | Standby power with logic and held bias (transistors) | at most 5 uW | 4.429 | ff_hot | 11.4% |  | transistors, logic as routed cells |
+| system_tt | Frequency error after a 32 ns search, typical (transistors) | at most 5 % | 1.507 | tt | 69.9% | 1.507 | whole circuit, extracted core |
+| system | Frequency error after a 32 ns search (transistors) | at most 5 % | 2.08 | ss_cold | 58.4% | 1.507 | whole circuit, extracted core |
 | logic_bench | Self-checking logic bench around the model, failures | at most 0 | 0 | tt | 0 | 0 | RTL around the model |
 | logic_cases | Searches checked by the logic bench | at least 64 | 72 | tt | 12.5% | 72 | RTL around the model |
 | logic_reset | Unknown outputs after reset (Icarus) | at most 0 | 0 | tt | 0 | 0 | RTL and routed cells in Icarus |
-| flow_setup | Worst setup slack, slow and fast corners | at least 0 ns | 0.9657 | tt | 0.966 ns | 0.9657 | routed logic |
-| flow_hold | Worst hold slack, slow and fast corners | at least 0 ns | 0.1368 | tt | 0.137 ns | 0.1368 | routed logic |
+| flow_setup | Worst setup slack, slow and fast corners | at least 0 ns | 0.671 | tt | 0.671 ns | 0.671 | routed logic |
+| flow_hold | Worst hold slack, slow and fast corners | at least 0 ns | 0.151 | tt | 0.151 ns | 0.151 | routed logic |
 | flow_route | Routing violations after detailed routing | at most 0 | 0 | tt | 0 | 0 | routed logic |
-| bandwidth (stretch) | -10 dB bandwidth of a 3 ns pulse (model) | at least 425, at most 575 MHz | 522.6 | ss_hot | 9.1% | 514.3 | model fitted to the extracted core |
-| divider_count | Count of a 32 ns window against the ring's own period, in counts (transistors) | at most 1.5 | 1.567 | tt code=0 | -4.5% | 1.567 (code=0), 0.8886 (code=63) | extracted core and divider |
-| system_quiet | Differential output while ON is low during the search (transistors) | at most 40 mV | 2.483 | ss_hot | 93.8% | 2.447 | whole circuit, extracted core |
-| leaked_hold_shift | Frequency change of a pulse after a resample from fully leaked hold, against the pulse before (transistors) | at most 0.5 % | 0.05168 | ss_cold | 89.7% | 0.001099 | whole circuit, extracted core |
-| leaked_hold_swing | Differential swing of a pulse after a resample from fully leaked hold (transistors) | at least 0.8 V | 1.319 | ss_hot | 64.9% | 1.622 | whole circuit, extracted core |
-| resample_phase | RESAMPLE phases, 0.25 ns apart, with a clock pulse under the Liberty minimum or a resample not served (routed logic, SDF) | at most 0 | 5 | tt | -5 | 5 | routed logic with slow and fast SDF |
+| bandwidth (stretch) | -10 dB bandwidth of a 3 ns pulse (model) | at least 425, at most 575 MHz | 521.9 | ss_hot | 9.2% | 514.1 | model fitted to the extracted core |
+| divider_count | Count of a 32 ns window against the ring's own period, in counts (transistors) | at most 1.5 | 1.569 | tt code=63 | -4.6% | 1.422 (code=0), 1.569 (code=63) | extracted core and divider |
+| system_quiet | Differential output while ON is low during the search (transistors) | at most 40 mV | 2.448 | ss_hot | 93.9% | 2.436 | whole circuit, extracted core |
+| leaked_hold_shift | Frequency change of a pulse after a resample from fully leaked hold, against the pulse before (transistors) | at most 0.5 % | 0.06525 | tt | 86.9% | 0.06525 | whole circuit, extracted core |
+| leaked_hold_swing | Differential swing of a pulse after a resample from fully leaked hold (transistors) | at least 0.8 V | 1.319 | ss_hot | 64.8% | 1.629 | whole circuit, extracted core |
+| resample_phase | RESAMPLE phases, 0.25 ns apart, with a clock pulse under the Liberty minimum or a resample not served (routed logic, SDF) | at most 0 | 0 | tt | 0 | 0 | routed logic with slow and fast SDF |
+| pushing | Frequency change per volt of a 50 mV VDD step after the sample, worse direction, code 32 on held bias (extracted core) | at most 30 %/V | 27.23 | ff_cold | 9.2% | 25.27 | extracted core |
+| standby_reset | Standby power with RESET_N held low, logic and held bias (transistors) | at most 5 uW | 4.475 | ff_hot | 10.5% |  | transistors, logic as routed cells |
+| logic_reset_off | BIAS_EN, SAMPLE, RUN, DIV_EN and CNT_EN seen high while RESET_N is held low, RTL and routed cells (Icarus) | at most 0 | 0 | tt | 0 | 0 | RTL and routed cells in Icarus |
+| flow_unflopped | Outputs of the routed logic that are not a flop's output through buffers and inverters | at most 0 | 0 | tt | 0 | 0 | routed logic |
+| routed_search | Product searches on the routed logic with SDF at the slow and fast corner that miss the stand-in's code, leave READY low or show an unknown output | at most 0 | 0 | tt | 0 | 0 | routed logic with slow and fast SDF |
+| crossing_low_ss | Frequency at code 0, slow devices at 1.9 V (extracted) | at most 3320 MHz | 2678 | ss_hot vdd=1.9 | 19.3% |  | extracted core |
+| crossing_high_ss | Frequency at code 63, slow devices at 1.9 V (extracted) | at least 3670 MHz | 3710 | ss_cold vdd=1.9 | 1.1% |  | extracted core |
+| crossing_low_ff | Frequency at code 0, fast devices at 1.7 V (extracted) | at most 3320 MHz | 3143 | ff_hot vdd=1.7 | 5.3% |  | extracted core |
+| crossing_high_ff | Frequency at code 63, fast devices at 1.7 V (extracted) | at least 3670 MHz | 4187 | ff_cold vdd=1.7 | 14.1% |  | extracted core |
 <!-- end of results table -->
 
 ## Characteristics by corner
@@ -118,39 +127,60 @@ Corners are tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C), ss_hot (1.7 V, 70 C), ff_col
 <!-- corner table: written by scripts/results_table.py -->
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Frequency error after a 2 us search, model (%) | 0.20 | 0.12 | 0.14 | 0.17 | 0.08 |
-| Frequency error after a 32 ns search, transistors (%) | 1.63 | 2.00 | 0.57 | 1.33 | 1.70 |
-| Frequency at code 0 (MHz) | 2772 | 2790 | 2889 | 2956 | 3022 |
-| Frequency at code 63 (MHz) | 3813 | 3935 | 4302 | 3872 | 4022 |
-| Largest step per code (%) | 0.64 | 0.98 | 0.79 | 0.59 | 0.67 |
-| Smallest step per code (%) | 0.41 | 0.22 | 0.52 | 0.32 | 0.36 |
-| Model against extracted core, worst code (%) | 0.17 | 0.22 | 0.21 | 0.16 | 0.09 |
-| ON to 80% amplitude, code 0 / 63 (ns) | 0.62 / 0.52 | 0.71 / 0.73 | 0.69 / 0.69 | 0.40 / 0.46 | 0.54 / 0.46 |
-| Release to below 10%, code 0 / 63 (ns) | 0.38 / 0.37 | 0.42 / 0.49 | 0.48 / 0.44 | 0.34 / 0.31 | 0.32 / 0.31 |
-| Swing into 100 fF per side, code 0 / 63 (Vpp) | 1.83 / 1.51 | 1.90 / 1.42 | 1.60 / 0.94 | 1.67 / 1.48 | 1.49 / 1.28 |
-| Correlation of DATA 0 and 1, code 0 / 63 | -0.999 / -0.998 | -0.994 / -0.999 | -0.992 / -0.991 | -0.999 / -0.999 | -0.999 / -0.999 |
-| Divider count error, code 0 / 63 (counts) | 1.57 / 0.89 | 0.37 / 0.03 | 0.19 / 1.13 | 1.46 / 0.86 | 0.99 / 0.94 |
-| Output during the search (mV) | 2.4 | 2.4 | 2.5 | 2.1 | 2.3 |
-| Pulse after a resample from leaked hold (Vpp) | 1.62 | 1.57 | 1.32 | 1.57 | 1.41 |
-| -10 dB bandwidth of a 3 ns pulse, model (MHz) | 514 | 518 | 523 | 514 | 513 |
+| Frequency error after a 2 us search, model (%) | 0.10 | 0.31 | 0.12 | 0.09 | 0.19 |
+| Frequency error after a 32 ns search, transistors (%) | 1.51 | 2.08 | 0.93 | 1.27 | 1.70 |
+| Frequency at code 0 (MHz) | 2784 | 2814 | 2914 | 2964 | 3026 |
+| Frequency at code 63 (MHz) | 3960 | 4123 | 4548 | 3990 | 4150 |
+| Largest step per code (%) | 0.74 | 0.78 | 0.83 | 0.60 | 0.64 |
+| Smallest step per code (%) | 0.42 | 0.46 | 0.59 | 0.34 | 0.40 |
+| Model against extracted core, worst code (%) | 0.14 | 0.14 | 0.21 | 0.15 | 0.08 |
+| ON to 80% amplitude, code 0 / 63 (ns) | 0.63 / 0.53 | 0.71 / 0.70 | 0.69 / 0.78 | 0.40 / 0.46 | 0.53 / 0.46 |
+| Release to below 10%, code 0 / 63 (ns) | 0.39 / 0.25 | 0.35 / 0.48 | 0.46 / 0.39 | 0.34 / 0.32 | 0.31 / 0.32 |
+| Swing into 100 fF per side, code 0 / 63 (Vpp) | 1.83 / 1.46 | 1.90 / 1.34 | 1.60 / 0.83 | 1.68 / 1.46 | 1.49 / 1.26 |
+| Correlation of DATA 0 and 1, code 0 / 63 | -0.999 / -0.998 | -0.994 / -0.998 | -0.992 / -0.989 | -0.999 / -0.999 | -0.999 / -0.999 |
+| Divider count error, code 0 / 63 (counts) | 1.42 / 1.57 | 0.08 / 0.00 | 0.49 / 1.13 | 1.38 / 0.94 | 0.97 / 0.93 |
+| Output during the search (mV) | 2.4 | 2.4 | 2.4 | 2.2 | 2.3 |
+| Pulse after a resample from leaked hold (Vpp) | 1.63 | 1.58 | 1.32 | 1.58 | 1.42 |
+| -10 dB bandwidth of a 3 ns pulse, model (MHz) | 514 | 518 | 522 | 510 | 513 |
+| Code 0 at the crossing supply, 1.9 V slow and 1.7 V fast (MHz) |  | 2603 | 2678 | 3002 | 3143 |
+| Code 63 at the crossing supply, 1.9 V slow and 1.7 V fast (MHz) |  | 3710 | 3887 | 4187 | 4430 |
+| Standby, idle / RESET_N held low (uW) |  |  |  |  | 4.43 / 4.47 |
 <!-- end of corner table -->
 
-The 2 us search on the model keeps codes 43, 39, 29, 37 and 30 at tt, ss_cold, ss_hot, ff_cold and ff_hot, and READY rises 16.0 us after RESET_N is released. The 32 ns search on transistors (the system bench) keeps codes 40, 43, 30, 34 and 26 and takes 4.16 us. Its coarser count explains the larger error: 56 counts in 32 ns resolve only 1.8% of frequency. In mismatch at tt (eight samples) code 0 lies between 2674 and 2974 MHz and code 63 between 3692 and 4076 MHz, the largest step is 0.76%, and the model's search keeps codes 30 to 50 with an error of at most 0.22%.
+The 2 us search on the model keeps codes 38, 33, 25, 33 and 26 at tt, ss_cold, ss_hot, ff_cold and ff_hot, and READY rises 16.0 us after RESET_N is released. The 32 ns search on transistors (the system bench) keeps codes 35, 37, 26, 30 and 23 and takes 4.23 us. Its coarser count explains the larger error: 56 counts in 32 ns resolve only 1.8% of frequency. In mismatch at tt (eight samples) code 0 lies between 2730 and 2873 MHz and code 63 between 3856 and 4072 MHz, the largest step is 0.88%, and the model's search keeps codes 32 to 43 with an error of at most 0.25%. Over 32 mismatch samples at tt (`make mismatch`, outside CI) the code-63 frequency has a standard deviation of 1.74% (doc/notes/bias_dac.md).
 
-At tt a 3 ns pulse with its wake-up takes 48.6 pJ at code 0 and 56.0 pJ at code 63, from the ON edge to 1 ns after release. The standby power at ff_hot is 4.40 uW, with REFCLK running, the logic idle as its routed cells (taps and fill included) and the bias held.
+At tt a 3 ns pulse with its wake-up takes 48.8 pJ at code 0 and 57.1 pJ at code 63, from the ON edge to 1 ns after release. The standby power at ff_hot is 4.43 uW, with REFCLK running, the logic idle as its routed cells (taps and fill included) and the bias held, and 4.47 uW with RESET_N held low. The standby bench feeds the logic and the analog blocks from separate supplies:
 
-The logic (pulser_logic) is 901 cells and 216 taps on sky130hd, 7985 um2 of cells in a 130.9 um square die, routed with no violation. At the kit's slow and fast corners with a 5% derate its worst setup slack is 0.97 ns (slow) and its worst hold slack 0.14 ns (fast). The model agrees with the extracted core within 0.22% at every code and corner.
+| Part at ff_hot | Standby (uW) |
+|---|---|
+| analog blocks, leakage and held bias | 4.35 |
+| logic leakage, routed cells | 0.070 |
+| REFCLK at the clock gate | 0.009 |
+| in all | 4.43 |
+
+Most of the analog part is leakage of L=0.15 devices that are off with the whole supply across them: the PMOS drivers of pulse_seq and the DAC's tail copies (doc/notes/failure_standby_leakage.md). The plan's budget of 4.0 uW is not met.
+
+The logic (pulser_logic) is 893 cells and 220 taps on sky130hd, 7725 um2 of cells, routed with no violation. At the kit's slow and fast corners with a 5% derate its worst setup slack is 0.67 ns (slow) and its worst hold slack 0.15 ns (fast), every output to the analog side leaves a flop, and a RESAMPLE at any of 128 phases of REFCLK gives whole clock pulses. The model agrees with the extracted core within 0.21% at every code and corner.
 
 ## Supply, drift and host conditions
 
 The search runs at power-up, and a burst runs on the code it kept, so the host must keep the conditions of the last search close enough that the kept code stays on the channel. The table gives what each corner allows, from the same CI run:
 
 <!-- host table: written by scripts/results_table.py -->
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Drift at a held code with temperature, bias sampled again (%/C) | +0.061 | +0.061 | +0.118 | +0.052 | +0.050 |
+| Drift at a held code with supply, bias sampled again (%/mV) | -0.034 | -0.056 | -0.080 | -0.012 | -0.020 |
+| Temperature change before a new search is needed (C) | 15 | 11 | 7 | 17 | 16 |
+| Supply change before a new search is needed (mV) | 27 | 12 | 11 | 77 | 40 |
+| Pushing on held bias, supply stepped after the sample (%/V) | 25.3 | 21.0 | 24.7 | 27.2 | 20.3 |
+| Energy of a resample, code 0 / 63 (nJ) | 2.21 / 2.59 | 1.94 / 2.27 | 2.00 / 2.34 | 2.49 / 2.91 | 2.58 / 2.99 |
+| DATA 1 pulse against the DATA 0 pulse before it, code 0 / 63 (%) | -0.11 / -0.18 | -0.23 / -0.20 | -0.09 / -0.27 | -0.08 / -0.13 | -0.17 / -0.09 |
 <!-- end of host table -->
 
-The drift rows come from the search bench's model fit, which runs the extracted core at code 32 with the bias sampled at 10 C and 50 mV either side of the corner (transistor runs). They are what a burst sees after a resample when temperature or supply has moved since the search. The allowed change is the 1% channel tolerance less the corner's own search error, divided by the drift, for temperature or supply alone. When both move, the two fractions add. As an example, a patch that searched at ss_cold and then warms on skin drifts fast by about 0.06% per degree, so it must search again after a few degrees more than the table's allowance at that corner. A new search takes 16 us with a 2 us window.
+The drift rows come from the search bench's model fit, which runs the extracted core at code 32 with the bias sampled at 10 C and 50 mV either side of the corner (transistor runs). They are what a burst sees after a resample when temperature or supply has moved since the search. The allowed change is the 1% channel tolerance less the corner's own search error, divided by the drift, for temperature or supply alone. When both move, the two fractions add. As an example, slow silicon that searched at 0 C and then warms on skin runs fast by about 0.06 to 0.12% per degree, so it must search again after about 7 to 11 C. A new search takes 16 us with a 2 us window.
 
-Within a burst the bias is held, so a change of VDD after the resample moves the frequency by the pushing row's figure (the pushing bench steps VDD by 50 mV either way after the sample, at code 32). VBP_H, the gate of the PMOS loads, is held mostly against VDD, where the loads' sources sit, and 8% of it against VSS. That share gives the loads back a little gate voltage as VDD rises, which offsets the ring's own slowing through its tails (doc/notes/failure_supply_pushing.md). At 25 %/V, 10 mV of droop costs 0.25% of the 1% tolerance.
+Within a burst the bias is held, so a change of VDD after the resample moves the frequency by the pushing row's figure (the pushing bench steps VDD by 50 mV either way after the sample, at code 32). VBP_H, the gate of the PMOS loads, is held mostly against VDD, where the loads' sources sit, and 8% of it against VSS. That share gives the loads back a little gate voltage as VDD rises, which offsets the ring's own slowing through its tails (doc/notes/failure_supply_pushing.md). At 27 %/V, 10 mV of droop costs 0.27% of the 1% tolerance.
 
 A pulse draws about 9 mA at once, so a pulse's own droop through the bond wire moves its frequency within the pulse. The host must give the IP at least 2 nF between VDD and VSS within a supply loop of 1 nH or less (2 nF for each nH), on the IP's side of the bond wire. With that, the frequency moves by less than 0.3% within a 3 ns pulse at tt and ss_cold (`make decoupling`, doc/notes/supply.md, extracted core). Between about 100 pF and 1 nF the loop rings near the pulse's own length, which is the worst choice. A regulator that holds VDD within 12 mV over a pulse serves as well.
 
@@ -180,10 +210,10 @@ The drawn core, 121.2 x 52.0 um (6305 um2), from layout/osc_core.tcl (drawn by s
 
 ## Known limits of this version
 
-Start misses its 0.5 ns row on the extracted core: 0.73 ns at ss_cold code 63 and 0.62 ns at tt code 0. About 0.2 ns passes from ON to GATE and another 0.3 ns from GATE to 80% of the output (doc/notes/failure_start_extracted.md). Stop holds its row by only 2% at ss_cold code 63 (0.49 ns).
+Start misses its 0.5 ns row on the extracted core: 0.78 ns at ss_hot code 63, 0.71 ns at ss_cold and 0.63 ns at tt code 0. About 0.2 ns passes from ON to GATE and another 0.3 ns from GATE to 80% of the output (doc/notes/failure_start_extracted.md). Stop holds its row by 4% at ss_cold code 63 (0.48 ns), and the swing by 3.7% at ss_hot code 63 (0.83 Vpp), because the larger LSB that brings code 63 into the span at slow devices and 1.9 V runs the ring faster there.
 
-The divider count misses its own 1.5-count row at tt code 0 by 0.07 counts. The divider adds about one edge while it pulls in from its free-running state at ring start.
+The divider count misses its own 1.5-count row at tt code 63 by 0.07 counts (1.57). The divider adds about one edge while it pulls in from its free-running state at ring start.
 
-The wake-up kick on the held bias is over its budget. When the tails switch on, VBP_H steps by about 4 mV and VBN_H by 1 to 5 mV, which moves the frequency by 1.5 to 2.3% against the 0.3% allowed (pulse bench at tt, ss_cold and ff_hot, extracted core, doc/notes/bias_hold.md). The kick is the same in a count and in a pulse, so the search measures it and the frequency rows include it. Cancelling it would slow every code by 2 to 4% and needs the DAC's range moved up first.
+The wake-up kick on the held bias is over its budget. When the tails switch on, VBP_H steps by 3 to 5 mV and VBN_H by 1 to 5 mV, which moves the frequency by 1.5 to 2.3% against the 0.3% allowed (pulse bench at tt, ss_cold and ff_hot, extracted core, doc/notes/bias_hold.md). The kick is the same in a count and in a pulse, so the search measures it and the frequency rows include it. Cancelling it would slow every code by 2 to 4% and needs the DAC's range moved up first.
 
-At slow devices, 1.9 V and 0 C, a supply crossing outside the sign-off corners, code 63 reaches only 3534 MHz, so the channel may be out of reach there (doc/notes/crossings.md, run with `make crossings` on an earlier commit). signoff/pending lists each of these items with its reason.
+Mismatch moves the whole tuning curve by 1.74% at one sigma (32 samples at tt, `make mismatch`) against the plan's 1%, with the benches' reference at about 0.5%. Code 63 stays above 3834 MHz in every sample, so the channel remains reachable. At slow devices, 1.9 V and 0 C, code 63 reaches 3710 MHz, inside the span but short of the plan's 3% margin (3780 MHz). Standby is 4.43 uW against the plan's 4.0 uW. signoff/pending lists each of these items with its reason.
