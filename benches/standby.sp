@@ -15,7 +15,12 @@ xiref iref vdd vref 0 bench_iref
 * REFCLK from the board through 50 ohm and a bench buffer
 Vrefclk refclk_src 0 pulse(0 {vdd} 5n 0.5n 0.5n 7.5n 16n)
 Rrefclk refclk_src refclk_in 50
-xdclk refclk_in refclk vdrv 0 bench_drive
+xdclk refclk_in refclk_drive vdrv 0 bench_drive
+
+* The host's buffer charges the REFCLK pin, so that power is read apart, at the pin. The routed block's
+* SPEF gives its REFCLK net 8.1 fF of wire, which the cell netlist does not carry.
+Vrefclk_pin refclk_drive refclk 0
+Cwire_refclk refclk 0 8.1f
 
 * RESET_N released, asserted at 200 ns
 Vreset reset_src 0 pwl(0 {vdd} 200n {vdd} 200.5n 0)
@@ -42,7 +47,7 @@ Crange range_err 0 5f
 * Only the supplies and a few logic outputs are kept, since the routed logic has thousands of
 * nodes. Nothing but REFCLK moves outside the reset edge, so the step may grow to 1 ns.
 .tran 50p 356n 0 1n
-.save i(VDD) i(VDDL) v(vdd) v(vddl) v(ready) v(bias_en) v(sample)
+.save i(VDD) i(VDDL) i(Vrefclk_pin) v(vdd) v(vddl) v(ready) v(bias_en) v(sample)
 .control
 set num_threads=1
 run
@@ -54,6 +59,11 @@ let supply_power = analog_power + logic_power
 meas tran power_avg avg supply_power from=100n to=196n
 meas tran analog_avg avg analog_power from=100n to=196n
 meas tran logic_avg avg logic_power from=100n to=196n
+
+* Charge into the pin over one rising edge of REFCLK (at 165 ns), which the host's buffer draws from its
+* supply once a period. An average of the current's positive part read twice as much at the 1 ns steps here.
+meas tran pin_charge integ i(Vrefclk_pin) from=164n to=172n
+meas tran supply_avg avg v(vdd) from=100n to=196n
 meas tran ready_min min v(ready) from=100n to=196n
 meas tran bias_en_max max v(bias_en) from=100n to=196n
 
@@ -75,6 +85,7 @@ let logic_uw = logic_avg * 1e6
 let logic_leak_uw = (quiet_high1 + quiet_low1 + quiet_high2 + quiet_low2) / 4 * 1e6
 let clock_uw = logic_uw - logic_leak_uw
 let reset_power_uw = reset_avg * 1e6
-print power_uw analog_uw logic_uw logic_leak_uw clock_uw reset_power_uw
+let refclk_pin_uw = pin_charge * supply_avg / 16n * 1e6
+print power_uw analog_uw logic_uw logic_leak_uw clock_uw reset_power_uw refclk_pin_uw
 .endc
 .end

@@ -9,8 +9,8 @@ XNRUNN run_n RUN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16
 
 * tail enable
 XPTEN1 TAIL_EN on_n VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ about 160 fF of tail switch gates and wire
-* XPTEN2 is off in standby and leaks about 200 times less at L=0.18 than at L=0.15 (ff_hot). The ring start in
-* a count comes about 10 ps later, and its drain adds nothing to TAIL_EN.
+* XPTEN2 is off in standby, and at ff_hot a single L=0.18 pfet leaks about 200 times less than an L=0.15 one.
+* It gives up about 17% of its drive, which delays only the ring start in a count, and its drain area is as before.
 XPTEN2 TAIL_EN run_n VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.18 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ a late ring start in a count is lost from the count
 XNTEN1 TAIL_EN on_n tail_stack VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ release edge, late input next to the output
 XNTEN2 tail_stack run_n VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ static during a pulse, wide for low series resistance

@@ -1,6 +1,8 @@
 """Model header of one corner for the exploration sweeps, from the kit's combined library."""
 
 import os
+import re
+import sys
 from pathlib import Path
 
 # name: process, supply, temperature, passives
@@ -34,3 +36,12 @@ def header(corner):
               f".include {kit}/rescap/{rescap}.spice", f".include {kit}/rescap/{rescap}__lin.spice",
               f".temp {temp}", f".param vdd={vdd}"]
     return "\n".join(lines) + "\n"
+
+
+def swapped(text, swaps, name):
+    """A bench deck with each (pattern, replacement) applied; a pattern the deck no longer holds stops the sweep."""
+    for pattern, replacement in swaps:
+        text, count = re.subn(pattern, lambda match: replacement, text)
+        if count == 0:
+            sys.exit(f"{name} no longer holds {pattern}")
+    return text

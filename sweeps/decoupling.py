@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from corner_header import header
+from corner_header import header, swapped
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -49,11 +49,7 @@ def deck(corner, code, units):
     if units is not None:
         decap = f"XCdecap vdd 0 sky130_fd_pr__cap_mim_m3_1 w={MIM_SIDE:g} l={MIM_SIDE:g} m={units}" if units else ""
         swaps.append((r"VDD vdd 0 \{vdd\}", BOND.format(decap=decap)))
-    for pattern, replacement in swaps:
-        text, count = re.subn(pattern, lambda match: replacement, text)
-        if count == 0:
-            sys.exit(f"benches/pulse.sp no longer holds {pattern}")
-    return text
+    return swapped(text, swaps, "benches/pulse.sp")
 
 
 def main(corner, code):

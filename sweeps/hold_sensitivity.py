@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from corner_header import header
+from corner_header import header, swapped
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -58,11 +58,7 @@ def transient_deck(folder):
         (r"\.save v\(on\)", ".save v(xtop.xcore.x1_tail) v(on)"),
         (r"wrdata pushing\.txt", "wrdata pushing.txt v(xtop.xcore.x1_tail)"),
     ]
-    for pattern, replacement in swaps:
-        text, count = re.subn(pattern, lambda match: replacement, text)
-        if count == 0:
-            sys.exit(f"benches/pushing.sp no longer holds {pattern}")
-    return text
+    return swapped(text, swaps, "benches/pushing.sp")
 
 
 def run(folder, deck):

@@ -155,10 +155,11 @@ At tt a 3 ns pulse with its wake-up takes 48.8 pJ at code 0 and 57.1 pJ at code 
 |---|---|
 | analog blocks, leakage and held bias | 4.35 |
 | logic leakage, routed cells | 0.070 |
-| REFCLK at the clock gate | 0.009 |
+| REFCLK at the clock gate, inside the logic | 0.009 |
 | in all | 4.43 |
+| REFCLK pin and its routed wire, charged by the host's buffer | 2.64 |
 
-Most of the analog part is leakage of L=0.15 devices that are off with the whole supply across them: the PMOS drivers of pulse_seq and the DAC's tail copies (doc/notes/failure_standby_leakage.md). The plan's budget of 4.0 uW is not met.
+The last line is not drawn from the pulser's supplies, so the standby rows leave it out. It was measured after the CI run, by a run of the standby bench with the REFCLK net's 8.1 fF of wire from the routed block's SPEF and the charge that enters the pin on a rising edge (22.3 fC at ff_hot). The pulser and its REFCLK pin together take 7.06 uW while idle, above the specification's 5 uW, and signoff/pending lists it. Most of the analog part is leakage of L=0.15 devices that are off with the whole supply across them: the PMOS drivers of pulse_seq and the DAC's tail copies (doc/notes/failure_standby_leakage.md). The plan's budget of 4.0 uW is not met.
 
 The logic (pulser_logic) is 893 cells and 220 taps on sky130hd, 7725 um2 of cells, routed with no violation. At the kit's slow and fast corners with a 5% derate its worst setup slack is 0.67 ns (slow) and its worst hold slack 0.15 ns (fast), every output to the analog side leaves a flop, and a RESAMPLE at any of 128 phases of REFCLK gives whole clock pulses. The model agrees with the extracted core within 0.21% at every code and corner.
 
@@ -182,11 +183,11 @@ The drift rows come from the search bench's model fit, which runs the extracted 
 
 Within a burst the bias is held, so a change of VDD after the resample moves the frequency by the pushing row's figure (the pushing bench steps VDD by 50 mV either way after the sample, at code 32). VBP_H, the gate of the PMOS loads, is held mostly against VDD, where the loads' sources sit, and 8% of it against VSS. That share gives the loads back a little gate voltage as VDD rises, which offsets the ring's own slowing through its tails (doc/notes/failure_supply_pushing.md). At 27 %/V, 10 mV of droop costs 0.27% of the 1% tolerance.
 
-A pulse draws about 9 mA at once, so a pulse's own droop through the bond wire moves its frequency within the pulse. The host must give the IP at least 2 nF between VDD and VSS within a supply loop of 1 nH or less (2 nF for each nH), on the IP's side of the bond wire. With that, the frequency moves by less than 0.3% within a 3 ns pulse at tt and ss_cold (`make decoupling`, doc/notes/supply.md, extracted core). Between about 100 pF and 1 nF the loop rings near the pulse's own length, which is the worst choice. A regulator that holds VDD within 12 mV over a pulse serves as well.
+A pulse draws about 9 mA at once (the energy row's 57 pJ at tt code 63 spread over the 3 ns pulse and its decay at 1.8 V), so a pulse's own droop through the bond wire moves its frequency within the pulse. The host must give the IP at least 2 nF between VDD and VSS within a supply loop of 1 nH or less (2 nF for each nH), on the IP's side of the bond wire. With that, the frequency moves by less than 0.3% within a 3 ns pulse at tt and ss_cold (`make decoupling`, doc/notes/supply.md, extracted core). Between about 100 pF and 1 nF the loop rings near the pulse's own length, which is the worst choice. A regulator that holds VDD within 12 mV over a pulse serves as well.
 
 The host must also observe these conditions:
 
-- REFCLK must run from a RESET_N release or a RESAMPLE edge until READY rises. If it stops during a count, RUN stays high and the ring draws its pulse current (about 9 mA at tt) until REFCLK returns.
+- REFCLK must run from a RESET_N release or a RESAMPLE edge until READY rises. If it stops during a count, RUN stays high and the ring draws its pulse current (about 9 mA at tt, as above) until REFCLK returns.
 - READY does not expire, but the rows on held bias hold for 1 us after the sample, so the host raises RESAMPLE before every burst. The table gives the energy of a resample, the DAC and IREF from the start of BIAS_EN to its end, scaled to the 56 cycles of a resample.
 - DATA 1 pulses run slightly slower than DATA 0 pulses (the table's last row, the pulse bench's DATA 1 pulse 5 ns after its DATA 0 pulse on the same held bias, extracted core). The difference lies well inside the tolerance, and the search counts with the output buffer's dump pair, not with either DATA state.
 
@@ -216,4 +217,4 @@ The divider count misses its own 1.5-count row at tt code 63 by 0.07 counts (1.5
 
 The wake-up kick on the held bias is over its budget. When the tails switch on, VBP_H steps by 3 to 5 mV and VBN_H by 1 to 5 mV, which moves the frequency by 1.5 to 2.3% against the 0.3% allowed (pulse bench at tt, ss_cold and ff_hot, extracted core, doc/notes/bias_hold.md). The kick is the same in a count and in a pulse, so the search measures it and the frequency rows include it. Cancelling it would slow every code by 2 to 4% and needs the DAC's range moved up first.
 
-Mismatch moves the whole tuning curve by 1.74% at one sigma (32 samples at tt, `make mismatch`) against the plan's 1%, with the benches' reference at about 0.5%. Code 63 stays above 3834 MHz in every sample, so the channel remains reachable. At slow devices, 1.9 V and 0 C, code 63 reaches 3710 MHz, inside the span but short of the plan's 3% margin (3780 MHz). Standby is 4.43 uW against the plan's 4.0 uW. signoff/pending lists each of these items with its reason.
+Mismatch moves the whole tuning curve by 1.74% at one sigma (32 samples at tt, `make mismatch`) against the plan's 1%, with the benches' reference at about 0.5%. Code 63 stays above 3834 MHz in every sample, so the channel remains reachable. At slow devices, 1.9 V and 0 C, code 63 reaches 3710 MHz, inside the span but short of the plan's 3% margin (3780 MHz). Standby is 4.43 uW against the plan's 4.0 uW, and the host's buffer spends another 2.64 uW on the REFCLK pin and its wire while the pulser is idle. signoff/pending lists each of these items with its reason.

@@ -20,7 +20,7 @@ The frequencies in MHz, code 0 / code 63, from `signoff sim signoff/pulser.toml 
 | ff, 1.7 V, 0 C | 2984 / 4036 | 2984 / 4161 |
 | ff, 1.7 V, 70 C | 3128 / 4260 | 3128 / 4404 |
 
-The LSB was raised from 0.714 to 0.8 uA for each replica finger (bias_dac.md), which lifts code 63 by 3% to 4% and leaves code 0 as it was. Every point now meets the specification's span, and code 0 meets the 3220 MHz target everywhere (3128 MHz at fast devices, 1.7 V and 70 C). Code 63 misses the 3780 MHz target at slow devices, 1.9 V and 0 C, with 3697 MHz, 0.7% above the specification.
+The present-design column was run before the testbench's IREF mirror grew to W=16 L=4 and VBP_H's share to VSS to 8%. In the CI run of c9422cc the crossing rows read 2603 / 3710 MHz at ss, 1.9 V, 0 C, 2678 / 3887 MHz at 70 C, 3002 / 4187 MHz at ff, 1.7 V, 0 C and 3143 / 4430 MHz at 70 C (the datasheet's corner table). The LSB was raised from 0.714 to 0.8 uA for each replica finger (bias_dac.md), which lifts code 63 by 3% to 4% and leaves code 0 as it was. Every point now meets the specification's span, and code 0 meets the 3220 MHz target everywhere (3128 MHz at fast devices, 1.7 V and 70 C). Code 63 misses the 3780 MHz target at slow devices, 1.9 V and 0 C, with 3697 MHz, 0.7% above the specification.
 
 ## What limits code 63
 

@@ -6,6 +6,7 @@ Almost all of the analog part is the leakage of L=0.15 devices that are off with
 
 | Attempt | Standby | Start at ss_cold, code 0 / 63 | Kept |
 | --- | --- | --- | --- |
+| XPTEN2 at W=20 L=0.18 and XPOEN at W=5 L=0.18, tried first | not run | not run at ss_cold; at tt code 0 start 0.632 ns against 0.625 ns, and stop at ss_cold code 63 0.496 ns against 0.492 ns | no |
 | RUN pull-up of TAIL_EN (XPTEN2, off the start path) at L=0.18 | about 0.5 uW less by the leakage figures, 4.43 uW in all with the larger DAC | unchanged (0.728 ns at code 63 before the DAC change) | yes |
 | XPSETTLED, XPGATE and XPOEN at L=0.18, each 20% wider for the same drive | about 0.6 uW less by the leakage figures | 0.738 / 0.728 ns against 0.709 / 0.699 ns | no |
 | high-threshold pfets for XPTEN1, XPTEN2 and XPXOREN (scratch deck) | pulse_seq from 2.59 to 0.64 uW | not run; the hvt pfet drives about 27% less at ss_cold | no |
