@@ -19,7 +19,7 @@ The pulser is the pulse oscillator of an impulse-radio UWB transmitter for a wea
 
 ## Results
 
-All figures come from the CI run (`bash .ci/run`, `signoff run` on signoff/osc_core.toml and signoff/pulser.toml) on a clean clone of commit c9422cc on 2026-12-23, started at 02:23. Every transistor bench runs on the extracted osc_core (Magic, capacitance only, with identical fingers merged into multiplied devices) and the other analog blocks on their SPICE netlists, at five corners and with eight mismatch samples at tt. The model rows run on pulser_model, which each bench fits to that same circuit at its own corner and sample. doc/results.md lists every row with its margin, doc/datasheet.md gives them by corner, and signoff/pending gives the reason for each row or budget that is not met. osc_core signs off (SIGNOFF PASS), and the pulser is SIGNOFF OPEN with only pending rows failing.
+All figures come from the CI run (`bash .ci/run`, `signoff run` on signoff/osc_core.toml and signoff/pulser.toml) on a clean clone of commit e10dcd8 on 2026-12-23, started at 03:41. The run before it, of c9422cc, gave the same figures but for standby, which e10dcd8's bench reads with the REFCLK wire added. Every transistor bench runs on the extracted osc_core (Magic, capacitance only, with identical fingers merged into multiplied devices) and the other analog blocks on their SPICE netlists, at five corners and with eight mismatch samples at tt. The model rows run on pulser_model, which each bench fits to that same circuit at its own corner and sample. doc/results.md lists every row with its margin, doc/datasheet.md gives them by corner, and signoff/pending gives the reason for each row or budget that is not met. osc_core signs off (SIGNOFF PASS), and the pulser is SIGNOFF OPEN with only pending rows failing.
 
 | Figure | Limit | Typical (tt) | Worst over the corners | Status |
 |---|---|---|---|---|
@@ -39,7 +39,7 @@ All figures come from the CI run (`bash .ci/run`, `signoff run` on signoff/osc_c
 | Differential swing into 100 fF per side | 0.8 Vpp | 1.83, 1.46 Vpp | 0.83 Vpp at ss_hot code 63 | met |
 | Correlation of the DATA 0 and DATA 1 pulses | -0.9 | -0.999, -0.998 | -0.989 at ss_hot | met |
 | Energy of a 3 ns pulse with wake-up | 100 pJ | 48.8, 57.1 pJ | tt only | met |
-| Standby power, logic as routed cells and held bias (ff_hot), idle and in reset | 5 uW | | 4.43 uW, 4.47 uW | met |
+| Standby power, logic as routed cells and held bias (ff_hot), idle and in reset | 5 uW | | 4.42 uW, 4.48 uW (and 2.64 uW at the REFCLK pin, from the host's buffer) | met |
 | Divider count against the ring's period, 32 ns | 1.5 counts | 1.42, 1.57 | 1.57 at tt code 63 | open |
 | Logic bench around the model, failures in 72 searches | 0 | 0 | tt only | met |
 | Unknown outputs after reset, and analog enables high in reset, RTL and routed cells | 0, 0 | 0, 0 | tt only | met |
@@ -62,25 +62,25 @@ The drawn core is 121.2 x 52.0 um (6305 um2), drawn by layout/osc_core.tcl from 
 
 ### CPU time of the sign-off
 
-The whole CI run took 7,134 core-seconds by /usr/bin/time (7,016 s user and 118 s system, setup, builds and the flow included) and 21.0 minutes on 8 cores, within the 12,000 core-seconds that a 2-core machine can spend in CI's 120 minutes. Earlier CI runs of a smaller sign-off on 8-core machines of this workplace took 13,676 and 14,869 core-seconds, so the same sign-off can cost close to twice as much on a slower or busier machine, and signoff/pending keeps the budget open. Each figure below is the time of each run of the same CI run, from its first to its last file under build/signoff, with eight runs at a time on 8 cores and one ngspice thread each.
+The whole CI run of e10dcd8 took 10,227 core-seconds by /usr/bin/time (10,071 s user and 156 s system, setup, builds and the flow included) and 31.6 minutes on 8 cores, within the 12,000 core-seconds that a 2-core machine can spend in CI's 120 minutes. The run of c9422cc an hour earlier, with the same benches on the same machine, took 7,134 core-seconds and 21.0 minutes, and every bench ran about 35% slower in the later one, so the cost follows how busy the machine is. Earlier CI runs of a smaller sign-off took 13,676 and 14,869 core-seconds, and signoff/pending keeps the budget open. Each figure below is the time of each run of the e10dcd8 run, from its first to its last file under build/signoff, with eight runs at a time on 8 cores and one ngspice thread each, and the c9422cc figure beside it.
 
-| Bench | Runs | CPU per run (s) | CPU in all (s) |
-|---|---|---|---|
-| tuning (all 64 codes on held bias, then the model fitted and run at every code) | 13 | 186 | 2421 |
-| system (32 ns search, a pulse, a resample from leaked hold, a second pulse) | 5 | 426 | 2131 |
-| standby (ff_hot, logic as routed cells, idle then in reset) | 1 | 684 | 684 |
-| divider | 10 | 40 | 399 |
-| search (model fit, then the 2 us search on the model with the logic) | 13 | 29 | 375 |
-| pulse | 26 | 9 | 238 |
-| spectrum (model fit and a 3 ns pulse) | 5 | 30 | 148 |
-| pushing (code 32 on held bias, VDD stepped 50 mV each way) | 5 | 17 | 83 |
-| logic (model fit and 72 searches around it, reset test) | 1 | 53 | 53 |
-| crossing (codes 0 and 63 on held bias at the crossing supply) | 4 | 6 | 22 |
-| resample_phase (routed logic, slow and fast SDF, RESAMPLE sweep and two searches) | 1 | 17 | 17 |
-| flow (OpenSTA on the routed logic) | 1 | 2 | 2 |
-| `make flow` (the OpenROAD flow, before the sign-off) | 1 | | 179 |
-| planted faults (DAC bit, farther code, uncrossed quad) | 3 | | 294 |
-| osc_core.toml (DRC, LVS, extraction, swing at five corners, layout fault) | | | about 60 |
+| Bench | Runs | CPU per run (s) | CPU in all (s) | In all, c9422cc (s) |
+|---|---|---|---|---|
+| tuning (all 64 codes on held bias, then the model fitted and run at every code) | 13 | 252 | 3279 | 2421 |
+| system (32 ns search, a pulse, a resample from leaked hold, a second pulse) | 5 | 623 | 3112 | 2131 |
+| standby (ff_hot, logic as routed cells, idle then in reset) | 1 | 1080 | 1080 | 684 |
+| search (model fit, then the 2 us search on the model with the logic) | 13 | 51 | 665 | 375 |
+| divider | 10 | 57 | 566 | 399 |
+| pulse | 26 | 12 | 314 | 238 |
+| spectrum (model fit and a 3 ns pulse) | 5 | 40 | 201 | 148 |
+| pushing (code 32 on held bias, VDD stepped 50 mV each way) | 5 | 21 | 103 | 83 |
+| logic (model fit and 72 searches around it, reset test) | 1 | 73 | 73 | 53 |
+| crossing (codes 0 and 63 on held bias at the crossing supply) | 4 | 8 | 32 | 22 |
+| resample_phase (routed logic, slow and fast SDF, RESAMPLE sweep and two searches) | 1 | 18 | 18 | 17 |
+| flow (OpenSTA on the routed logic) | 1 | 2 | 2 | 2 |
+| `make flow` (the OpenROAD flow, before the sign-off) | 1 | | 270 | 179 |
+| planted faults (DAC bit, farther code, uncrossed quad) | 3 | | 375 | 294 |
+| osc_core.toml (DRC, LVS, extraction, swing at five corners, layout fault) | | | about 60 | about 60 |
 
 What brought it down, in the order it was done:
 - The search samples for 48 cycles only on its first step and 16 after, each after 8 cycles of DAC warm-up, and enables the divider one cycle before the ring instead of two (the /2 free-runs until the ring starts and costs as many time steps as the ring). The system bench runs 5.56 us instead of 7.6 us (doc/notes/failure_short_sample.md).

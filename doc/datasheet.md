@@ -72,7 +72,7 @@ A pulse is ON high. TAIL_EN turns every tail on two gates after ON, GATE release
 
 ## Results
 
-Every figure in this section and the next comes from the CI run on a clean clone of commit c9422cc on 2026-12-23 (`bash .ci/run`, started at 02:23, 21.0 minutes on 8 cores), unless it names another run. The table holds every row of the specification and of the project's own, with its limit, its worst corner and its margin. The source column says what each bench simulates: the extracted core is osc_core from its layout (Magic, capacitance only) with the other analog blocks on their schematics, and the model is pulser_model fitted to that circuit by the bench itself at the same corner and mismatch sample. A negative margin is a missed row, and signoff/pending gives its reason.
+Every figure in this section and the next comes from the CI run on a clean clone of commit e10dcd8 on 2026-12-23 (`bash .ci/run`, started at 03:41, 31.6 minutes on 8 cores), unless it names another run. The table holds every row of the specification and of the project's own, with its limit, its worst corner and its margin. The source column says what each bench simulates: the extracted core is osc_core from its layout (Magic, capacitance only) with the other analog blocks on their schematics, and the model is pulser_model fitted to that circuit by the bench itself at the same corner and mismatch sample. A negative margin is a missed row, and signoff/pending gives its reason.
 
 <!-- results table: written by scripts/results_table.py -->
 | Row | Figure | Limit | Worst | Where | Margin | Typical (tt) | Source |
@@ -94,7 +94,7 @@ Every figure in this section and the next comes from the CI run on a clean clone
 | correlation | Correlation of the DATA 0 and DATA 1 pulses (extracted) | at most -0.9 | -0.9891 | ss_hot code=63 | 9.9% | -0.9991 (code=0), -0.998 (code=63) | extracted core |
 | correlation_mc | Correlation of the DATA 0 and DATA 1 pulses, mismatch (extracted) | at most -0.9 | -0.9967 | tt code=63 sample 8 | 10.7% |  | extracted core |
 | energy | Energy of a 3 ns pulse with wake-up (transistors) | at most 100 pJ | 57.09 | tt code=63 | 42.9% | 48.81 (code=0), 57.09 (code=63) | extracted core |
-| standby | Standby power with logic and held bias (transistors) | at most 5 uW | 4.429 | ff_hot | 11.4% |  | transistors, logic as routed cells |
+| standby | Standby power with logic and held bias (transistors) | at most 5 uW | 4.419 | ff_hot | 11.6% |  | transistors, logic as routed cells |
 | system_tt | Frequency error after a 32 ns search, typical (transistors) | at most 5 % | 1.507 | tt | 69.9% | 1.507 | whole circuit, extracted core |
 | system | Frequency error after a 32 ns search (transistors) | at most 5 % | 2.08 | ss_cold | 58.4% | 1.507 | whole circuit, extracted core |
 | logic_bench | Self-checking logic bench around the model, failures | at most 0 | 0 | tt | 0 | 0 | RTL around the model |
@@ -110,7 +110,7 @@ Every figure in this section and the next comes from the CI run on a clean clone
 | leaked_hold_swing | Differential swing of a pulse after a resample from fully leaked hold (transistors) | at least 0.8 V | 1.319 | ss_hot | 64.8% | 1.629 | whole circuit, extracted core |
 | resample_phase | RESAMPLE phases, 0.25 ns apart, with a clock pulse under the Liberty minimum or a resample not served (routed logic, SDF) | at most 0 | 0 | tt | 0 | 0 | routed logic with slow and fast SDF |
 | pushing | Frequency change per volt of a 50 mV VDD step after the sample, worse direction, code 32 on held bias (extracted core) | at most 30 %/V | 27.23 | ff_cold | 9.2% | 25.27 | extracted core |
-| standby_reset | Standby power with RESET_N held low, logic and held bias (transistors) | at most 5 uW | 4.475 | ff_hot | 10.5% |  | transistors, logic as routed cells |
+| standby_reset | Standby power with RESET_N held low, logic and held bias (transistors) | at most 5 uW | 4.479 | ff_hot | 10.4% |  | transistors, logic as routed cells |
 | logic_reset_off | BIAS_EN, SAMPLE, RUN, DIV_EN and CNT_EN seen high while RESET_N is held low, RTL and routed cells (Icarus) | at most 0 | 0 | tt | 0 | 0 | RTL and routed cells in Icarus |
 | flow_unflopped | Outputs of the routed logic that are not a flop's output through buffers and inverters | at most 0 | 0 | tt | 0 | 0 | routed logic |
 | routed_search | Product searches on the routed logic with SDF at the slow and fast corner that miss the stand-in's code, leave READY low or show an unknown output | at most 0 | 0 | tt | 0 | 0 | routed logic with slow and fast SDF |
@@ -144,22 +144,22 @@ Corners are tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C), ss_hot (1.7 V, 70 C), ff_col
 | -10 dB bandwidth of a 3 ns pulse, model (MHz) | 514 | 518 | 522 | 510 | 513 |
 | Code 0 at the crossing supply, 1.9 V slow and 1.7 V fast (MHz) |  | 2603 | 2678 | 3002 | 3143 |
 | Code 63 at the crossing supply, 1.9 V slow and 1.7 V fast (MHz) |  | 3710 | 3887 | 4187 | 4430 |
-| Standby, idle / RESET_N held low (uW) |  |  |  |  | 4.43 / 4.47 |
+| Standby, idle / RESET_N held low (uW) |  |  |  |  | 4.42 / 4.48 |
 <!-- end of corner table -->
 
 The 2 us search on the model keeps codes 38, 33, 25, 33 and 26 at tt, ss_cold, ss_hot, ff_cold and ff_hot, and READY rises 16.0 us after RESET_N is released. The 32 ns search on transistors (the system bench) keeps codes 35, 37, 26, 30 and 23 and takes 4.23 us. Its coarser count explains the larger error: 56 counts in 32 ns resolve only 1.8% of frequency. In mismatch at tt (eight samples) code 0 lies between 2730 and 2873 MHz and code 63 between 3856 and 4072 MHz, the largest step is 0.88%, and the model's search keeps codes 32 to 43 with an error of at most 0.25%. Over 32 mismatch samples at tt (`make mismatch`, outside CI) the code-63 frequency has a standard deviation of 1.74% (doc/notes/bias_dac.md).
 
-At tt a 3 ns pulse with its wake-up takes 48.8 pJ at code 0 and 57.1 pJ at code 63, from the ON edge to 1 ns after release. The standby power at ff_hot is 4.43 uW, with REFCLK running, the logic idle as its routed cells (taps and fill included) and the bias held, and 4.47 uW with RESET_N held low. The standby bench feeds the logic and the analog blocks from separate supplies:
+At tt a 3 ns pulse with its wake-up takes 48.8 pJ at code 0 and 57.1 pJ at code 63, from the ON edge to 1 ns after release. The standby power at ff_hot is 4.42 uW, with REFCLK running, the logic idle as its routed cells (taps and fill included) and the bias held, and 4.48 uW with RESET_N held low. The standby bench feeds the logic and the analog blocks from separate supplies:
 
 | Part at ff_hot | Standby (uW) |
 |---|---|
 | analog blocks, leakage and held bias | 4.35 |
 | logic leakage, routed cells | 0.070 |
-| REFCLK at the clock gate, inside the logic | 0.009 |
-| in all | 4.43 |
+| REFCLK at the clock gate, inside the logic | below 0.001 |
+| in all | 4.42 |
 | REFCLK pin and its routed wire, charged by the host's buffer | 2.64 |
 
-The last line is not drawn from the pulser's supplies, so the standby rows leave it out. It was measured after the CI run, by a run of the standby bench with the REFCLK net's 8.1 fF of wire from the routed block's SPEF and the charge that enters the pin on a rising edge (22.3 fC at ff_hot). The pulser and its REFCLK pin together take 7.06 uW while idle, above the specification's 5 uW, and signoff/pending lists it. Most of the analog part is leakage of L=0.15 devices that are off with the whole supply across them: the PMOS drivers of pulse_seq and the DAC's tail copies (doc/notes/failure_standby_leakage.md). The plan's budget of 4.0 uW is not met.
+The last line is not drawn from the pulser's supplies, so the standby rows leave it out. The standby bench adds the REFCLK net's 8.1 fF of wire from the routed block's SPEF and reads the charge that enters the pin on a rising edge (22.3 fC at ff_hot). The pulser and its REFCLK pin together take 7.06 uW while idle, above the specification's 5 uW, and signoff/pending lists it. Most of the analog part is leakage of L=0.15 devices that are off with the whole supply across them: the PMOS drivers of pulse_seq and the DAC's tail copies (doc/notes/failure_standby_leakage.md). The plan's budget of 4.0 uW is not met.
 
 The logic (pulser_logic) is 893 cells and 220 taps on sky130hd, 7725 um2 of cells, routed with no violation. At the kit's slow and fast corners with a 5% derate its worst setup slack is 0.67 ns (slow) and its worst hold slack 0.15 ns (fast), every output to the analog side leaves a flop, and a RESAMPLE at any of 128 phases of REFCLK gives whole clock pulses. The model agrees with the extracted core within 0.21% at every code and corner.
 
@@ -217,4 +217,4 @@ The divider count misses its own 1.5-count row at tt code 63 by 0.07 counts (1.5
 
 The wake-up kick on the held bias is over its budget. When the tails switch on, VBP_H steps by 3 to 5 mV and VBN_H by 1 to 5 mV, which moves the frequency by 1.5 to 2.3% against the 0.3% allowed (pulse bench at tt, ss_cold and ff_hot, extracted core, doc/notes/bias_hold.md). The kick is the same in a count and in a pulse, so the search measures it and the frequency rows include it. Cancelling it would slow every code by 2 to 4% and needs the DAC's range moved up first.
 
-Mismatch moves the whole tuning curve by 1.74% at one sigma (32 samples at tt, `make mismatch`) against the plan's 1%, with the benches' reference at about 0.5%. Code 63 stays above 3834 MHz in every sample, so the channel remains reachable. At slow devices, 1.9 V and 0 C, code 63 reaches 3710 MHz, inside the span but short of the plan's 3% margin (3780 MHz). Standby is 4.43 uW against the plan's 4.0 uW, and the host's buffer spends another 2.64 uW on the REFCLK pin and its wire while the pulser is idle. signoff/pending lists each of these items with its reason.
+Mismatch moves the whole tuning curve by 1.74% at one sigma (32 samples at tt, `make mismatch`) against the plan's 1%, with the benches' reference at about 0.5%. Code 63 stays above 3834 MHz in every sample, so the channel remains reachable. At slow devices, 1.9 V and 0 C, code 63 reaches 3710 MHz, inside the span but short of the plan's 3% margin (3780 MHz). Standby is 4.42 uW against the plan's 4.0 uW, and the host's buffer spends another 2.64 uW on the REFCLK pin and its wire while the pulser is idle. signoff/pending lists each of these items with its reason.

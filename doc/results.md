@@ -1,6 +1,6 @@
 # Results
 
-Written by scripts/results_table.py from the values of the CI run on a clean clone of commit c9422cc on 2026-12-23. A negative margin is a missed row; signoff/pending gives its reason. The other blocks run on their schematics wherever the core is extracted.
+Written by scripts/results_table.py from the values of the CI run on a clean clone of commit e10dcd8 on 2026-12-23. A negative margin is a missed row; signoff/pending gives its reason. The other blocks run on their schematics wherever the core is extracted.
 
 | Row | Figure | Limit | Worst | Where | Margin | Typical (tt) | Source |
 |---|---|---|---|---|---|---|---|
@@ -21,7 +21,7 @@ Written by scripts/results_table.py from the values of the CI run on a clean clo
 | correlation | Correlation of the DATA 0 and DATA 1 pulses (extracted) | at most -0.9 | -0.9891 | ss_hot code=63 | 9.9% | -0.9991 (code=0), -0.998 (code=63) | extracted core |
 | correlation_mc | Correlation of the DATA 0 and DATA 1 pulses, mismatch (extracted) | at most -0.9 | -0.9967 | tt code=63 sample 8 | 10.7% |  | extracted core |
 | energy | Energy of a 3 ns pulse with wake-up (transistors) | at most 100 pJ | 57.09 | tt code=63 | 42.9% | 48.81 (code=0), 57.09 (code=63) | extracted core |
-| standby | Standby power with logic and held bias (transistors) | at most 5 uW | 4.429 | ff_hot | 11.4% |  | transistors, logic as routed cells |
+| standby | Standby power with logic and held bias (transistors) | at most 5 uW | 4.419 | ff_hot | 11.6% |  | transistors, logic as routed cells |
 | system_tt | Frequency error after a 32 ns search, typical (transistors) | at most 5 % | 1.507 | tt | 69.9% | 1.507 | whole circuit, extracted core |
 | system | Frequency error after a 32 ns search (transistors) | at most 5 % | 2.08 | ss_cold | 58.4% | 1.507 | whole circuit, extracted core |
 | logic_bench | Self-checking logic bench around the model, failures | at most 0 | 0 | tt | 0 | 0 | RTL around the model |
@@ -37,7 +37,7 @@ Written by scripts/results_table.py from the values of the CI run on a clean clo
 | leaked_hold_swing | Differential swing of a pulse after a resample from fully leaked hold (transistors) | at least 0.8 V | 1.319 | ss_hot | 64.8% | 1.629 | whole circuit, extracted core |
 | resample_phase | RESAMPLE phases, 0.25 ns apart, with a clock pulse under the Liberty minimum or a resample not served (routed logic, SDF) | at most 0 | 0 | tt | 0 | 0 | routed logic with slow and fast SDF |
 | pushing | Frequency change per volt of a 50 mV VDD step after the sample, worse direction, code 32 on held bias (extracted core) | at most 30 %/V | 27.23 | ff_cold | 9.2% | 25.27 | extracted core |
-| standby_reset | Standby power with RESET_N held low, logic and held bias (transistors) | at most 5 uW | 4.475 | ff_hot | 10.5% |  | transistors, logic as routed cells |
+| standby_reset | Standby power with RESET_N held low, logic and held bias (transistors) | at most 5 uW | 4.479 | ff_hot | 10.4% |  | transistors, logic as routed cells |
 | logic_reset_off | BIAS_EN, SAMPLE, RUN, DIV_EN and CNT_EN seen high while RESET_N is held low, RTL and routed cells (Icarus) | at most 0 | 0 | tt | 0 | 0 | RTL and routed cells in Icarus |
 | flow_unflopped | Outputs of the routed logic that are not a flop's output through buffers and inverters | at most 0 | 0 | tt | 0 | 0 | routed logic |
 | routed_search | Product searches on the routed logic with SDF at the slow and fast corner that miss the stand-in's code, leave READY low or show an unknown output | at most 0 | 0 | tt | 0 | 0 | routed logic with slow and fast SDF |

@@ -1,6 +1,6 @@
 # Standby stays above its 4.0 uW budget
 
-The standby bench at ff_hot now feeds the analog blocks and the logic from separate supplies. On the present design it reads 4.43 uW, of which the logic takes 0.08 uW (0.07 uW of leakage and 0.009 uW of REFCLK's own edges at the clock gate) and the analog blocks 4.35 uW (`signoff sim signoff/pulser.toml standby --corner ff_hot`, 650 CPU-s). The row of 5 uW is met, the plan's budget of 4.0 uW is not.
+The standby bench at ff_hot now feeds the analog blocks and the logic from separate supplies. On the present design it reads 4.43 uW, of which the logic takes 0.08 uW (0.07 uW of leakage and 0.009 uW of REFCLK's own edges at the clock gate) and the analog blocks 4.35 uW (`signoff sim signoff/pulser.toml standby --corner ff_hot`, 650 CPU-s). With the REFCLK net's routed wire added to the bench, the CI run of e10dcd8 reads 4.42 uW, and the host's buffer spends another 2.64 uW charging the REFCLK pin and that wire. The row of 5 uW is met, the plan's budget of 4.0 uW is not.
 
 Almost all of the analog part is the leakage of L=0.15 devices that are off with the whole supply across them. A scratch deck of the analog blocks at ff_hot split it before the DAC change as pulse_seq 2.59 uW, osc_core 1.19 uW and bias_dac 0.56 uW. The DAC alone now draws 1.12 uW in standby (operating point of bias_dac at ff_hot with BIAS_EN low), because its eight tail copies (L=0.15, to match the ring's loads) sit at zero Vgs with VBN parked at VSS. In pulse_seq, 78 um of L=0.15 PMOS drivers are off, and an L=0.15 pfet leaks about 17 nA/um at ff_hot against 0.08 nA/um at L=0.18 (operating points of a single device).
 

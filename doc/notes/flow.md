@@ -78,7 +78,7 @@ One transient covers both cases. The logic idles with REFCLK running from 0 to 2
 | Analog blocks (analog_uw) | 4.324 |
 | Logic (logic_uw) | 0.079 |
 | of which leakage (logic_leak_uw) | 0.070 |
-| of which REFCLK's edges (clock_uw) | 0.009 |
+| of which REFCLK's edges (clock_uw) | 0.009 (below 0.001 once the bench adds REFCLK's routed wire, CI run of e10dcd8) |
 | RESET_N held low, in all (reset_power_uw) | 4.440 |
 
 The run (`signoff sim signoff/pulser.toml standby --corner ff_hot --samples 0`) took 736 CPU-seconds (728.0 s user, 7.8 s system) for both cases, against 805 for the idle case alone before. In reset the DAC, the sample switches and the ring stayed off (BIAS_EN and SAMPLE below 0.1 uV), READY fell and the gated clock stopped. The power is 0.04 uW above the idle power, with CODE at 32 in place of 30.
