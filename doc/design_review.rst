@@ -310,7 +310,9 @@ printed but not yet met.
    * - 21
      - Stop has 2% margin at ss_cold code 63 (0.49 ns).
      - moderate
-     - Not mended in this version. The stop budget of 0.40 ns is still open.
+     - The XOR's tail enable is now a copy of the TAIL_EN gate, so ON's release ends the output
+       current one gate after ON's inverter. Stop is at most 0.35 ns at every corner and code
+       (doc/notes/pulse_seq.md gives the budget).
      - ``stop`` at codes 0 and 63 at every corner.
    * - 22
      - Standby margin fell to 13% (4.37 uW at ff_hot).

@@ -440,32 +440,35 @@ proc buffer {x y outp outn inp inn prefix {loaded 0}} {
     return $bottom
 }
 
-# Data steering gates, one row per strap set
+# Data steering gates, one row per strap set. The columns keep their places at the left, where
+# the DATA and OUT_EN ports and the data tracks meet them, and the rows run right towards the XOR.
 proc steering {x y} {
-    set span [list [expr {$x - 4.6}] [expr {$x + 4.6}]]
-    # NAND and buffer PMOS
-    tie n VDD [expr {$x - 4.6}] [expr {$x + 4.6}] [expr {$y - 0.66}]
-    set nand [row pfet 2 0.15 $x [expr {$y - 0.96}] \
+    set left [expr {$x - 4.6}]
+    set right [expr {$x + 13.8}]
+    set xc [expr {($left + $right) / 2}]
+    set span [list $left $right]
+    # NAND PMOS, then the buffers' PMOS and the dump enable's pull-up stack
+    tie n VDD $left $right [expr {$y - 0.66}]
+    set nand [row pfet 2 0.15 $xc [expr {$y - 0.96}] \
         {{{datab VDD data_an VDD data_bn VDD} {DATA DATA OUT_EN datab OUT_EN}}} {datab VDD data_an data_bn} $span]
-    set buffers [row pfet 2 0.15 $x [expr {[lindex $nand 1] - 0.3}] \
-        [list [units VDD AAABBBCCC {A {data_a data_an} B {data_b data_bn} C {dump_en OUT_EN}}]] {VDD data_a data_b dump_en} $span]
-    rect nwell [expr {$x - 5.0}] [expr {$y + 0.2}] [expr {$x + 5.0}] [expr {[lindex $buffers 4] - 1.6}]
+    set buffers [row pfet 6 0.18 $xc [expr {[lindex $nand 1] - 0.3}] \
+        [list [units VDD AAAABBBB {A {data_a data_an} B {data_b data_bn}}] {{VDD ~dump_mid dump_en} {data_a data_b}}] {VDD data_a data_b dump_en} $span]
+    rect nwell [expr {$left - 0.4}] [expr {$y + 0.2}] [expr {$right + 0.4}] [expr {[lindex $buffers 4] - 3.6}]
 
-    # NAND stacks, then the inverters' NMOS
+    # NAND stacks, four in parallel for each NAND with their inner nodes joined by a strap, and
+    # the dump enable's pull-downs on the data levels
     set top [expr {[lindex $buffers 1] - 0.8}]
-    set stacks [row nfet 2 0.15 $x $top \
-        {{{data_an ~nanda VSS ~nandb data_bn} {DATA OUT_EN OUT_EN datab}}} {data_an VSS data_bn} $span]
-    set top [expr {[lindex $stacks 1] - 0.4}]
-    foreach segment {
-        {{datab VSS} DATA}
-        {{VSS data_a VSS data_a VSS data_a VSS data_a VSS} {data_an data_an data_an data_an data_an data_an data_an data_an}}
-        {{VSS data_b VSS data_b VSS data_b VSS data_b VSS} {data_bn data_bn data_bn data_bn data_bn data_bn data_bn data_bn}}
-        {{VSS dump_en VSS dump_en VSS dump_en VSS dump_en VSS} {OUT_EN OUT_EN OUT_EN OUT_EN OUT_EN OUT_EN OUT_EN OUT_EN}}
-    } {
-        set inverter [row nfet 1 0.15 $x $top [list $segment] {} $span]
-        set top [expr {[lindex $inverter 1] - 0.4}]
-    }
-    tie p VSS [expr {$x - 4.6}] [expr {$x + 4.6}] [expr {$top - 0.66}]
+    set stacks [row nfet 4 0.15 $xc $top \
+        [list {{data_an nanda_mid VSS nanda_mid data_an nanda_mid VSS nanda_mid data_an} {DATA OUT_EN OUT_EN DATA DATA OUT_EN OUT_EN DATA}} \
+         {{data_bn nandb_mid VSS nandb_mid data_bn nandb_mid VSS nandb_mid data_bn} {datab OUT_EN OUT_EN datab datab OUT_EN OUT_EN datab}} \
+         [units VSS AABB {A {dump_en data_a} B {dump_en data_b}}]] \
+        {data_an nanda_mid VSS nandb_mid data_bn dump_en} $span]
+
+    # the buffers' NMOS and the DATA inverter
+    set inverters [row nfet 2 0.15 $xc [expr {[lindex $stacks 1] - 0.4}] \
+        [list [units VSS AABB {A {data_a data_an} B {data_b data_bn}}] {{datab VSS} DATA}] {VSS data_a data_b datab} $span]
+    set top [expr {[lindex $inverters 1] - 0.4}]
+    tie p VSS $left $right [expr {$top - 0.66}]
     set bottom [expr {$top - 0.66}]
     puts "steering bottom $bottom"
 
@@ -537,13 +540,13 @@ set dummy [buffer 100.4 $top dump dumn ring3p ring3n dum 1]
 set tap [buffer 112.4 $top TAPP TAPN ring2p ring2n tap]
 
 # dump capacitors below the steering gates, bottom plates down to the VSS track
-mim 6.0 22.9
-mim 17.6 22.9
-rect metal4 8.0 26.5 9.0 30.1
+mim 6.0 20.4
+mim 17.6 20.4
+rect metal4 8.0 24.0 9.0 30.1
 column dumpp 21.5 29.6 47.0
 column dumpn 22.5 28.8 47.8
 via via3 22.5 29.0 0.16
-rect metal4 21.6 26.7 22.7 29.2
+rect metal4 21.6 24.2 22.7 29.2
 rect metal4 0.84 11.6 1.32 19.5
 rect metal4 12.44 11.6 12.92 19.0
 

@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from pulsemeas.waveform import (MeasureError, average, column, correlation, edge_time, energy, final_amplitude,
-                                frequency, half_cycle_peaks, post, start_time, stop_time)
+                                fitted_frequency, frequency, half_cycle_peaks, post, start_time, stop_time)
 
 TAIL = 1e-9
 
@@ -13,6 +13,8 @@ TAIL = 1e-9
 RESAMPLE_S = (8 + 48) * 16e-9
 # frequency of each pulse from 1 ns after ON, when the start has settled, to the release
 SETTLE = 1e-9
+# chirp within a pulse: its frequency in the second nanosecond against its last nanosecond
+CHIRP_WINDOW = 1e-9
 
 
 def pulse_figures(table, vdd):
@@ -32,7 +34,8 @@ def pulse_figures(table, vdd):
         if end - off_edge < 2.5e-9:
             raise MeasureError("less than 2.5 ns of record after a release")
 
-    figures = {"start_ns": [], "stop_ns": [], "swing_vpp": [], "energy_pj": [], "vbn_step_mv": [], "vbp_step_mv": []}
+    figures = {"start_ns": [], "stop_ns": [], "swing_vpp": [], "energy_pj": [], "vbn_step_mv": [], "vbp_step_mv": [],
+               "chirp_pct": []}
     records = []
     ends = [rising[1], time[-1]]
     for on_edge, off_edge, end in zip(rising, falling, ends):
@@ -42,6 +45,9 @@ def pulse_figures(table, vdd):
         figures["start_ns"].append(start_time(peaks, on_edge, amplitude) * 1e9)
         figures["stop_ns"].append(stop_time(time[window], differential[window], off_edge, amplitude) * 1e9)
         figures["swing_vpp"].append(2 * amplitude)
+        early = fitted_frequency(time, differential, on_edge + SETTLE, on_edge + SETTLE + CHIRP_WINDOW)
+        late = fitted_frequency(time, differential, off_edge - CHIRP_WINDOW, off_edge)
+        figures["chirp_pct"].append((late / early - 1) * 100)
         # supply current flows out of the source's plus node, so it reads negative
         figures["energy_pj"].append(energy(time, -supply * vdd, on_edge, off_edge + TAIL) * 1e12)
         before = on_edge - 0.2e-9
@@ -57,6 +63,8 @@ def pulse_figures(table, vdd):
         "energy_pj": max(figures["energy_pj"]),
         "vbn_step_mv": max(figures["vbn_step_mv"], key=abs),
         "vbp_step_mv": max(figures["vbp_step_mv"], key=abs),
+        # the larger change of frequency within a pulse, either way
+        "chirp_pct": max(abs(value) for value in figures["chirp_pct"]),
     }
     shift_a, value_a = records[0]
     shift_b, value_b = records[1]

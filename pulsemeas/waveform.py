@@ -84,6 +84,21 @@ def frequency(time, value, start, stop, minimum_cycles=3):
     return (len(found) - 1) / (2.0 * (found[-1] - found[0]))
 
 
+def fitted_frequency(time, value, start, stop, minimum_cycles=2):
+    """Frequency from a least-squares line through the zero crossings between two times, in Hz.
+
+    Every crossing counts, so the figure is less sensitive to the step of the record than one
+    taken from the first and the last crossing alone.
+    """
+    inside = (time >= start) & (time <= stop)
+    found = crossings(time[inside], value[inside])
+    if len(found) < 2 * minimum_cycles + 1:
+        raise MeasureError(f"{len(found)} zero crossings between {start * 1e9:.3f} and {stop * 1e9:.3f} ns, "
+                           f"fewer than {2 * minimum_cycles + 1}")
+    half_period = np.polyfit(np.arange(len(found)), found, 1)[0]
+    return 1.0 / (2.0 * half_period)
+
+
 def half_cycle_peaks(time, value, start, stop):
     """Time and value of the largest excursion in each whole half-cycle between two times.
 

@@ -10,23 +10,29 @@ X3 ring2p ring2n ring3p ring3n VDD VSS TAIL_EN VBN_H VBP_H VDD VSS cml_stage
 * The buffers sit on VBX_H, which does not follow the code, so the output swing stays put.
 XOUT ring1p ring1n data_a data_b dump_en XOR_EN OUTP OUTN VBX_H VDD VSS cml_xor
 
-* data steering, DATA and DATAB each ANDed with OUT_EN, the dump pair on its inverse
+* data steering: DATA and DATAB each ANDed with OUT_EN; the dump pair lets go as a data level rises
+* OUT_EN rises with GATE. The two gates after it bring the quad on as stage 1 makes its first transition,
+* so the forced state of stage 1 does not reach the output, and the XOR's tail has settled into the dump pair by then.
 XPDATAB datab DATA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives one NAND input
-XNDATAB datab DATA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same ratio as XPDATAB
-XPNANDA1 data_an DATA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives one inverter
-XPNANDA2 data_an OUT_EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XPNANDA1
-XNNANDA1 data_an DATA nanda_mid VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, twice the inverter NMOS
-XNNANDA2 nanda_mid OUT_EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ OUT_EN last in the stack, the later input
-XPBUFA data_a data_an VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ about 100 fF of quad gates
-XNBUFA data_a data_an VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9 $ release edge
+XNDATAB datab DATA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static during a pulse
+XPNANDA1 data_an DATA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static during a pulse
+XPNANDA2 data_an OUT_EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ release edge, off the stop path since XOR_EN ends the tail current
+XNNANDA1 data_an DATA nanda_mid VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ four stacks of 4 um into about 60 fF of buffer gate
+XNNANDA2 nanda_mid OUT_EN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ OUT_EN last in the stack, the later input
+XPBUFA data_a data_an VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=0.18 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ about 120 fF of quad gate, pull-down and wire; L=0.18 as it is off in standby
+XNBUFA data_a data_an VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ release edge
 XPNANDB1 data_bn datab VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XPNANDA1
-XPNANDB2 data_bn OUT_EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XPNANDA1
-XNNANDB1 data_bn datab nandb_mid VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XNNANDA1
-XNNANDB2 nandb_mid OUT_EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XNNANDA2
-XPBUFB data_b data_bn VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ same as XPBUFA
-XNBUFB data_b data_bn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9 $ same as XNBUFA
-XPDUMP dump_en OUT_EN VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ same as XPBUFA
-XNDUMP dump_en OUT_EN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9 $ start edge, the dump pair must let go as the quad takes over
+XPNANDB2 data_bn OUT_EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XPNANDA2
+XNNANDB1 data_bn datab nandb_mid VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ same as XNNANDA1
+XNNANDB2 nandb_mid OUT_EN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ same as XNNANDA2
+XPBUFB data_b data_bn VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=0.18 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ same as XPBUFA
+XNBUFB data_b data_bn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ same as XNBUFA
+* dump_en is the NOR of the data levels: the dump pair turns off as the quad turns on, so the XOR's tail
+* keeps its drain voltage, and it never floats, since the tail pulls its sources down as it turns on.
+XPDUMPA dump_mid data_a VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.18 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ release edge only, XOR_EN has ended the tail current by then
+XPDUMPB dump_en data_b dump_mid VDD sky130_fd_pr__pfet_01v8 w=6 l=0.18 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as XPDUMPA
+XNDUMPA dump_en data_a VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ about 80 fF of dump pair gate, falls within about 30 ps of data_a at ss_cold
+XNDUMPB dump_en data_b VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ same as XNDUMPA
 
 * tap buffer
 XTAPLP TAPP VSS VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ about 0.4 V swing at 0.4 mA

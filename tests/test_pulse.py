@@ -12,7 +12,8 @@ def envelope(time, on_edge, off_edge, rise, tail):
     return np.where(time > off_edge, shape * np.exp(-(time - off_edge) / tail), shape)
 
 
-def record(amplitudes=(0.6, 0.6), signs=(1, -1), rises=(0.15e-9, 0.15e-9), currents=(5e-3, 5e-3), kick=(2e-3, -1e-3)):
+def record(amplitudes=(0.6, 0.6), signs=(1, -1), rises=(0.15e-9, 0.15e-9), currents=(5e-3, 5e-3), kick=(2e-3, -1e-3),
+           hertz=3.5e9):
     """Two 3 ns pulses at 1 and 9 ns, with the supply current and held nodes of a known answer."""
     time = np.linspace(0.0, 16e-9, 64001)
     on = np.zeros_like(time)
@@ -24,7 +25,7 @@ def record(amplitudes=(0.6, 0.6), signs=(1, -1), rises=(0.15e-9, 0.15e-9), curre
         off_edge = on_edge + 3e-9
         on += np.clip((time - on_edge) / 50e-12 + 0.5, 0, 1) - np.clip((time - off_edge) / 50e-12 + 0.5, 0, 1)
         shape = envelope(time, on_edge, off_edge, rise, 0.08e-9)
-        differential += sign * amplitude * shape * np.sin(2 * np.pi * 3.5e9 * (time - on_edge))
+        differential += sign * amplitude * shape * np.sin(2 * np.pi * hertz * (time - on_edge))
         inside = (time >= on_edge) & (time <= off_edge)
         supply -= np.where(inside, current, 0.0)
         vbn += np.where(inside, kick[0], 0.0)
@@ -117,3 +118,41 @@ def test_missing_bias_enable_fails():
     del table["v(bias_en)"]
     with pytest.raises(MeasureError):
         host_figures(table, VDD)
+
+
+def chirped_record(steps=(0.004, 0.0)):
+    """Two 3 ns pulses at 1 and 9 ns whose frequency steps by a known fraction 2 ns after ON, with continuous phase."""
+    table = record()
+    time = table["time"]
+    differential = np.zeros_like(time)
+    for on_edge, sign, step in zip((1e-9, 9e-9), (1, -1), steps):
+        off_edge = on_edge + 3e-9
+        local = time - on_edge
+        hertz = np.where(local < 2e-9, 3.5e9, 3.5e9 * (1 + step))
+        phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(hertz[1:] * np.diff(time))))
+        phase -= np.interp(on_edge, time, phase)
+        differential += sign * 0.6 * envelope(time, on_edge, off_edge, 0.15e-9, 0.08e-9) * np.sin(phase)
+    table["v(outp,outn)"] = differential
+    return table
+
+
+def test_steady_pulses_have_no_chirp():
+    assert pulse_figures(record(), VDD)["chirp_pct"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_known_chirp():
+    # the last nanosecond runs 0.4% faster than the second
+    figures = pulse_figures(chirped_record((0.004, 0.0)), VDD)
+    assert figures["chirp_pct"] == pytest.approx(0.4, abs=0.02)
+
+
+@pytest.mark.parametrize("steps", [(0.004, -0.008), (-0.008, 0.004)])
+def test_larger_chirp_is_taken_in_either_order_and_sign(steps):
+    # a fall of 0.8% in one pulse reads 0.8 as a magnitude, whichever pulse it is in
+    assert pulse_figures(chirped_record(steps), VDD)["chirp_pct"] == pytest.approx(0.8, abs=0.02)
+
+
+def test_chirp_needs_two_cycles_in_each_window():
+    # at 1.9 GHz a nanosecond holds at most four zero crossings
+    with pytest.raises(MeasureError, match="zero crossings"):
+        pulse_figures(record(hertz=1.9e9), VDD)

@@ -86,7 +86,7 @@ What brought it down, in the order it was done:
 - The search samples for 48 cycles only on its first step and 16 after, each after 8 cycles of DAC warm-up, and enables the divider one cycle before the ring instead of two (the /2 free-runs until the ring starts and costs as many time steps as the ring). The system bench runs 5.56 us instead of 7.6 us (doc/notes/failure_short_sample.md).
 - The tuning bench may step 20 ns when idle (10 ns before). At tt the frequencies stay within 0.04% of the 10 ns run.
 - The standby bench may step 1 ns between REFCLK edges (50 ps before). Its power read 4.37 uW against 4.36 uW before.
-- The pulser benches run on the extraction with identical fingers merged into multiplied devices, 120 in place of 444 (doc/notes/osc_core_layout.md).
+- The pulser benches run on the extraction with identical fingers merged into multiplied devices, 125 in place of 448 (doc/notes/osc_core_layout.md).
 - The model's counter outputs are algebraic in its integrated count, so a 2 us window on the model costs a few seconds (doc/notes/model.md), and the flow runs once, in `make flow`, with its bench timing the result.
 
 ## Using it

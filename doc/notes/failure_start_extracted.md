@@ -8,3 +8,5 @@ Three attempts, each a copy of the pulse bench run deck at tt code 0 with the se
 - OUT_EN taken as ON and GATE together, so that the quad takes over at GATE. OUT_EN then rises 65 ps after GATE and the output is about 50 ps later, so this is not kept.
 
 What remains is about 0.2 ns from ON to GATE and 0.3 ns from GATE to 80% of the larger output swing (1.8 Vpp at tt code 0). A shorter settling chain before GATE, or a smaller output swing at code 0, would be the next steps. The row stays pending with its best figure from the sign-off run.
+
+The next attempts, on the XOR's enables and the data steering, are in failure_start_steering.md. With them start meets its row at every corner and code.

@@ -8,13 +8,13 @@ From left to right the core holds the data steering gates with the two dump capa
 
 The generator draws no metal1 on the source and drain contacts. Each contact takes a single mcon and via under its own strap, so the contacts do not form a comb of metal1 strips beside the ring's drains. Ring straps and gate tracks are 0.3 um wide and end at their own contacts and fingers, and rows with ring gates space their tracks 0.8 um apart. Each stage takes its inputs left of its centre and its outputs right of it, so the metal4 pair from one stage to the next ends where the next one starts: ring1 and ring2 share one pair of heights, and ring3, which runs back from stage 3 to stage 1 and the dummy buffer, has a pair of its own below them.
 
-The input, forcing and steering pairs are in ABBA order, and the ten loads of each side are interleaved in one diffusion with a dummy at each end. The XOR has four rows above its tail: the output and dump loads, the quad and dump pair in two diffusions (one for each lower drain, 7.5 um fingers), a substrate tie, and the regular-threshold lower pair (ABBAAB) beside its tail switch. Matched rows end in dummy fingers tied to the row's source net. Tails are W=5 L=0.5 fingers: twelve in each stage, forty in the XOR and four in each buffer, the same finger as the bias diodes in bias_dac. The outputs' columns of each stage sit 1.0 and 2.2 um right of its centre and the inputs' 1.0 and 2.2 um left of it, so the two halves of each ring net have equal columns and their tracks differ only in length.
+The input, forcing and steering pairs are in ABBA order, and the ten loads of each side are interleaved in one diffusion with a dummy at each end. The XOR has four rows above its tail: the output and dump loads, the quad and dump pair in two diffusions (one for each lower drain, 7.5 um fingers), a substrate tie, and the regular-threshold lower pair (ABBAAB) beside its tail switch. Matched rows end in dummy fingers tied to the row's source net. The data steering gates keep their ten columns at the left, where the DATA and OUT_EN ports and the data tracks meet them, and their rows run 18 um to the right towards the XOR: the NAND PMOS, the 48 um L=0.18 data buffers with the dump enable's PMOS stack, the four NAND stacks of each side beside the dump enable's pull-downs (one W=4 diffusion, the stacks' inner nodes joined by a strap), and the buffers' NMOS with the DATA inverter. The two dump capacitors sit 1.5 um lower than before, so that the MIM keeps its 1.34 um from the steering columns. Tails are W=5 L=0.5 fingers: twelve in each stage, forty in the XOR and four in each buffer, the same finger as the bias diodes in bias_dac. The outputs' columns of each stage sit 1.0 and 2.2 um right of its centre and the inputs' 1.0 and 2.2 um left of it, so the two halves of each ring net have equal columns and their tracks differ only in length.
 
 ## Results
 
 The wiring capacitance of each ring net is the sum of the C lines on it in the extracted layout (`signoff extract signoff/osc_core.toml osc_core`, build/extracted/osc_core.spice). The first layout had straps and tracks the full width of each row, metal1 on every contact and one metal4 track a net at 0.8 um pitch. The second was the compacted routing of the earlier core, and the present one carries the lighter ring.
 
-Magic writes each finger as its own transistor, 444 in all, and the pulser benches simulate the core many times over. `make layout` therefore also writes build/layout/osc_core_merged.spice, in which scripts/merge_fingers.py joins the fingers that are exactly alike (same nets in either orientation, same size and same junctions) into one kit device with m and mult set to their count. That leaves 120 devices and every capacitor as extracted. signoff/pulser.toml names this netlist as the core's extraction, and signoff/osc_core.toml keeps Magic's own. At tt the tuning bench gives the same frequencies within 0.04% at every code and the pulse bench the same figures within 1%, against the per-finger netlist (doc/notes/failure_nf_merge.md). At ss_cold one code (12) reads 0.33% lower than with the per-finger netlist, with the idle step at 10 ns or 20 ns alike, while the codes around it agree within 0.1%, so that corner's largest step reads 0.98% in place of 0.68% and its smallest 0.22% in place of 0.42%. Its cause was not found in this run.
+Magic writes each finger as its own transistor, 448 in all, and the pulser benches simulate the core many times over. `make layout` therefore also writes build/layout/osc_core_merged.spice, in which scripts/merge_fingers.py joins the fingers that are exactly alike (same nets in either orientation, same size and same junctions) into one kit device with m and mult set to their count. That leaves 125 devices and every capacitor as extracted. signoff/pulser.toml names this netlist as the core's extraction, and signoff/osc_core.toml keeps Magic's own. At tt the tuning bench gives the same frequencies within 0.04% at every code and the pulse bench the same figures within 1%, against the per-finger netlist (doc/notes/failure_nf_merge.md). At ss_cold one code (12) reads 0.33% lower than with the per-finger netlist, with the idle step at 10 ns or 20 ns alike, while the codes around it agree within 0.1%, so that corner's largest step reads 0.98% in place of 0.68% and its smallest 0.22% in place of 0.42%. Its cause was not found in this run.
 
 | Net | First layout (fF) | Second (fF) | Present (fF) |
 |---|---|---|---|

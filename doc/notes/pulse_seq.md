@@ -1,20 +1,68 @@
 # Pulse sequencer
 
-The sequencer turns ON and RUN into the enables of the oscillator core. ON passes one 8/8 um inverter (on_n), and TAIL_EN is the NAND of on_n and RUN inverted, so the tails switch on two gates after the ON pin. The 32 um PMOS of that NAND drives the tail switches, and the NMOS stack has its RUN device next to ground, so a release only waits for on_n. TAIL_ENB is TAIL_EN through one inverter and drives the cancelling capacitors on the held VBN. OUT_EN is on_n through a 4/4 um inverter. It steers the output XOR from its dump pair to the data pair, so it must rise before the XOR's tail turns on.
+The sequencer turns ON and RUN into the enables of the oscillator core. ON passes one 8/16 um inverter (on_n), and TAIL_EN is the NAND of on_n and RUN inverted, so the tails switch on two gates after the ON pin. The 32 um PMOS of that NAND drives the tail switches, and the NMOS stack has its RUN device next to ground, so a release only waits for on_n. TAIL_ENB is TAIL_EN through one inverter and drives the cancelling capacitors on the held VBN.
 
-GATE is the AND of TAIL_EN and a copy delayed by two small inverters (settling, settled). It rises about two ring stage delays after TAIL_EN at ss_cold code 0, once the forced state has reached the third stage, and it falls two gates after TAIL_EN. The GATE driver is a 3 um PMOS on purpose, which gives a 0.2 ns edge at ss_cold (see failure_gate_edge.md). GATEB is GATE through one inverter, so it falls after GATE rises and the stage 1 tail always has a path. XOR_EN, which enables the XOR's tail, is GATEB through one more inverter with a strong PMOS, so the output stays at zero until stage 1 makes its first transition (see failure_static_step.md).
+settled is a light copy of the TAIL_EN gate (ON or RUN), so it rises ahead of the heavily loaded TAIL_EN. GATE is the AND of TAIL_EN and settled through a NAND and a 5 um PMOS, two gates after TAIL_EN, once the forced state has reached the third stage; it falls two gates after TAIL_EN. GATEB is GATE through one inverter, so it falls after GATE rises and the stage 1 tail always has a path.
+
+XOR_EN, the enable of the output XOR's tail, is another copy of the TAIL_EN gate. The XOR's tail therefore turns on with the ring's and settles into the dump pair while the ring takes its forced state, and in a count it runs as in a pulse, so the ring sees the same load. On release it ends the output current one gate after on_n, which sets stop.
+
+OUT_EN steers the XOR from its dump pair to its quad. It follows ON alone (s_on, ON through two inverters, and settled into a NAND and a 48 um L=0.18 PMOS), so the output stays quiet in a count, and it rises with GATE. In osc_core a NAND and a buffer then raise DATA's quad gate, and the dump pair's gate is the NOR of the two data levels, so the quad takes the current as stage 1 makes its first transition: the forced state of stage 1 and the settling of the XOR's tail do not reach the output.
 
 | Port | Direction | Load | Function |
 |---|---|---|---|
-| ON, RUN | in | 16 um of gate on ON, 3 um on RUN | from the digital controller |
+| ON, RUN | in | 24 um of gate on ON, 3 um on RUN, plus the copies' inputs | from the digital controller |
 | TAIL_EN | out | about 160 fF with wire | ON or RUN |
 | TAIL_ENB | out | about 80 fF with wire | complement of TAIL_EN |
 | GATE | out | about 50 fF with wire | delayed enable of stage 1 |
-| GATEB | out | about 55 fF with wire | complement of GATE, stage 1 forcing switch and the XOR_EN inverter |
-| XOR_EN | out | about 60 fF with wire | XOR tail enable, one inverter after GATEB |
-| OUT_EN | out | about 45 fF with wire | ON, buffered, steers the XOR off its dump pair |
+| GATEB | out | about 35 fF with wire | complement of GATE, stage 1 forcing switch |
+| XOR_EN | out | about 60 fF with wire | XOR tail enable, ON or RUN |
+| OUT_EN | out | about 120 fF with wire | ON, timed with GATE, steers the XOR off its dump pair |
 
-Each output net carries a Cwire capacitor of 8 to 15 fF.
+Each output net carries a Cwire capacitor of 5 to 15 fF. The PMOS that are off in standby with the supply across them and sit off the start path (the RUN pull-up of TAIL_EN, the XOR_EN pull-up and the OUT_EN driver) are L=0.18, as are the data buffers' PMOS in osc_core; an L=0.15 pfet leaks about 200 times more at ff_hot.
+
+## Start and stop on the extracted core
+
+These figures come from the pulse bench of this version on the extracted core (`signoff sim signoff/pulser.toml pulse --corner C --samples 0` at each corner, 2026-12-23), and the parts from a copy of the ss_cold code 63 run deck with the sequencer and core nodes saved. The earlier column is the same measurement on the version before this change, whose start and stop figures equal those of the CI run of e10dcd8. Times run from ON's 50% point, for the first pulse (DATA 0) and the second (DATA 1).
+
+Start budget at ss_cold code 63, in ps:
+
+| Part | Earlier | Budget | Now, DATA 0 / DATA 1 |
+|---|---|---|---|
+| ON to TAIL_EN | 109 | 115 | 116 / 116 |
+| TAIL_EN to GATE | 146 / 145 | 105 | 103 / 100 |
+| GATE to stage 1's first zero crossing | 76 / 71 | 80 | 79 / 71 |
+| that to the output leaving zero (10% of the amplitude) | 300 / 258 | 45 | 43 / 40 |
+| that to the first half-cycle peak at 80% or more | 66 / 116 | 75 | 79 / 76 |
+| Total (start) | 697 / 699 | 420 | 420 / 403 |
+
+The earlier sequencer enabled the XOR's tail one gate after GATEB, so the tail's 0.1 ns of settling and a slow data path (OUT_EN through a stack of two 2 um NMOS) came after the ring had started, and the first output half-cycle came 0.3 ns after stage 1's. Now the tail has settled into the dump pair before GATE. OUT_EN rises at 182 ps, the quad's gate at 285 to 293 ps, and the dump pair's gate falls at 321 to 331 ps, as stage 1 crosses zero at 287 to 298 ps. The bench's start at ss_cold code 63 is 0.4195 ns.
+
+Stop budget at ss_cold code 63, in ps from ON's falling 50% point:
+
+| Part | Earlier | Budget | Now |
+|---|---|---|---|
+| ON to on_n | 163 to OUT_EN | 140 | 135 |
+| on_n to XOR_EN falling | (XOR_EN at 699, after GATEB) | 85 | 84 |
+| XOR_EN to the XOR's tail below 10% of its voltage | - | 30 | 25 to 28 |
+| that to the output below 10% of the amplitude (stop) | 475 to 479 | 80 | 318 to 323 |
+
+The output now decays once the tail current ends, with the quad still steered; earlier it waited for the data path to steer it back to the dump pair. ON's inverter has an 8 um PMOS under about 75 um of gate, which makes its 135 ps the largest part left.
+
+Pulse bench of this version (extracted core):
+
+| Corner | start, codes 0 / 32 / 63 (ns) | stop, worst (ns) | swing, worst (Vpp) | chirp, worst (%) | correlation, worst |
+|---|---|---|---|---|---|
+| tt | 0.397 / 0.369 / 0.339 | 0.287 | 1.449 | 0.126 | -0.9911 |
+| ss_cold | 0.461 / 0.437 / 0.420 | 0.337 | 1.338 | 0.069 | -0.9822 |
+| ss_hot | 0.453 / 0.432 / 0.413 | 0.349 | 0.824 | 0.136 | -0.9562 |
+| ff_cold | 0.327 / 0.303 / 0.290 | 0.235 | 1.459 | 0.071 | -0.9986 |
+| ff_hot | 0.331 / 0.310 / 0.293 | 0.242 | 1.256 | 0.091 | -0.9936 |
+
+In copies of the run decks at codes 0 and 63 with the core nodes saved, the first output half-cycle reaches 0.86 of the final amplitude or more (0.86 at ss_hot code 63, DATA 0). The output stays within 20% of the amplitude (ff_cold code 0) until 20 ps after stage 1's first zero crossing, and within 1% at ss_cold and ss_hot. So at fast devices the quad takes over at stage 1's first transition and a small part of the forced state shows. The correlation at ss_hot code 63 fell from -0.989 to -0.956. There the DATA 0 pulse, the first after the hold, starts 18 ps after the DATA 1 pulse; we did not find which part of the change moved the correlation.
+
+## Chirp within a pulse
+
+The pulse bench prints `chirp_pct`: the frequency in the last nanosecond of each pulse against its second nanosecond, each from a least-squares line through the output's zero crossings, as a magnitude, the larger of the two pulses. The row `chirp` holds it to 0.2% at codes 0, 32 and 63 at every corner. At review a pulse at code 32 fell by 0.66% at ss_cold; in this version it is at most 0.136% (ss_hot code 63) and 0.053% at ss_cold code 32. In runs of an earlier cut of this version, the held VBN_H and VBP_H settled within 0.6 ns of ON and moved by less than 0.05 mV after that (ss_hot and ss_cold code 63, tt code 0), and the ring's and the XOR's tail nodes were flat from 0.5 ns on (ss_hot code 63). What remains moves by up to 0.1% from one cycle to the next (in an earlier run at tt code 32 the DATA 1 pulse ran 3372 to 3382 MHz over its second nanosecond), close to the resolution of the simulator's 17 to 20 ps steps on a 0.3 ns period, so no one part settling was found.
 
 ## Delays
 
@@ -30,7 +78,7 @@ TAIL_EN now releases 23 to 32 ps later, since it is pulled down through two NMOS
 
 ## Start budget
 
-The parts below were measured on the schematic core. On the extracted core with its present XOR, start reads 0.62 to 0.73 ns, and failure_start_extracted.md gives the parts and the attempts.
+The parts below were measured on the schematic core with the earlier sequencer. The section above gives the extracted core now.
 
 
 The start figure of the pulse bench runs from the ON edge to the peak of the first half-cycle that reaches 80% of the final amplitude. We split it at the 50% points of TAIL_EN and GATE and at the output zero crossing that begins that half-cycle. The figures are for the first pulse (DATA 0) at ss_cold code 0, from the same decks as the delays above.
