@@ -32,6 +32,7 @@ BY_CORNER = [
     ("Release to below 10%, code 0 / 63 (ns)", "stop", "{:.2f}"),
     ("Swing into 100 fF per side, code 0 / 63 (Vpp)", "swing", "{:.2f}"),
     ("Correlation of DATA 0 and 1, code 0 / 63", "correlation", "{:.3f}"),
+    ("Chirp within a pulse, code 0 / 32 / 63 (%)", "chirp", "{:.2f}"),
     ("Divider count error, code 0 / 63 (counts)", "divider_count", "{:.2f}"),
     ("Output during the search (mV)", "system_quiet", "{:.1f}"),
     ("Pulse after a resample from leaked hold (Vpp)", "leaked_hold_swing", "{:.2f}"),
@@ -190,8 +191,8 @@ def host_table(run):
         ("allow_c", "Temperature change before a new search is needed (C)"),
         ("allow_mv", "Supply change before a new search is needed (mV)"),
         ("pushing", "Pushing on held bias, supply stepped after the sample (%/V)"),
-        ("resample", "Energy of a resample, code 0 / 63 (nJ)"),
-        ("data", "DATA 1 pulse against the DATA 0 pulse before it, code 0 / 63 (%)"),
+        ("resample", "Energy of a resample, code 0 / 32 / 63 (nJ)"),
+        ("data", "DATA 1 pulse against the DATA 0 pulse before it, code 0 / 32 / 63 (%)"),
     ]
     for key, label in labels:
         lines.append(f"| {label} | " + " | ".join(cells[key]) + " |")

@@ -11,15 +11,15 @@ X3 ring2p ring2n ring3p ring3n VDD VSS TAIL_EN VBN_H VBP_H VDD VSS cml_stage
 XOUT ring1p ring1n data_a data_b dump_en XOR_EN OUTP OUTN VBX_H VDD VSS cml_xor
 
 * data steering: DATA and DATAB each ANDed with OUT_EN; the dump pair lets go as a data level rises
-* OUT_EN rises with GATE. The two gates after it bring the quad on as stage 1 makes its first transition,
-* so the forced state of stage 1 does not reach the output, and the XOR's tail has settled into the dump pair by then.
+* OUT_EN rises just before GATE. The two gates after it bring the quad on as stage 1 makes its first transition,
+* so little of stage 1's forced state reaches the output, and the XOR's tail has settled into the dump pair by then.
 XPDATAB datab DATA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives one NAND input
 XNDATAB datab DATA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static during a pulse
 XPNANDA1 data_an DATA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static during a pulse
 XPNANDA2 data_an OUT_EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ release edge, off the stop path since XOR_EN ends the tail current
-XNNANDA1 data_an DATA nanda_mid VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ four stacks of 4 um into about 60 fF of buffer gate
+XNNANDA1 data_an DATA nanda_mid VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ four stacks of 4 um into about 100 fF of buffer gate
 XNNANDA2 nanda_mid OUT_EN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ OUT_EN last in the stack, the later input
-XPBUFA data_a data_an VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=0.18 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ about 120 fF of quad gate, pull-down and wire; L=0.18 as it is off in standby
+XPBUFA data_a data_an VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=0.18 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ about 130 fF of quad gate, dump enable gates and wire; L=0.18 as it is off in standby
 XNBUFA data_a data_an VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ release edge
 XPNANDB1 data_bn datab VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XPNANDA1
 XPNANDB2 data_bn OUT_EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XPNANDA2
@@ -31,7 +31,7 @@ XNBUFB data_b data_bn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as
 * keeps its drain voltage, and it never floats, since the tail pulls its sources down as it turns on.
 XPDUMPA dump_mid data_a VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.18 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ release edge only, XOR_EN has ended the tail current by then
 XPDUMPB dump_en data_b dump_mid VDD sky130_fd_pr__pfet_01v8 w=6 l=0.18 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as XPDUMPA
-XNDUMPA dump_en data_a VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ about 80 fF of dump pair gate, falls within about 30 ps of data_a at ss_cold
+XNDUMPA dump_en data_a VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ about 80 fF of dump pair gate, falls about 40 ps after data_a at ss_cold
 XNDUMPB dump_en data_b VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ same as XNDUMPA
 
 * tap buffer

@@ -28,8 +28,8 @@ XNSET2 set_stack run_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 a
 XPNAND1 gate_n TAIL_EN VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ release edge, GATE falls with TAIL_EN
 XPNAND2 gate_n settled VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ not timed
 XNNAND1 gate_n settled nand_stack VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ about 20 fF of GATE driver and wire
-XNNAND2 nand_stack TAIL_EN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ TAIL_EN is the later input, next to ground as it turns the stack on
-XPGATE GATE gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ about 50 fF; at 8 um stage 1 starts ahead of the data path at ss_hot and the first half-cycle falls below 0.8 of the amplitude
+XNNAND2 nand_stack TAIL_EN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ same as XNNAND1; TAIL_EN arrives after settled
+XPGATE GATE gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ about 50 fF; at 8 um stage 1 starts ahead of the data path and the first half-cycle at ss_hot falls to 0.62 to 0.82 of the amplitude
 XNGATE GATE gate_n VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ release edge
 * GATEB falls one inverter after GATE rises, so the stage 1 tail always has a path.
 XPGATEB GATEB GATE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ release edge only
@@ -48,7 +48,7 @@ XNXOREN2 xor_stack run_n VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16
 XPSON s_on on_n VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ON alone, about 15 fF
 XNSON s_on on_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ release edge, XOR_EN has ended the output current by then
 XPOENB oen_n s_on VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ release edge only
-XNOENA oen_n s_on VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ start edge, about 45 fF of OUT_EN driver gate
+XNOENA oen_n s_on VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ start edge, into the gate of the 48 um OUT_EN driver
 XPOEN OUT_EN oen_n VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=0.18 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 $ the NAND inputs of osc_core and wire; L=0.18 as it is off in standby
 XNOEN OUT_EN oen_n VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ release edge
 

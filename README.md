@@ -19,36 +19,37 @@ The pulser is the pulse oscillator of an impulse-radio UWB transmitter for a wea
 
 ## Results
 
-All figures come from the CI run (`bash .ci/run`, `signoff run` on signoff/osc_core.toml and signoff/pulser.toml) on a clean clone of commit e10dcd8 on 2026-12-23, started at 03:41. The run before it, of c9422cc, gave the same figures but for standby, which e10dcd8's bench reads with the REFCLK wire added. Every transistor bench runs on the extracted osc_core (Magic, capacitance only, with identical fingers merged into multiplied devices) and the other analog blocks on their SPICE netlists, at five corners and with eight mismatch samples at tt. The model rows run on pulser_model, which each bench fits to that same circuit at its own corner and sample. doc/results.md lists every row with its margin, doc/datasheet.md gives them by corner, and signoff/pending gives the reason for each row or budget that is not met. osc_core signs off (SIGNOFF PASS), and the pulser is SIGNOFF OPEN with only pending rows failing.
+All figures come from the CI run (`bash .ci/run`, `signoff run` on signoff/osc_core.toml and signoff/pulser.toml) on a clean clone of commit 745d634 on 2026-12-23, started at 06:19. Every transistor bench runs on the extracted osc_core (Magic, capacitance only, with identical fingers merged into multiplied devices) and the other analog blocks on their SPICE netlists, at five corners and with eight mismatch samples at tt. The model rows run on pulser_model, which each bench fits to that same circuit at its own corner and sample. doc/results.md lists every row with its margin, doc/datasheet.md gives them by corner, and signoff/pending gives the reason for each row or budget that is not met. osc_core and the pulser both sign off (SIGNOFF PASS): every row of the specification and of the project's own is met.
 
 | Figure | Limit | Typical (tt) | Worst over the corners | Status |
 |---|---|---|---|---|
-| Frequency error after a 2 us search, model | 1% | 0.10% (code 38) | 0.31% at ss_cold, 0.25% in mismatch | met |
-| Model against the extracted core, worst code | 1% | 0.14% | 0.21% at ss_hot | met |
-| Frequency error after a 32 ns search, whole circuit | 5% | 1.51% (code 35) | 2.08% at ss_cold | met |
-| Output during the search (ON low) | 40 mV | 2.4 mV | 2.4 mV at ss_hot | met |
-| Pulse after a resample from fully leaked hold, change and swing | 0.5%, 0.8 Vpp | 0.065%, 1.63 Vpp | 0.065% at tt, 1.32 Vpp at ss_hot | met |
-| Frequency at code 0 | at most 3320 MHz | 2784 MHz | 3026 MHz at ff_hot | met |
-| Frequency at code 63 | at least 3670 MHz | 3960 MHz | 3960 MHz at tt, 3856 MHz in mismatch | met |
-| Codes 0 and 63 at slow devices and 1.9 V, fast devices and 1.7 V | 3320, 3670 MHz | | 3143 MHz (ff_hot, 1.7 V), 3710 MHz (ss_cold, 1.9 V) | met |
-| Largest step per code | 1.5% | 0.74% | 0.83% at ss_hot, 0.88% in mismatch | met |
-| Smallest step per code | above 0 | 0.42% | 0.34% at ff_cold, 0.31% in mismatch | met |
-| Frequency pushing on held bias, 50 mV step after the sample | 30 %/V | 25.3 %/V | 27.2 %/V at ff_cold | met |
-| ON edge to 80% amplitude, codes 0 and 63 | 0.5 ns | 0.63, 0.53 ns | 0.78 ns at ss_hot code 63 | open |
-| Release to below 10%, static level included | 0.5 ns | 0.39, 0.25 ns | 0.48 ns at ss_cold code 63 | met |
-| Differential swing into 100 fF per side | 0.8 Vpp | 1.83, 1.46 Vpp | 0.83 Vpp at ss_hot code 63 | met |
-| Correlation of the DATA 0 and DATA 1 pulses | -0.9 | -0.999, -0.998 | -0.989 at ss_hot | met |
-| Energy of a 3 ns pulse with wake-up | 100 pJ | 48.8, 57.1 pJ | tt only | met |
-| Standby power, logic as routed cells and held bias (ff_hot), idle and in reset | 5 uW | | 4.42 uW, 4.48 uW (and 2.64 uW at the REFCLK pin, from the host's buffer) | met |
-| Divider count against the ring's period, 32 ns | 1.5 counts | 1.42, 1.57 | 1.57 at tt code 63 | open |
+| Frequency error after a 2 us search, model | 1% | 0.10% (code 38) | 0.24% at ss_cold, 0.24% in mismatch | met |
+| Model against the extracted core, worst code | 1% | 0.15% | 0.20% at ss_hot | met |
+| Frequency error after a 32 ns search, whole circuit | 5% | 2.55% (code 33) | 2.55% at tt | met |
+| Output during the search (ON low) | 40 mV | 2.7 mV | 2.7 mV at ff_cold | met |
+| Pulse after a resample from fully leaked hold, change and swing | 0.5%, 0.8 Vpp | 0.001%, 1.64 Vpp | 0.021% at ff_hot, 1.32 Vpp at ss_hot | met |
+| Frequency at code 0 | at most 3320 MHz | 2785 MHz | 3028 MHz at ff_hot | met |
+| Frequency at code 63 | at least 3670 MHz | 3961 MHz | 3961 MHz at tt, 3909 MHz in mismatch | met |
+| Codes 0 and 63 at slow devices and 1.9 V, fast devices and 1.7 V | 3320, 3670 MHz | | 3146 MHz (ff_hot, 1.7 V), 3711 MHz (ss_cold, 1.9 V) | met |
+| Largest step per code | 1.5% | 0.72% | 0.81% at ss_hot, 0.98% in mismatch | met |
+| Smallest step per code | above 0 | 0.43% | 0.33% at ff_cold, 0.33% in mismatch | met |
+| Frequency pushing on held bias, 50 mV step after the sample | 30 %/V | 25.1 %/V | 28.8 %/V at ff_cold | met |
+| ON edge to 80% amplitude, codes 0 and 63 | 0.5 ns | 0.40, 0.34 ns | 0.46 ns at ss_cold code 0 | met |
+| Release to below 10%, static level included | 0.5 ns | 0.29, 0.27 ns | 0.35 ns at ss_hot code 63 | met |
+| Differential swing into 100 fF per side | 0.8 Vpp | 1.83, 1.45 Vpp | 0.82 Vpp at ss_hot code 63 | met |
+| Correlation of the DATA 0 and DATA 1 pulses | -0.9 | -0.998, -0.991 | -0.956 at ss_hot | met |
+| Chirp within a pulse, last nanosecond against the second, codes 0, 32 and 63 | 0.2% | 0.13%, 0.04%, 0.07% | 0.14% at ss_hot code 63 | met |
+| Energy of a 3 ns pulse with wake-up | 100 pJ | 48.6, 57.0 pJ | tt only | met |
+| Standby power, logic as routed cells and held bias (ff_hot), idle and in reset | 5 uW | | 3.24 uW, 3.30 uW (and 2.64 uW at the REFCLK pin, from the host's buffer) | met |
+| Divider count against the ring's period, 32 ns | 1.5 counts | 1.35, 1.49 | 1.49 at tt code 63 | met |
 | Logic bench around the model, failures in 72 searches | 0 | 0 | tt only | met |
 | Unknown outputs after reset, and analog enables high in reset, RTL and routed cells | 0, 0 | 0, 0 | tt only | met |
 | Routed logic: setup and hold slack at slow and fast with 5% derate, route violations, outputs not from a flop | 0 ns, 0 ns, 0, 0 | | 0.67 ns (slow), 0.15 ns (fast), 0, 0 | met |
 | RESAMPLE phases with a clipped clock pulse, and searches that fail, routed logic with SDF | 0 of 128, 0 of 2 | | 0, 0 | met |
-| -10 dB bandwidth of a 3 ns pulse, model (stretch) | 425 to 575 MHz | 514 MHz | 522 MHz at ss_hot | met |
+| -10 dB bandwidth of a 3 ns pulse, model (stretch) | 425 to 575 MHz | 507 MHz | 504 to 507 MHz over the corners | met |
 | osc_core drawn: DRC, LVS, swing on the extracted core | 0 errors, match, 0.8 Vpp | 1.84 Vpp | 1.44 Vpp at ff_hot | met |
 
-Start misses on the extracted core: about 0.2 ns pass from ON to GATE and another 0.3 ns from GATE to 80% of the output (doc/notes/failure_start_extracted.md). signoff/pending lists it with the divider count and four budgets of the plan that are not met: the code-63 sigma in mismatch (1.74% against 1%), the 3% margin of code 63 at slow devices and 1.9 V, the standby budget of 4.0 uW, and the wake-up kick on the held bias.
+Start and stop meet their rows at every corner and code on the extracted core since the output XOR's tail turns on with the ring's and the data steering brings its quad on as the ring's first stage makes its first transition (doc/notes/pulse_seq.md gives the budgets, doc/notes/failure_start_steering.md the attempts). signoff/pending lists the budgets of the plan that are not met: the code-63 sigma in mismatch (1.74% against 1%), the 3% margin of code 63 at slow devices and 1.9 V, the wake-up kick on the held bias, the REFCLK pin's share of standby, and the CPU budget.
 
 ![Frequency against code](doc/img/tuning.png)
 
@@ -62,24 +63,24 @@ The drawn core is 121.2 x 52.0 um (6305 um2), drawn by layout/osc_core.tcl from 
 
 ### CPU time of the sign-off
 
-The whole CI run of e10dcd8 took 10,227 core-seconds by /usr/bin/time (10,071 s user and 156 s system, setup, builds and the flow included) and 31.6 minutes on 8 cores, within the 12,000 core-seconds that a 2-core machine can spend in CI's 120 minutes. The run of c9422cc an hour earlier, with the same benches on the same machine, took 7,134 core-seconds and 21.0 minutes, and every bench ran about 35% slower in the later one, so the cost follows how busy the machine is. Earlier CI runs of a smaller sign-off took 13,676 and 14,869 core-seconds, and signoff/pending keeps the budget open. Each figure below is the time of each run of the e10dcd8 run, from its first to its last file under build/signoff, with eight runs at a time on 8 cores and one ngspice thread each, and the c9422cc figure beside it.
+The whole CI run of 745d634 took 8,721 core-seconds by /usr/bin/time (8,576 s user and 145 s system, setup, builds and the flow included) and 26.7 minutes on 8 cores, within the 12,000 core-seconds that a 2-core machine can spend in CI's 120 minutes. The runs of c9422cc and e10dcd8 took 7,134 and 10,227 core-seconds an hour apart with the same benches on the same machine, every bench about 35% slower in the later one, so the cost follows how busy the machine is. Earlier CI runs of a smaller sign-off took 13,676 and 14,869 core-seconds, and signoff/pending keeps the budget open. Each figure below is the time of each run of the 745d634 run, from its first to its last file under build/signoff, with eight runs at a time on 8 cores and one ngspice thread each, and the e10dcd8 figure beside it. The pulse bench now runs code 32 as well, for the chirp row.
 
-| Bench | Runs | CPU per run (s) | CPU in all (s) | In all, c9422cc (s) |
+| Bench | Runs | CPU per run (s) | CPU in all (s) | In all, e10dcd8 (s) |
 |---|---|---|---|---|
-| tuning (all 64 codes on held bias, then the model fitted and run at every code) | 13 | 252 | 3279 | 2421 |
-| system (32 ns search, a pulse, a resample from leaked hold, a second pulse) | 5 | 623 | 3112 | 2131 |
-| standby (ff_hot, logic as routed cells, idle then in reset) | 1 | 1080 | 1080 | 684 |
-| search (model fit, then the 2 us search on the model with the logic) | 13 | 51 | 665 | 375 |
-| divider | 10 | 57 | 566 | 399 |
-| pulse | 26 | 12 | 314 | 238 |
-| spectrum (model fit and a 3 ns pulse) | 5 | 40 | 201 | 148 |
-| pushing (code 32 on held bias, VDD stepped 50 mV each way) | 5 | 21 | 103 | 83 |
-| logic (model fit and 72 searches around it, reset test) | 1 | 73 | 73 | 53 |
-| crossing (codes 0 and 63 on held bias at the crossing supply) | 4 | 8 | 32 | 22 |
-| resample_phase (routed logic, slow and fast SDF, RESAMPLE sweep and two searches) | 1 | 18 | 18 | 17 |
+| tuning (all 64 codes on held bias, then the model fitted and run at every code) | 13 | 229 | 2983 | 3279 |
+| system (32 ns search, a pulse, a resample from leaked hold, a second pulse) | 5 | 507 | 2534 | 3112 |
+| standby (ff_hot, logic as routed cells, idle then in reset) | 1 | 892 | 892 | 1080 |
+| search (model fit, then the 2 us search on the model with the logic) | 13 | 32 | 414 | 665 |
+| divider | 10 | 49 | 492 | 566 |
+| pulse | 31 | 11 | 327 | 314 |
+| spectrum (model fit and a 3 ns pulse) | 5 | 32 | 159 | 201 |
+| pushing (code 32 on held bias, VDD stepped 50 mV each way) | 5 | 22 | 112 | 103 |
+| logic (model fit and 72 searches around it, reset test) | 1 | 58 | 58 | 73 |
+| crossing (codes 0 and 63 on held bias at the crossing supply) | 4 | 6 | 23 | 32 |
+| resample_phase (routed logic, slow and fast SDF, RESAMPLE sweep and two searches) | 1 | 19 | 19 | 18 |
 | flow (OpenSTA on the routed logic) | 1 | 2 | 2 | 2 |
-| `make flow` (the OpenROAD flow, before the sign-off) | 1 | | 270 | 179 |
-| planted faults (DAC bit, farther code, uncrossed quad) | 3 | | 375 | 294 |
+| `make flow` (the OpenROAD flow, before the sign-off) | 1 | | 181 | 270 |
+| planted faults (DAC bit, farther code, uncrossed quad) | 3 | | 445 | 375 |
 | osc_core.toml (DRC, LVS, extraction, swing at five corners, layout fault) | | | about 60 | about 60 |
 
 What brought it down, in the order it was done:

@@ -12,3 +12,7 @@ Almost all of the analog part is the leakage of L=0.15 devices that are off with
 | high-threshold pfets for XPTEN1, XPTEN2 and XPXOREN (scratch deck) | pulse_seq from 2.59 to 0.64 uW | not run; the hvt pfet drives about 27% less at ss_cold | no |
 
 Every remaining lever costs start, which already misses its row, or the tuning that the copies set, so the budget waits for the rework of the start path.
+
+## After the change of the sequencer and the data steering
+
+The wider steering gates that start needs would have added their own leakage: in operating points at ff_hot of the steering gates alone, the 36 um L=0.15 data buffers leaked 2.1 to 2.2 uW against 1.0 to 1.1 uW for the earlier 12 um ones, and pulse_seq as first rebuilt, with its 40 um OUT_EN driver and its XOR_EN driver at L=0.15, 3.44 uW against 2.07 uW. The data buffers are now 48 um at L=0.18 and so are the off-state drivers of XOR_EN and OUT_EN, which brings the steering gates to 0.01 to 0.10 uW and pulse_seq to 1.93 uW. The standby bench at ff_hot now reads 3.24 uW idle and 3.30 uW with RESET_N held low (analog 3.17 uW, logic 0.069 uW), in the CI run of 745d634 and in a `signoff sim signoff/pulser.toml standby --corner ff_hot` run before it, which meets the plan's 4.0 uW.

@@ -2,11 +2,11 @@
 
 The sequencer turns ON and RUN into the enables of the oscillator core. ON passes one 8/16 um inverter (on_n), and TAIL_EN is the NAND of on_n and RUN inverted, so the tails switch on two gates after the ON pin. The 32 um PMOS of that NAND drives the tail switches, and the NMOS stack has its RUN device next to ground, so a release only waits for on_n. TAIL_ENB is TAIL_EN through one inverter and drives the cancelling capacitors on the held VBN.
 
-settled is a light copy of the TAIL_EN gate (ON or RUN), so it rises ahead of the heavily loaded TAIL_EN. GATE is the AND of TAIL_EN and settled through a NAND and a 5 um PMOS, two gates after TAIL_EN, once the forced state has reached the third stage; it falls two gates after TAIL_EN. GATEB is GATE through one inverter, so it falls after GATE rises and the stage 1 tail always has a path.
+settled is a light copy of the TAIL_EN gate (ON or RUN), so it rises ahead of the heavily loaded TAIL_EN. GATE is the AND of TAIL_EN and settled through a NAND and a 6 um PMOS, two gates after TAIL_EN, about 100 ps after it at ss_cold, while the forced state settles through the ring; it falls two gates after TAIL_EN. GATEB is GATE through one inverter, so it falls after GATE rises and the stage 1 tail always has a path.
 
 XOR_EN, the enable of the output XOR's tail, is another copy of the TAIL_EN gate. The XOR's tail therefore turns on with the ring's and settles into the dump pair while the ring takes its forced state, and in a count it runs as in a pulse, so the ring sees the same load. On release it ends the output current one gate after on_n, which sets stop.
 
-OUT_EN steers the XOR from its dump pair to its quad. It follows ON alone (s_on, ON through two inverters, and settled into a NAND and a 48 um L=0.18 PMOS), so the output stays quiet in a count, and it rises with GATE. In osc_core a NAND and a buffer then raise DATA's quad gate, and the dump pair's gate is the NOR of the two data levels, so the quad takes the current as stage 1 makes its first transition: the forced state of stage 1 and the settling of the XOR's tail do not reach the output.
+OUT_EN steers the XOR from its dump pair to its quad. It follows ON alone, three gates after on_n (s_on, oen_n and a 48 um L=0.18 PMOS), so the output stays quiet in a count, and it rises just before GATE. In osc_core a NAND and a buffer then raise DATA's quad gate, and the dump pair's gate is the NOR of the two data levels, so the quad takes the current as stage 1 makes its first transition: the settling of the XOR's tail does not reach the output, and little of stage 1's forced state does.
 
 | Port | Direction | Load | Function |
 |---|---|---|---|
@@ -16,7 +16,7 @@ OUT_EN steers the XOR from its dump pair to its quad. It follows ON alone (s_on,
 | GATE | out | about 50 fF with wire | delayed enable of stage 1 |
 | GATEB | out | about 35 fF with wire | complement of GATE, stage 1 forcing switch |
 | XOR_EN | out | about 60 fF with wire | XOR tail enable, ON or RUN |
-| OUT_EN | out | about 120 fF with wire | ON, timed with GATE, steers the XOR off its dump pair |
+| OUT_EN | out | about 80 fF with wire | ON, timed with GATE, steers the XOR off its dump pair |
 
 Each output net carries a Cwire capacitor of 5 to 15 fF. The PMOS that are off in standby with the supply across them and sit off the start path (the RUN pull-up of TAIL_EN, the XOR_EN pull-up and the OUT_EN driver) are L=0.18, as are the data buffers' PMOS in osc_core; an L=0.15 pfet leaks about 200 times more at ff_hot.
 
@@ -58,7 +58,7 @@ Pulse bench of this version (extracted core):
 | ff_cold | 0.327 / 0.303 / 0.290 | 0.235 | 1.459 | 0.071 | -0.9986 |
 | ff_hot | 0.331 / 0.310 / 0.293 | 0.242 | 1.256 | 0.091 | -0.9936 |
 
-In copies of the run decks at codes 0 and 63 with the core nodes saved, the first output half-cycle reaches 0.86 of the final amplitude or more (0.86 at ss_hot code 63, DATA 0). The output stays within 20% of the amplitude (ff_cold code 0) until 20 ps after stage 1's first zero crossing, and within 1% at ss_cold and ss_hot. So at fast devices the quad takes over at stage 1's first transition and a small part of the forced state shows. The correlation at ss_hot code 63 fell from -0.989 to -0.956. There the DATA 0 pulse, the first after the hold, starts 18 ps after the DATA 1 pulse; we did not find which part of the change moved the correlation.
+In copies of the run decks at codes 0 and 63 with the core nodes saved, the first output half-cycle reaches 0.86 of the final amplitude or more (0.86 at ss_hot code 63, DATA 0). Until stage 1's first zero crossing the output stays within 11% of the amplitude (ff_cold code 0, DATA 0) and within 1% at tt, ss_cold and ss_hot, so at fast devices the quad takes over just before stage 1's first transition and a small part of the forced state shows. The correlation at ss_hot code 63 fell from -0.989 to -0.956. There the DATA 0 pulse, the first after the hold, starts 18 ps after the DATA 1 pulse; we did not find which part of the change moved the correlation.
 
 ## Chirp within a pulse
 
@@ -116,9 +116,9 @@ In every run the output stays within 13% of the final amplitude until the first 
 
 Correlation at code 63 is lower than before. The second pulse (DATA 1) runs about 0.5% slower than the first (DATA 0) in both versions (4545 and 4521 MHz at ss_hot code 63), so the two pulses drift apart during the pulse. With the earlier start, the shift that best aligns them grows from 4 ps to 12 ps at ss_hot code 63. We have not found whether DATA or the order of the pulses sets this frequency step, and the sequencer does not change it.
 
-## Pulse bench with the present core
+## Pulse bench with the present core, earlier sequencer
 
-With the present core the settling inverters are wider (4 um NMOS, 8 um PMOS) and GATE is driven by a 6 um PMOS again, since the first half-cycle no longer sits near the 80% line (failure_gate_edge.md). The RUN path to TAIL_EN was widened too (4 um inverter, 16 um PMOS), because a late ring start in a count is lost from the count. In the sign-off run of 2026-12-22 (schematic) start is 0.41 / 0.37 ns at tt, 0.50 / 0.44 ns at ss_cold, 0.48 / 0.44 ns at ss_hot and 0.35 / 0.31 ns at ff_cold for codes 0 / 63, and stop is at most 0.36 ns. doc/datasheet.md gives every corner.
+With the present core and the sequencer before this change, the settling inverters were wider (4 um NMOS, 8 um PMOS) and GATE was driven by a 6 um PMOS again, since the first half-cycle no longer sits near the 80% line (failure_gate_edge.md). The RUN path to TAIL_EN was widened too (4 um inverter, 16 um PMOS), because a late ring start in a count is lost from the count. In the sign-off run of 2026-12-22 (schematic) start is 0.41 / 0.37 ns at tt, 0.50 / 0.44 ns at ss_cold, 0.48 / 0.44 ns at ss_hot and 0.35 / 0.31 ns at ff_cold for codes 0 / 63, and stop is at most 0.36 ns. The section on the extracted core above gives this version.
 
 ## Checks
 
