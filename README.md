@@ -49,7 +49,7 @@ All figures come from the CI run (`bash .ci/run`, `signoff run` on signoff/osc_c
 | -10 dB bandwidth of a 3 ns pulse, model (stretch) | 425 to 575 MHz | 507 MHz | 504 to 507 MHz over the corners | met |
 | osc_core drawn: DRC, LVS, swing on the extracted core | 0 errors, match, 0.8 Vpp | 1.84 Vpp | 1.44 Vpp at ff_hot | met |
 
-Start and stop meet their rows at every corner and code on the extracted core since the output XOR's tail turns on with the ring's and the data steering brings its quad on as the ring's first stage makes its first transition (doc/notes/pulse_seq.md gives the budgets, doc/notes/failure_start_steering.md the attempts). signoff/pending lists the budgets of the plan that are not met: the code-63 sigma in mismatch (1.74% against 1%), the 3% margin of code 63 at slow devices and 1.9 V, the wake-up kick on the held bias, the REFCLK pin's share of standby, and the CPU budget.
+Start and stop meet their rows at every corner and code on the extracted core since the output XOR's tail turns on with the ring's and the data steering brings its quad on as the ring's first stage makes its first transition (doc/notes/pulse_seq.md gives the budgets, doc/notes/failure_start_steering.md the attempts). signoff/pending lists two cases at the supply crossings, run outside CI (the chirp within a pulse at slow devices and 1.9 V, 0.53% at code 0, and the divider count, 1.59 at fast devices and 1.7 V), and the budgets of the plan that are not met: the code-63 sigma in mismatch (1.74% against 1%), the 3% margin of code 63 at slow devices and 1.9 V, the wake-up kick on the held bias, the REFCLK pin's share of standby, and the CPU budget.
 
 ![Frequency against code](doc/img/tuning.png)
 

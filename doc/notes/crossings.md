@@ -26,7 +26,33 @@ The present-design column was run before the testbench's IREF mirror grew to W=1
 
 Code 63 at slow devices and 1.9 V can't be raised further without losing the swing at ss_hot. Both depend only on the current at code 63, and they pull it opposite ways. With an LSB of 0.909 uA, code 63 reached 3844 MHz at slow devices, 1.9 V and 0 C, but the pulse bench's swing at ss_hot code 63 fell to 0.71 Vpp against the 0.8 Vpp of the swing row. At 0.8 uA it is 0.84 Vpp, and 0.833 uA gives 3741 MHz and 0.81 Vpp (failure_lsb_swing.md). The supply tilt trades the same two figures, since a smaller tilt lets more tail current flow at 1.7 V. A way out would need a code-63 current that falls with temperature.
 
-## Pulse, divider and code sweep at the crossings
+## Pulse and divider at the crossings, this version
+
+After the change of the sequencer and the data steering, the pulse and divider benches were run once more at the four supply crossings (`signoff sim signoff/pulser.toml BENCH --corner CORNER --at vdd=V --samples 0`, extracted core, 2026-12-23). The code sweep and the passives crossings were not run again.
+
+Pulse bench, codes 0 / 32 / 63:
+
+| Crossing | Start (ns) | Stop, worst (ns) | Swing, worst (Vpp) | Chirp (%) | Correlation, worst |
+|---|---|---|---|---|---|
+| ss, 1.9 V, 0 C | 0.394 / 0.370 / 0.352 | 0.295 | 1.645 | 0.29 / 0.14 / 0.11 | -0.9960 |
+| ss, 1.9 V, 70 C | 0.393 / 0.369 / 0.352 | 0.302 | 1.362 | 0.53 / 0.21 / 0.06 | -0.9878 |
+| ff, 1.7 V, 70 C | 0.369 / 0.348 / 0.326 | 0.280 | 1.088 | 0.05 / 0.07 / 0.02 | -0.9781 |
+| ff, 1.7 V, 0 C | 0.377 / 0.349 / 0.333 | 0.277 | 1.435 | 0.08 / 0.06 / 0.03 | -0.9928 |
+
+Start, stop and swing hold their rows at every crossing. The chirp does not at slow devices and 1.9 V: 0.53% at 70 C and 0.29% at 0 C at code 0, and 0.21% at 70 C at code 32. There the ring's frequency falls by 2.5% from its second cycle to 2 ns after ON (2741 to 2673 MHz cycle by cycle at 70 C, code 0), while stage 1's tail node falls by 6 mV and stage 3's common mode by 14 mV. In copies of the 70 C code 0 deck, the version before this change read 0.21% (0.11% at 0 C code 0, 0.12% at 70 C code 32). Taking the XOR's tail enable back to GATEB read 0.38%, and taking GATE back to two more inverters after TAIL_EN read 0.30%. So the earlier tail and the earlier GATE each add to it. The codes that land near the channel at this crossing (about 40) lie between the code 32 and code 63 figures. signoff/pending lists the case.
+
+Divider bench:
+
+| Crossing | Ring at code 0 / 63 (MHz) | Count error, code 0 / 63 (counts) |
+|---|---|---|
+| ss, 1.9 V, 0 C | 2606 / 3715 | 1.30 / 1.54 |
+| ss, 1.9 V, 70 C | 2683 / 3909 | 1.06 / 0.45 |
+| ff, 1.7 V, 70 C | 3173 / 4467 | 1.22 / 0.51 |
+| ff, 1.7 V, 0 C | 3025 / 4213 | 1.59 / 1.58 |
+
+The count misses its 1.5-count row at slow devices, 1.9 V and 0 C at code 63 (1.54), and at fast devices, 1.7 V and 0 C (1.59 and 1.58). signoff/pending lists the case.
+
+## Pulse, divider and code sweep at the crossings, an earlier version
 
 `make crossings` also runs the pulse and divider benches (`signoff sim signoff/pulser.toml BENCH --corner CORNER --at vdd=V --samples 0`) and `sweeps/code_sweep.py` at codes 0 and 63 for the ring on live bias, and leaves the printed figures in build/crossings. The figures below are from the present design.
 

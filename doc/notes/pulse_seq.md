@@ -62,7 +62,7 @@ In copies of the run decks at codes 0 and 63 with the core nodes saved, the firs
 
 ## Chirp within a pulse
 
-The pulse bench prints `chirp_pct`: the frequency in the last nanosecond of each pulse against its second nanosecond, each from a least-squares line through the output's zero crossings, as a magnitude, the larger of the two pulses. The row `chirp` holds it to 0.2% at codes 0, 32 and 63 at every corner. At review a pulse at code 32 fell by 0.66% at ss_cold; in this version it is at most 0.136% (ss_hot code 63) and 0.053% at ss_cold code 32. In runs of an earlier cut of this version, the held VBN_H and VBP_H settled within 0.6 ns of ON and moved by less than 0.05 mV after that (ss_hot and ss_cold code 63, tt code 0), and the ring's and the XOR's tail nodes were flat from 0.5 ns on (ss_hot code 63). What remains moves by up to 0.1% from one cycle to the next (in an earlier run at tt code 32 the DATA 1 pulse ran 3372 to 3382 MHz over its second nanosecond), close to the resolution of the simulator's 17 to 20 ps steps on a 0.3 ns period, so no one part settling was found.
+The pulse bench prints `chirp_pct`: the frequency in the last nanosecond of each pulse against its second nanosecond, each from a least-squares line through the output's zero crossings, as a magnitude, the larger of the two pulses. The row `chirp` holds it to 0.2% at codes 0, 32 and 63 at every corner. At review a pulse at code 32 fell by 0.66% at ss_cold; in this version it is at most 0.136% (ss_hot code 63) and 0.053% at ss_cold code 32. In runs of an earlier cut of this version, the held VBN_H and VBP_H settled within 0.6 ns of ON and moved by less than 0.05 mV after that (ss_hot and ss_cold code 63, tt code 0), and the ring's and the XOR's tail nodes were flat from 0.5 ns on (ss_hot code 63). What remains moves by up to 0.1% from one cycle to the next (in an earlier run at tt code 32 the DATA 1 pulse ran 3372 to 3382 MHz over its second nanosecond), close to the resolution of the simulator's 17 to 20 ps steps on a 0.3 ns period, so no one part settling was found. At slow devices and 1.9 V the chirp reaches 0.53% at code 0 (doc/notes/crossings.md): there the ring itself settles over its first 2 ns, and this change made it larger.
 
 ## Delays
 
