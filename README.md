@@ -63,7 +63,7 @@ The drawn core is 121.2 x 52.0 um (6305 um2), drawn by layout/osc_core.tcl from 
 
 ### CPU time of the sign-off
 
-The whole CI run of 745d634 took 8,721 core-seconds by /usr/bin/time (8,576 s user and 145 s system, setup, builds and the flow included) and 26.7 minutes on 8 cores, within the 12,000 core-seconds that a 2-core machine can spend in CI's 120 minutes. The runs of c9422cc and e10dcd8 took 7,134 and 10,227 core-seconds an hour apart with the same benches on the same machine, every bench about 35% slower in the later one, so the cost follows how busy the machine is. Earlier CI runs of a smaller sign-off took 13,676 and 14,869 core-seconds, and signoff/pending keeps the budget open. Each figure below is the time of each run of the 745d634 run, from its first to its last file under build/signoff, with eight runs at a time on 8 cores and one ngspice thread each, and the e10dcd8 figure beside it. The pulse bench now runs code 32 as well, for the chirp row.
+The whole CI run of 745d634 took 8,721 core-seconds by /usr/bin/time (8,576 s user and 145 s system, setup, builds and the flow included) and 26.7 minutes on 8 cores, within the 12,000 core-seconds that a 2-core machine can spend in CI's 120 minutes. The run of b836eda 40 minutes later, with the same design and benches, took 11,063 core-seconds and 31.5 minutes, each bench 10 to 45% slower. The runs of c9422cc and e10dcd8 took 7,134 and 10,227 core-seconds an hour apart with the same benches on the same machine, every bench about 35% slower in the later one, so the cost follows how busy the machine is. Earlier CI runs of a smaller sign-off took 13,676 and 14,869 core-seconds, and signoff/pending keeps the budget open. Each figure below is the time of each run of the 745d634 run, from its first to its last file under build/signoff, with eight runs at a time on 8 cores and one ngspice thread each, and the e10dcd8 figure beside it. The pulse bench now runs code 32 as well, for the chirp row.
 
 | Bench | Runs | CPU per run (s) | CPU in all (s) | In all, e10dcd8 (s) |
 |---|---|---|---|---|
