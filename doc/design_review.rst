@@ -270,8 +270,10 @@ printed but not yet met.
      - The five VBP_H capacitors are tied to VDD. With VBP_H wholly on VDD the ring still pushed
        55 %/V at ss_hot through its tails' drains, so a 0.38 pF MIM holds 8% of VBP_H against VSS,
        and the node's wire runs over a VDD plane (doc/notes/failure_supply_pushing.md). A host gives
-       2 nF of decoupling per nH of supply loop for a pulse's own droop (doc/notes/supply.md).
-     - ``pushing`` at every corner (20 to 27 %/V against 30); ``make decoupling``.
+       3 nF of decoupling per nH of supply loop for a pulse's own droop (2 nF before the chirp row
+       of 0.2%; doc/notes/supply.md).
+     - ``pushing`` at every corner (22 to 29 %/V against 30 in the CI run of 745d634);
+       ``make decoupling``.
    * - 17
      - One replica finger and four tail copies set the whole tuning curve, with a sigma of about
        3.2% at code 63 over 8 samples and span_high_mc passing by 22 MHz.
@@ -311,8 +313,8 @@ printed but not yet met.
      - Stop has 2% margin at ss_cold code 63 (0.49 ns).
      - moderate
      - The XOR's tail enable is now a copy of the TAIL_EN gate, so ON's release ends the output
-       current one gate after ON's inverter. Stop is at most 0.35 ns at every corner and code
-       (doc/notes/pulse_seq.md gives the budget).
+       current one gate after ON's inverter. Stop is at most 0.35 ns at every corner and code on
+       the extracted core (CI run of 745d634; doc/notes/pulse_seq.md gives the budget).
      - ``stop`` at codes 0 and 63 at every corner.
    * - 22
      - Standby margin fell to 13% (4.37 uW at ff_hot).

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from pulsemeas.waveform import MeasureError, average, column, crossings, edge_time, frequency
+from pulsemeas.waveform import MeasureError, average, column, crossings, drift_in_pulse, edge_time
 
 BEFORE = 1e-9
 LEAST_PULSE = 2.5e-9
@@ -19,12 +19,11 @@ def pulse_droop(time, on, output, supply, vdd):
         fall = edge_time(time, on, vdd / 2, -1, rise)
         if fall - rise < LEAST_PULSE:
             raise MeasureError(f"the pulse at {rise * 1e9:.1f} ns is shorter than {LEAST_PULSE * 1e9:.1f} ns")
-        early = frequency(time, output, rise + 1e-9, rise + 2e-9, minimum_cycles=2)
-        late = frequency(time, output, fall - 1e-9, fall, minimum_cycles=2)
+        drift = drift_in_pulse(time, output, rise, fall)
         level = average(time, supply, rise - BEFORE, rise)
         inside = (time >= rise) & (time <= fall)
         lowest = float(np.min(supply[inside]))
-        pulses.append(((late / early - 1) * 100, (level - lowest) * 1e3,
+        pulses.append((drift, (level - lowest) * 1e3,
                        (level - average(time, supply, fall - 1e-9, fall)) * 1e3))
     return pulses
 

@@ -4,8 +4,8 @@ import sys
 
 import numpy as np
 
-from pulsemeas.waveform import (MeasureError, average, column, correlation, edge_time, energy, final_amplitude,
-                                fitted_frequency, frequency, half_cycle_peaks, post, start_time, stop_time)
+from pulsemeas.waveform import (MeasureError, average, column, correlation, drift_in_pulse, edge_time, energy,
+                                final_amplitude, frequency, half_cycle_peaks, post, start_time, stop_time)
 
 TAIL = 1e-9
 
@@ -13,8 +13,6 @@ TAIL = 1e-9
 RESAMPLE_S = (8 + 48) * 16e-9
 # frequency of each pulse from 1 ns after ON, when the start has settled, to the release
 SETTLE = 1e-9
-# chirp within a pulse: its frequency in the second nanosecond against its last nanosecond
-CHIRP_WINDOW = 1e-9
 
 
 def pulse_figures(table, vdd):
@@ -45,9 +43,8 @@ def pulse_figures(table, vdd):
         figures["start_ns"].append(start_time(peaks, on_edge, amplitude) * 1e9)
         figures["stop_ns"].append(stop_time(time[window], differential[window], off_edge, amplitude) * 1e9)
         figures["swing_vpp"].append(2 * amplitude)
-        early = fitted_frequency(time, differential, on_edge + SETTLE, on_edge + SETTLE + CHIRP_WINDOW)
-        late = fitted_frequency(time, differential, off_edge - CHIRP_WINDOW, off_edge)
-        figures["chirp_pct"].append((late / early - 1) * 100)
+        # chirp: the last nanosecond against the second
+        figures["chirp_pct"].append(drift_in_pulse(time, differential, on_edge, off_edge, SETTLE))
         # supply current flows out of the source's plus node, so it reads negative
         figures["energy_pj"].append(energy(time, -supply * vdd, on_edge, off_edge + TAIL) * 1e12)
         before = on_edge - 0.2e-9

@@ -99,6 +99,16 @@ def fitted_frequency(time, value, start, stop, minimum_cycles=2):
     return 1.0 / (2.0 * half_period)
 
 
+def drift_in_pulse(time, value, on_edge, off_edge, settle=1e-9, window=1e-9):
+    """Frequency of the last window of a pulse against the window that starts settle after ON, in percent.
+
+    A pulse that speeds up as it runs reads positive.
+    """
+    early = fitted_frequency(time, value, on_edge + settle, on_edge + settle + window)
+    late = fitted_frequency(time, value, off_edge - window, off_edge)
+    return (late / early - 1) * 100
+
+
 def half_cycle_peaks(time, value, start, stop):
     """Time and value of the largest excursion in each whole half-cycle between two times.
 

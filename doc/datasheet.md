@@ -12,7 +12,7 @@ The IP is one analog macro (pulser_analog: bias_dac, bias_hold, pulse_seq, osc_c
 | REFCLK | in | 62.5 MHz reference; it is gated at the pin while the pulser is idle, and must run from a RESET_N release or a RESAMPLE edge until READY rises |
 | RESET_N | in | asynchronous reset, active low; it stops the clock and holds the DAC, the sample switches, the ring and the divider off, so a held reset draws only standby power; the search starts on the third REFCLK edge after release |
 | IREF | in | 20 uA into the pin, switched off inside by BIAS_EN |
-| ON | in | pulse gate: the ring and the output buffer run while it is high |
+| ON | in | pulse gate: the ring and the output buffer run while it is high; about 24 um of gate; low for at least 2.5 ns between pulses |
 | DATA | in | BPSK polarity, steady while ON is high |
 | RESAMPLE | in | a rising edge requests a new bias sample before a burst |
 | WINDOW[7:0] | in | count window in REFCLK cycles (0 is read as 1); change it only while READY is high or RESET_N is low |
@@ -68,6 +68,8 @@ A pulse is ON high. TAIL_EN turns every tail on two gates after ON, the output b
 | IREF | 20 uA into the pin, from a PMOS mirror on VDD, within about 0.5% at one sigma (1% of IREF moves the whole tuning curve by about 0.9%) |
 | REFCLK | 62.5 MHz |
 | Output load | 100 fF per side (the pulse driver's input) |
+| ON driver | a kit buf_2 or stronger at the pin; the benches drive ON from an inverter pair of about that strength fed through 50 ohm, which gives a 0.22 ns 10 to 90% edge at ss_cold, and start counts from ON's 50% point |
+| ON low between pulses | at least 2.5 ns: after ON falls, the data steering takes up to 2.26 ns (ss_cold) to return the output buffer to its dump pair; the benches run pulses 5 ns apart |
 | Hold time of the sampled bias | up to 1 us before a pulse |
 
 ## Results
@@ -185,7 +187,7 @@ The drift rows come from the search bench's model fit, which runs the extracted 
 
 Within a burst the bias is held, so a change of VDD after the resample moves the frequency by the pushing row's figure (the pushing bench steps VDD by 50 mV either way after the sample, at code 32). VBP_H, the gate of the PMOS loads, is held mostly against VDD, where the loads' sources sit, and 8% of it against VSS. That share gives the loads back a little gate voltage as VDD rises, which offsets the ring's own slowing through its tails (doc/notes/failure_supply_pushing.md). At 29 %/V, 10 mV of droop costs 0.29% of the 1% tolerance.
 
-A pulse draws about 9 mA at once (the energy row's 57 pJ at tt code 63 spread over the 3 ns pulse and its decay at 1.8 V), so a pulse's own droop through the bond wire moves its frequency within the pulse. The host must give the IP at least 2 nF between VDD and VSS within a supply loop of 1 nH or less (2 nF for each nH), on the IP's side of the bond wire. With that, the frequency moves by less than 0.3% within a 3 ns pulse at tt and ss_cold (`make decoupling`, doc/notes/supply.md, extracted core, run on an earlier version, before the DAC's change for mismatch). Between about 100 pF and 1 nF the loop rings near the pulse's own length, which is the worst choice. A regulator that holds VDD within 12 mV over a pulse serves as well.
+A pulse draws about 9 mA at once (the energy row's 57 pJ at tt code 63 spread over the 3 ns pulse and its decay at 1.8 V), so a pulse's own droop through the bond wire moves its frequency within the pulse. The host must give the IP at least 3 nF between VDD and VSS within a supply loop of 1 nH or less (3 nF for each nH), on the IP's side of the bond wire. With that, the frequency moves by less than 0.19% within a 3 ns pulse at tt and ss_cold, inside the chirp row's 0.2%; 2 nF holds it within 0.24% (`make decoupling` on commit cabd5f5, doc/notes/supply.md, extracted core). Between about 100 pF and 1 nF the loop rings near the pulse's own length, which is the worst choice. A regulator that holds VDD within about 7 mV over a pulse serves as well.
 
 The host must also observe these conditions:
 

@@ -8,7 +8,7 @@ From left to right the core holds the data steering gates with the two dump capa
 
 The generator draws no metal1 on the source and drain contacts. Each contact takes a single mcon and via under its own strap, so the contacts do not form a comb of metal1 strips beside the ring's drains. Ring straps and gate tracks are 0.3 um wide and end at their own contacts and fingers, and rows with ring gates space their tracks 0.8 um apart. Each stage takes its inputs left of its centre and its outputs right of it, so the metal4 pair from one stage to the next ends where the next one starts: ring1 and ring2 share one pair of heights, and ring3, which runs back from stage 3 to stage 1 and the dummy buffer, has a pair of its own below them.
 
-The input, forcing and steering pairs are in ABBA order, and the ten loads of each side are interleaved in one diffusion with a dummy at each end. The XOR has four rows above its tail: the output and dump loads, the quad and dump pair in two diffusions (one for each lower drain, 7.5 um fingers), a substrate tie, and the regular-threshold lower pair (ABBAAB) beside its tail switch. Matched rows end in dummy fingers tied to the row's source net. The data steering gates keep their ten columns at the left, where the DATA and OUT_EN ports and the data tracks meet them, and their rows run 18 um to the right towards the XOR: the NAND PMOS, the 48 um L=0.18 data buffers with the dump enable's PMOS stack, the four NAND stacks of each side beside the dump enable's pull-downs (one W=4 diffusion, the stacks' inner nodes joined by a strap), and the buffers' NMOS with the DATA inverter. The two dump capacitors sit 1.5 um lower than before, so that the MIM keeps its 1.34 um from the steering columns. Tails are W=5 L=0.5 fingers: twelve in each stage, forty in the XOR and four in each buffer, the same finger as the bias diodes in bias_dac. The outputs' columns of each stage sit 1.0 and 2.2 um right of its centre and the inputs' 1.0 and 2.2 um left of it, so the two halves of each ring net have equal columns and their tracks differ only in length.
+The input, forcing and steering pairs are in ABBA order, and the ten loads of each side are interleaved in one diffusion with a dummy at each end. The XOR has four rows above its tail: the output and dump loads, the quad and dump pair in two diffusions (one for each lower drain, 7.5 um fingers), a substrate tie, and the regular-threshold lower pair (ABBAAB) beside its tail switch. Matched rows end in dummy fingers tied to the row's source net. The data steering gates keep their ten columns at the left, where the DATA and OUT_EN ports and the data tracks meet them, and their rows run 18 um to the right towards the XOR: the NAND PMOS, the 48 um L=0.18 data buffers with the dump enable's PMOS stack, the four NAND stacks of each side beside the dump enable's pull-downs (one W=4 diffusion, the stacks' inner nodes joined by a strap), and the buffers' NMOS with the DATA inverter. The first drawing of the wider rows failed DRC: the steering columns came within 1.34 um of the dump capacitors (capm.11), and the nwell drawn over the 6 um buffer fingers ended inside their diffusion, closer than 1.27 um to the device's own well (nwell.2a). The two dump capacitors now sit 2.5 um lower than before this change, and the nwell ends 0.6 um below the buffers' diffusion. Tails are W=5 L=0.5 fingers: twelve in each stage, forty in the XOR and four in each buffer, the same finger as the bias diodes in bias_dac. The outputs' columns of each stage sit 1.0 and 2.2 um right of its centre and the inputs' 1.0 and 2.2 um left of it, so the two halves of each ring net have equal columns and their tracks differ only in length.
 
 ## Results
 

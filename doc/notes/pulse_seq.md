@@ -46,7 +46,7 @@ Stop budget at ss_cold code 63, in ps from ON's falling 50% point:
 | XOR_EN to the XOR's tail below 10% of its voltage | - | 30 | 25 to 28 |
 | that to the output below 10% of the amplitude (stop) | 475 to 479 | 80 | 318 to 323 |
 
-The output now decays once the tail current ends, with the quad still steered; earlier it waited for the data path to steer it back to the dump pair. ON's inverter has an 8 um PMOS under about 75 um of gate, which makes its 135 ps the largest part left.
+The output now decays once the tail current ends, with the quad still steered; earlier it waited for the data path to steer it back to the dump pair. The data path lets go slowly: OUT_EN falls 0.70 ns after ON at ss_cold, since its release devices are small beside the start-edge devices they share nodes with, and the dump pair's gate is back high 1.34 to 1.40 ns after ON at ff, 1.61 to 1.66 ns at tt and 2.03 to 2.26 ns at ss (copies of the run decks above). A pulse that starts sooner than that would find the quad still on, so the datasheet asks for ON low for at least 2.5 ns. Faster release devices would load the start edge's nodes, and were not tried. ON's inverter has an 8 um PMOS under about 75 um of gate, which makes its 135 ps the largest part left.
 
 Pulse bench of this version (extracted core):
 

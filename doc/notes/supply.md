@@ -32,20 +32,20 @@ The drift is the frequency of the last nanosecond of a pulse against its second 
 
 | On-chip decoupling | tt drift | tt droop | ss_cold drift | ss_cold droop | tt code 63 drift | tt code 63 droop |
 | --- | --- | --- | --- | --- | --- | --- |
-| ideal supply | -0.116% | 0 mV | +0.132% | 0 mV | +0.051% | 0 mV |
-| none | +0.079% | 88.5 mV | +0.128% | 61.2 mV | +0.129% | 91.5 mV |
-| 98 pF | -0.505% | 57.4 mV | -0.078% | 19.1 mV | -0.651% | 63.7 mV |
-| 293 pF | +0.602% | 21.4 mV | +0.343% | 21.7 mV | +0.336% | 23.4 mV |
-| 976 pF | +0.370% | 8.9 mV | +0.237% | 10.1 mV | +0.212% | 9.6 mV |
-| 1954 pF | -0.184% | 19.7 mV | +0.063% | 17.5 mV | +0.018% | 21.1 mV |
-| 2931 pF | -0.166% | 14.1 mV | +0.081% | 10.2 mV | -0.022% | 15.1 mV |
-| 4885 pF | -0.166% | 4.6 mV | +0.063% | 3.2 mV | +0.016% | 5.0 mV |
+| ideal supply | +0.039% | 0 mV | +0.053% | 0 mV | +0.074% | 0 mV |
+| none | +0.062% | 137.2 mV | -0.019% | 94.5 mV | -0.009% | 141.6 mV |
+| 98 pF | -1.014% | 78.6 mV | -0.267% | 29.3 mV | -1.150% | 85.1 mV |
+| 293 pF | +0.464% | 21.4 mV | +0.392% | 25.0 mV | +0.252% | 23.5 mV |
+| 976 pF | +0.395% | 9.2 mV | +0.192% | 8.6 mV | +0.187% | 9.9 mV |
+| 1954 pF | -0.234% | 19.4 mV | -0.058% | 17.2 mV | -0.043% | 20.8 mV |
+| 2931 pF | -0.182% | 14.5 mV | +0.028% | 10.8 mV | -0.098% | 15.6 mV |
+| 4885 pF | +0.089% | 5.1 mV | +0.045% | 3.4 mV | +0.010% | 5.5 mV |
 
-With an ideal supply the ring itself drifts by up to 0.13% within a pulse. Between about 100 pF and 1 nF the supply rings at 160 to 500 MHz, a period close to the pulse, and VDD changes by 10 to 25 mV from the second nanosecond to the last, which moves the frequency by up to 0.65%. With no decoupling at all the ring of pad and bond wire is fast and has died out after the first nanosecond, but VDD dips by 60 to 90 mV at the start of the pulse. From 2 nF on, every case stays within 0.3%, and the part that the droop adds to the ideal supply's drift is under 0.1%.
+These come from `make decoupling` on the present design (commit cabd5f5 with the drift measured as the pulse bench's chirp, a least-squares line through each nanosecond's zero crossings, extracted core, 2026-12-23). With an ideal supply the ring itself drifts by up to 0.07% within a pulse. Between about 100 pF and 1 nF the supply rings near the pulse's own length, and the frequency moves by up to 1.15% within a pulse. With no decoupling at all the ring of pad and bond wire has died out after the first nanosecond, but VDD dips by 95 to 140 mV at the start of the pulse. With 2 nF every case stays within 0.24%, and with 3 nF within 0.19%, under the chirp row's 0.2%.
 
-A host must therefore give the IP at least 2 nF between VDD and VSS within a supply loop of 1 nH or less. 2 nF passed in every case run here, but the ringing left by an earlier pulse can meet a pulse at a worse phase than in these runs, so a host with room should give more (5 nF held the droop under 5 mV) or damp the loop. The capacitance scales with the loop's inductance (2 nF for each nH), since it is the ratio that sets how far VDD rings. It can be the host's own decoupling of the rail, as long as it sits on the IP's side of the bond wire. Off-chip decoupling on the board side does not help against the bond wire. In the kit's MIM capacitor (cap_mim_m3_1, 2 fF/um2) 2 nF takes 1.0 mm2, or about 0.5 mm2 with the second MIM layer (cap_mim_m3_2) stacked on top, against 6305 um2 for the drawn core. That is too large to go inside the IP, which is why it is left to the host. A supply that holds VDD within about 12 mV from the second nanosecond of a pulse to its end (0.3% at 25 %/V) serves as well, for example a regulator close to the IP.
+A host must therefore give the IP at least 3 nF between VDD and VSS within a supply loop of 1 nH or less to hold a pulse within the chirp row's 0.2%; 2 nF holds it within 0.24%. 3 nF passed in every case run here, but the ringing left by an earlier pulse can meet a pulse at a worse phase than in these runs, so a host with room should give more (5 nF held the droop under 6 mV) or damp the loop. The capacitance scales with the loop's inductance (3 nF for each nH), since it is the ratio that sets how far VDD rings. It can be the host's own decoupling of the rail, as long as it sits on the IP's side of the bond wire. Off-chip decoupling on the board side does not help against the bond wire. In the kit's MIM capacitor (cap_mim_m3_1, 2 fF/um2) 3 nF takes 1.5 mm2, or about 0.75 mm2 with the second MIM layer (cap_mim_m3_2) stacked on top, against 6305 um2 for the drawn core. That is too large to go inside the IP, which is why it is left to the host. A supply that holds VDD within about 7 mV from the second nanosecond of a pulse to its end (0.2% at 29 %/V) serves as well, for example a regulator close to the IP.
 
-The decoupling runs were made on the design with a single replica finger in the DAC and the share of 0.23 pF plus the wire, before the changes above, and were not run again. `make decoupling` ran 24 transients (three cases of eight networks) in 262 CPU-seconds (253 s user and 9 s system), two at a time, and writes the tables to build/decoupling/CORNER_codeCODE.txt.
+The first decoupling runs, on the design with a single replica finger in the DAC and the share of 0.23 pF plus the wire, and with the drift taken from the first and last zero crossings, gave the same conclusion at 2 nF (within 0.3%). `make decoupling` ran 24 transients (three cases of eight networks) in 275 CPU-seconds (266 s user and 9 s system), two at a time, and writes the tables to build/decoupling/CORNER_codeCODE.txt.
 
 ## Not run
 
