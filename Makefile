@@ -28,9 +28,9 @@ build/search_tb.vvp: $(RTL) tests/rtl/search_tb.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $^
 
-# routed logic (OpenROAD flow), with its cells in SPICE and its idle state for the standby bench
+# routed logic (OpenROAD flow), with its cells in SPICE and its states for the standby and burst benches
 FLOW_RESULTS = build/flow/results/sky130hd/pulser_logic/base
-flow: build/flow/pulser_logic.spice build/flow/standby_ic.spice
+flow: build/flow/pulser_logic.spice build/flow/standby_ic.spice build/flow/resample_ic.spice
 
 $(FLOW_RESULTS)/6_final.odb: $(RTL) scripts/flow.sh scripts/flow/config.mk scripts/flow/constraints.sdc scripts/flow/clock_tree.tcl scripts/flow/async_load.tcl
 	bash scripts/flow.sh build/flow
@@ -51,14 +51,18 @@ build/flow/pulser_logic.spice: build/flow/pulser_logic_cells.json build/flow/rtl
 	$(PYTHON) scripts/netlist_spice.py $< $(KIT_CELLS)/spice/sky130_fd_sc_hd.spice build/flow/pulser_logic \
 		--ports-like build/flow/rtl_ports.json
 
-# idle state of the routed logic after a search, from a gate-level run, for the standby bench
-build/flow/standby_state.txt: build/flow/pulser_logic.spice benches/standby_state.sv
+# states of the routed logic from a gate-level run: idle after a search, for the standby bench, and
+# near the end of a resample, for the burst bench
+build/flow/standby_state.txt build/flow/resample_state.txt &: build/flow/pulser_logic.spice benches/standby_state.sv
 	cd build/flow && iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -I. -o standby_state.vvp \
 		$(KIT_CELLS)/verilog/primitives.v $(KIT_CELLS)/verilog/sky130_fd_sc_hd.v \
 		pulser_logic_gates.v ../../benches/standby_state.sv
 	cd build/flow && vvp -n standby_state.vvp
 
 build/flow/standby_ic.spice: build/flow/standby_state.txt scripts/standby_ic.py
+	$(PYTHON) scripts/standby_ic.py build/flow/pulser_logic_flops.txt $< $@
+
+build/flow/resample_ic.spice: build/flow/resample_state.txt scripts/standby_ic.py
 	$(PYTHON) scripts/standby_ic.py build/flow/pulser_logic_flops.txt $< $@
 
 # drawn oscillator core, and its extraction with the parallel fingers merged for the pulser's benches

@@ -1,5 +1,6 @@
 // Runs the mapped logic through a power-up search against a linear stand-in for the ring, and
-// writes each flip-flop's state once the logic is idle, for the standby bench's initial condition.
+// writes each flip-flop's state once the logic is idle, and again near the end of a resample, for
+// the initial conditions of the standby and burst benches.
 `timescale 1ns/1ps
 
 module standby_state;
@@ -34,6 +35,17 @@ module standby_state;
         `include "pulser_logic_dump.vh"
         $fclose(state_file);
         $display("idle at %0t with code %0d", $time, code);
+
+        // resample, dumped with REFCLK high two rising edges before SAMPLE falls
+        resample = 1'b1;
+        #50 resample = 1'b0;
+        @(posedge sample);
+        repeat (46) @(posedge refclk);
+        #4;
+        state_file = $fopen("resample_state.txt", "w");
+        `include "pulser_logic_dump.vh"
+        $fclose(state_file);
+        $display("resample state at %0t", $time);
         $finish;
     end
 

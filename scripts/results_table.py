@@ -39,7 +39,8 @@ BY_CORNER = [
     ("-10 dB bandwidth of a 3 ns pulse, model (MHz)", "bandwidth", "{:.0f}"),
     ("Code 0 at the crossing supply, 1.9 V slow and 1.7 V fast (MHz)", ("crossing_low_ss", "crossing_low_ff"), "{:.0f}"),
     ("Code 63 at the crossing supply, 1.9 V slow and 1.7 V fast (MHz)", ("crossing_high_ss", "crossing_high_ff"), "{:.0f}"),
-    ("Standby, idle / RESET_N held low (uW)", ("standby", "standby_reset"), "{:.2f}"),
+    ("Standby, idle / between pulses / RESET_N held low / held reset after power-up (uW)",
+     ("standby", "standby_burst", "standby_reset", "standby_powerup"), "{:.2f}"),
 ]
 
 # what each bench simulates
@@ -49,6 +50,8 @@ SOURCES = {
     "system": "whole circuit, extracted core",
     "divider": "extracted core and divider",
     "standby": "transistors, logic as routed cells",
+    "burst": "transistors, logic as routed cells",
+    "powerup": "transistors, logic as routed cells",
     "search": "model fitted to the extracted core",
     "spectrum": "model fitted to the extracted core",
     "logic": "RTL around the model",

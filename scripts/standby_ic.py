@@ -1,4 +1,4 @@
-"""Writes .ic lines that put the transistor-level logic into the idle state found by the gate-level run."""
+"""Writes .ic lines that put the transistor-level logic into a state that the gate-level run dumped."""
 
 import sys
 from pathlib import Path
@@ -22,11 +22,11 @@ def main(flops_file, state_file, out_file, instance="xlogic"):
     for line in Path(state_file).read_text().splitlines():
         name, value = line.split()
         if value not in ("0", "1"):
-            raise SystemExit(f"{name} is {value} in the idle state")
+            raise SystemExit(f"{name} is {value} in {state_file}")
         states[name] = value == "1"
     if set(states) != set(kinds):
         raise SystemExit("the state dump and the flip-flop list name different cells")
-    lines = ["* idle state of the logic; written by scripts/standby_ic.py from the gate-level run"]
+    lines = [f"* state of the logic from {Path(state_file).name}; written by scripts/standby_ic.py from the gate-level run"]
     for name, kind in sorted(kinds.items()):
         if kind not in STORAGE:
             raise SystemExit(f"no storage nodes known for {kind}")
