@@ -11,6 +11,7 @@ from a review on paper of the changed search sequence (a DAC warm-up before ever
 samples after the first step of a search, and the divider enabled one cycle before the ring), given
 the specification and the changed plan only. Rows 16 to 23 come from the review of the drawn core and
 the tracking bias, which reran the sign-off on a clean clone and stepped the supply after the sample.
+Row 24 comes from the burst bench, which reads the idle between the pulses of a burst.
 The rows marked E come from a review of the plan as changed for the held bias, the DAC's mismatch and
 the logic's reset and outputs, given the specification and that plan only, with small circuits of the
 reviewer's own on the kit. Each row gives the
@@ -330,6 +331,13 @@ printed but not yet met.
      - The datasheet states each. The pulse bench prints the resample energy and the DATA 1 shift.
      - ``resample_nj`` and ``data_shift_pct`` on the pulse bench at every corner; the datasheet's
        host table.
+   * - 24
+     - After a resample VBP floated, so the tail copies drew into VBN: 11.2 uW between pulses at
+       ff_hot.
+     - serious
+     - Pull-ups on BIAS_EN park VBP and both mirror gates at VDD
+       (doc/notes/failure_dac_off_levels.md).
+     - ``standby_burst`` and ``standby_powerup`` at ff_hot.
    * - E1
      - The search error budget does not close on paper: half of a 1.2% step, 2 counts, 0.5 mV of
        droop at 0.46% per mV and a pulse's own droop add to 1.04%.

@@ -14,6 +14,13 @@ XMvbx_off VBX enable_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as
 XMvbn_off VBN enable_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parks the tail bias when off
 XMgate_off dac_gate enable_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L so it steals no DAC current when off
 
+* PMOS gates parked at VDD
+* A floating PMOS gate node rises only on its diode's subthreshold current, for tens of microseconds
+* after BIAS_EN falls, and until then the copies on it conduct into the nodes parked at VSS.
+XMvbp_up VBP BIAS_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L=0.5 leaks nothing into the sample
+XMmirror_up mirror BIAS_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as XMvbp_up
+XMbuffer_up buffer_mirror BIAS_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as XMvbp_up
+
 * reference diode, four long devices at 5 uA
 * The offset and both copies below are the same W=2 L=4 device, because the offset sets the whole
 * tuning range and a few W=1 L=0.5 units moved it by up to 12% between mismatch samples.

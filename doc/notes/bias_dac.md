@@ -10,14 +10,14 @@ The DAC current (380 uA at code 0, 582 uA at code 63) is drawn from four fingers
 | --- | --- | --- |
 | IREF | in | 20 uA sunk from the reference mirror |
 | BIAS_EN, CODE0..CODE5 | in | CMOS from the logic, CODE0 is the LSB |
-| VBP, VBN, VBX | out | to bias_hold |
+| VBP, VBN, VBX | out | to bias_hold; with BIAS_EN low, VBP at VDD and VBN, VBX at VSS |
 | VDD, VSS | supply | 1.7 to 1.9 V |
 
 spice/bias_dac.spice is written by scripts/bias_dac_netlist.py, because it lists every repeated sink. SCALE (the replica fingers, and the parallel count of every DAC device) and COPY_GROUPS (groups of four tail copies with their diode) set the sizes below.
 
 ## Current and energy of a sample
 
-The DAC draws current only while BIAS_EN is high. `python3 sweeps/dac_wake.py tt` turns it on into the hold capacitors and integrates the supply over a 56-cycle resample (8 cycles of warm-up and 48 of sample), the bench's IREF mirror included.
+The DAC draws current only while BIAS_EN is high. With BIAS_EN low, VBR, VBN, VBX and dac_gate are pulled to VSS and VBP and both PMOS mirror gates to VDD, so every device is off within about 130 ns of BIAS_EN falling (doc/notes/failure_dac_off_levels.md). `python3 sweeps/dac_wake.py tt` turns it on into the hold capacitors and integrates the supply over a 56-cycle resample (8 cycles of warm-up and 48 of sample), the bench's IREF mirror included.
 
 | Code | I_f (uA) | Supply of bias_dac (uA) | Resample energy (nJ) |
 | --- | --- | --- | --- |
