@@ -42,8 +42,6 @@ Cloadn outn 0 100f
 Cready ready 0 5f
 Crange range_err 0 5f
 
-* KLU, because Sparse 1.3 took 2.6 times as long on the routed cells.
-.option klu
 .tran 50p 1060n 0 1n
 .save i(VDD) i(VDDL) v(vdd) v(vddl) v(ready) v(bias_en) v(sample) v(xtop.vbp) v(xtop.vbp_h)
 .control

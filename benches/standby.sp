@@ -44,9 +44,6 @@ Crange range_err 0 5f
 * idle state holds, 1 us after the switches opened.
 .ic v(xtop.vbn_h)=0.9531 v(xtop.vbp_h)=0.8848 v(xtop.vbx_h)=0.8647
 
-* KLU, because Sparse 1.3 took 2.6 times as long on the routed cells.
-.option klu
-
 * Only the supplies and a few logic outputs are kept, since the routed logic has thousands of
 * nodes. Nothing but REFCLK moves outside the reset edge, so the step may grow to 1 ns.
 .tran 50p 356n 0 1n
