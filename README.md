@@ -19,29 +19,30 @@ The pulser is the pulse oscillator of an impulse-radio UWB transmitter for a wea
 
 ## Results
 
-All figures come from the CI run (`bash .ci/run`, `signoff run` on signoff/osc_core.toml and signoff/pulser.toml) on a clean clone of commit 745d634 on 2026-12-23, started at 06:19. Every transistor bench runs on the extracted osc_core (Magic, capacitance only, with identical fingers merged into multiplied devices) and the other analog blocks on their SPICE netlists, at five corners and with eight mismatch samples at tt. The model rows run on pulser_model, which each bench fits to that same circuit at its own corner and sample. doc/results.md lists every row with its margin, doc/datasheet.md gives them by corner, and signoff/pending gives the reason for each row or budget that is not met. osc_core and the pulser both sign off (SIGNOFF PASS): every row of the specification and of the project's own is met.
+All figures come from the CI run (`bash .ci/run`, `signoff run` on signoff/osc_core.toml and signoff/pulser.toml) on a clean clone of commit 3f1a760, started at 23:48 on 2026-12-23. Every transistor bench runs on the extracted osc_core (Magic, capacitance only, with identical fingers merged into multiplied devices) and the other analog blocks on their SPICE netlists, at five corners and with eight mismatch samples at tt. The model rows run on pulser_model, which each bench fits to that same circuit at its own corner and sample. doc/results.md lists every row with its margin, doc/datasheet.md gives them by corner, and signoff/pending gives the reason for each row or budget that is not met. osc_core and the pulser both sign off (SIGNOFF PASS): every row of the specification and of the project's own is met at the benches' own timing.
 
 | Figure | Limit | Typical (tt) | Worst over the corners | Status |
 |---|---|---|---|---|
-| Frequency error after a 2 us search, model | 1% | 0.10% (code 38) | 0.24% at ss_cold, 0.24% in mismatch | met |
-| Model against the extracted core, worst code | 1% | 0.15% | 0.20% at ss_hot | met |
-| Frequency error after a 32 ns search, whole circuit | 5% | 2.55% (code 33) | 2.55% at tt | met |
-| Output during the search (ON low) | 40 mV | 2.7 mV | 2.7 mV at ff_cold | met |
-| Pulse after a resample from fully leaked hold, change and swing | 0.5%, 0.8 Vpp | 0.001%, 1.64 Vpp | 0.021% at ff_hot, 1.32 Vpp at ss_hot | met |
+| Frequency error after a 2 us search, model | 1% | 0.10% (code 38) | 0.24% at ss_cold, 0.28% in mismatch | met on the model, which counts at the pulse's frequency |
+| Model against the extracted core, worst code | 1% | 0.22% | 0.22% at tt | met |
+| Frequency error after a 32 ns search, whole circuit | 5% | 2.55% (code 33) | 2.55% at tt | met, one divider phase at each corner |
+| Output during the search (ON low) | 40 mV | 2.6 mV | 2.8 mV at ff_hot | met |
+| Pulse after a resample from fully leaked hold, change and swing | 0.5%, 0.8 Vpp | 0.022%, 1.64 Vpp | 0.022% at tt, 1.32 Vpp at ss_hot | met |
 | Frequency at code 0 | at most 3320 MHz | 2785 MHz | 3028 MHz at ff_hot | met |
-| Frequency at code 63 | at least 3670 MHz | 3961 MHz | 3961 MHz at tt, 3909 MHz in mismatch | met |
-| Codes 0 and 63 at slow devices and 1.9 V, fast devices and 1.7 V | 3320, 3670 MHz | | 3146 MHz (ff_hot, 1.7 V), 3711 MHz (ss_cold, 1.9 V) | met |
-| Largest step per code | 1.5% | 0.72% | 0.81% at ss_hot, 0.98% in mismatch | met |
-| Smallest step per code | above 0 | 0.43% | 0.33% at ff_cold, 0.33% in mismatch | met |
+| Frequency at code 63 | at least 3670 MHz | 3961 MHz | 3961 MHz at tt, 3886 MHz in mismatch | met |
+| Codes 0 and 63 at slow devices and 1.9 V, fast devices and 1.7 V | 3320, 3670 MHz | | 3146 MHz (ff_hot, 1.7 V), 3712 MHz (ss_cold, 1.9 V) | met |
+| Largest step per code | 1.5% | 0.91% | 0.91% at tt, 0.95% in mismatch | met |
+| Smallest step per code | above 0 | 0.40% | 0.33% at ff_cold, 0.40% in mismatch | met |
 | Frequency pushing on held bias, 50 mV step after the sample | 30 %/V | 25.1 %/V | 28.8 %/V at ff_cold | met |
 | ON edge to 80% amplitude, codes 0 and 63 | 0.5 ns | 0.40, 0.34 ns | 0.46 ns at ss_cold code 0 | met |
 | Release to below 10%, static level included | 0.5 ns | 0.29, 0.27 ns | 0.35 ns at ss_hot code 63 | met |
 | Differential swing into 100 fF per side | 0.8 Vpp | 1.83, 1.45 Vpp | 0.82 Vpp at ss_hot code 63 | met |
 | Correlation of the DATA 0 and DATA 1 pulses | -0.9 | -0.998, -0.991 | -0.956 at ss_hot | met |
-| Chirp within a pulse, last nanosecond against the second, codes 0, 32 and 63 | 0.2% | 0.13%, 0.04%, 0.07% | 0.14% at ss_hot code 63 | met |
+| Chirp within a pulse, last nanosecond against the second, codes 0, 32 and 63 | 0.2% | 0.13%, 0.04%, 0.08% | 0.14% at ss_hot code 63 | met |
 | Energy of a 3 ns pulse with wake-up | 100 pJ | 48.6, 57.0 pJ | tt only | met |
-| Standby power, logic as routed cells and held bias (ff_hot), idle and in reset | 5 uW | | 3.24 uW, 3.30 uW (and 2.64 uW at the REFCLK pin, from the host's buffer) | met |
-| Divider count against the ring's period, 32 ns | 1.5 counts | 1.35, 1.49 | 1.49 at tt code 63 | met |
+| Standby power, logic as routed cells and held bias (ff_hot), idle and in reset | 5 uW | | 3.14 uW, 3.20 uW (and 2.64 uW at the REFCLK pin, from the host's buffer) | met |
+| Power 0.1 to 1 us after BIAS_EN falls at the end of a resample, and after power-up with RESET_N held low (ff_hot) | 5 uW | | 3.21 uW, 3.83 uW | met |
+| Divider count against the ring's period, 32 ns | 1.5 counts | 1.35, 1.50 | 1.50 at tt code 63 | met at the bench's one divider phase; 2.14 at tt code 0 at other phases, outside CI |
 | Logic bench around the model, failures in 72 searches | 0 | 0 | tt only | met |
 | Unknown outputs after reset, and analog enables high in reset, RTL and routed cells | 0, 0 | 0, 0 | tt only | met |
 | Routed logic: setup and hold slack at slow and fast with 5% derate, route violations, outputs not from a flop | 0 ns, 0 ns, 0, 0 | | 0.67 ns (slow), 0.15 ns (fast), 0, 0 | met |
@@ -49,7 +50,11 @@ All figures come from the CI run (`bash .ci/run`, `signoff run` on signoff/osc_c
 | -10 dB bandwidth of a 3 ns pulse, model (stretch) | 425 to 575 MHz | 507 MHz | 504 to 507 MHz over the corners | met |
 | osc_core drawn: DRC, LVS, swing on the extracted core | 0 errors, match, 0.8 Vpp | 1.84 Vpp | 1.44 Vpp at ff_hot | met |
 
-Start and stop meet their rows at every corner and code on the extracted core since the output XOR's tail turns on with the ring's and the data steering brings its quad on as the ring's first stage makes its first transition (doc/notes/pulse_seq.md gives the budgets, doc/notes/failure_start_steering.md the attempts). signoff/pending lists two cases at the supply crossings, run outside CI (the chirp within a pulse at slow devices and 1.9 V, 0.53% at code 0, and the divider count, 1.59 at fast devices and 1.7 V), and the budgets of the plan that are not met: the code-63 sigma in mismatch (1.74% against 1%), the 3% margin of code 63 at slow devices and 1.9 V, the wake-up kick on the held bias, the REFCLK pin's share of standby, and the CPU budget.
+Start and stop meet their rows at every corner and code on the extracted core since the output XOR's tail turns on with the ring's and the data steering brings its quad on as the ring's first stage makes its first transition (doc/notes/pulse_seq.md gives the budgets, doc/notes/failure_start_steering.md the attempts). Between the pulses of a burst the pulser draws standby power from 0.1 us after BIAS_EN falls, because the DAC holds every PMOS gate at VDD while it is off (doc/notes/failure_dac_off_levels.md).
+
+The divider count and the 32 ns searches each see one phase of the free-running divider when the count window opens. With the search's own timing at tt code 0, moving DIV_EN in 50 ps steps gave 2.14, 1.13, 1.13, 2.14 and 2.14 counts (runs outside CI), so the 1.5-count row fails at other phases than the bench's, and a 32 ns search at ss_hot at another phase kept a code 3.08% off (doc/notes/cml_div2.md). In a 2 us window one edge is 0.03%. The 2 us search error is the model's, which counts at the pulse's own frequency. On transistors a count runs slower than a pulse on the same code (0.31 to 0.95% in the crossings note's code sweep, on live bias), so a searched pulse lands higher than the model's error by about that much, and the datasheet's allowed changes of temperature and supply shrink by that share of the 1%.
+
+signoff/pending lists the divider's phase, two cases at the supply crossings, run outside CI (the chirp within a pulse at slow devices and 1.9 V, 0.53% at code 0, and the divider count, 1.59 at fast devices and 1.7 V), and the budgets of the plan that are not met: the code-63 sigma in mismatch (1.74% against 1%), the 3% margin of code 63 at slow devices and 1.9 V, the wake-up kick on the held bias, the REFCLK pin's share of standby, and the CPU budget.
 
 ![Frequency against code](doc/img/tuning.png)
 
@@ -63,31 +68,35 @@ The drawn core is 121.2 x 52.0 um (6305 um2), drawn by layout/osc_core.tcl from 
 
 ### CPU time of the sign-off
 
-The whole CI run of 745d634 took 8,721 core-seconds by /usr/bin/time (8,576 s user and 145 s system, setup, builds and the flow included) and 26.7 minutes on 8 cores, within the 12,000 core-seconds that a 2-core machine can spend in CI's 120 minutes. The run of b836eda 40 minutes later, with the same design and benches, took 11,063 core-seconds and 31.5 minutes, each bench 10 to 45% slower. The runs of c9422cc and e10dcd8 took 7,134 and 10,227 core-seconds an hour apart with the same benches on the same machine, every bench about 35% slower in the later one, so the cost follows how busy the machine is. Earlier CI runs of a smaller sign-off took 13,676 and 14,869 core-seconds, and signoff/pending keeps the budget open. Each figure below is the time of each run of the 745d634 run, from its first to its last file under build/signoff, with eight runs at a time on 8 cores and one ngspice thread each, and the e10dcd8 figure beside it. The pulse bench now runs code 32 as well, for the chirp row.
+The whole CI run of 3f1a760 took 8,037 core-seconds by /usr/bin/time (7,890 s user and 147 s system, setup, builds and the flow included) and 32.0 minutes on 8 cores, within the 12,000 core-seconds that a 2-core machine can spend in CI's 120 minutes. The CI run of 745d634, without the burst and powerup benches and on Sparse 1.3, took 8,721 core-seconds, and the run of b836eda 40 minutes after it, with the same design and benches, took 11,063 core-seconds, each bench 10 to 45% slower, so the cost follows how busy the machine is. Earlier CI runs of a smaller sign-off took 13,676 and 14,869 core-seconds, and signoff/pending keeps the budget open. Each figure below is the time of each run of the 3f1a760 run, from its first to its last file under build/signoff, with eight runs at a time on 8 cores and one ngspice thread each, and the 745d634 figure beside it. These are wall times, and their sum (about 10,700 s) is above the run's 8,037 core-seconds. The system runs overstate their cost most, since a system run at tt took 454 CPU-s by /usr/bin/time beside other runs.
 
-| Bench | Runs | CPU per run (s) | CPU in all (s) | In all, e10dcd8 (s) |
+| Bench | Runs | Time per run (s) | Time in all (s) | In all, 745d634 (s) |
 |---|---|---|---|---|
-| tuning (all 64 codes on held bias, then the model fitted and run at every code) | 13 | 229 | 2983 | 3279 |
-| system (32 ns search, a pulse, a resample from leaked hold, a second pulse) | 5 | 507 | 2534 | 3112 |
-| standby (ff_hot, logic as routed cells, idle then in reset) | 1 | 892 | 892 | 1080 |
-| search (model fit, then the 2 us search on the model with the logic) | 13 | 32 | 414 | 665 |
-| divider | 10 | 49 | 492 | 566 |
-| pulse | 31 | 11 | 327 | 314 |
-| spectrum (model fit and a 3 ns pulse) | 5 | 32 | 159 | 201 |
-| pushing (code 32 on held bias, VDD stepped 50 mV each way) | 5 | 22 | 112 | 103 |
-| logic (model fit and 72 searches around it, reset test) | 1 | 58 | 58 | 73 |
-| crossing (codes 0 and 63 on held bias at the crossing supply) | 4 | 6 | 23 | 32 |
-| resample_phase (routed logic, slow and fast SDF, RESAMPLE sweep and two searches) | 1 | 19 | 19 | 18 |
+| tuning (all 64 codes on held bias, then the model fitted and run at every code) | 13 | 190 | 2464 | 2983 |
+| system (32 ns search, a pulse, a resample from leaked hold, a second pulse) | 5 | 939 | 4695 | 2534 |
+| burst (ff_hot, logic as routed cells, the end of a resample and 1 us after it) | 1 | 921 | 921 | |
+| powerup (ff_hot, logic as routed cells, supply ramp with RESET_N held low) | 1 | 406 | 406 | |
+| standby (ff_hot, logic as routed cells, idle then in reset) | 1 | 321 | 321 | 892 |
+| search (model fit, then the 2 us search on the model with the logic) | 13 | 35 | 459 | 414 |
+| divider | 10 | 38 | 382 | 492 |
+| pulse | 31 | 8 | 241 | 327 |
+| spectrum (model fit and a 3 ns pulse) | 5 | 30 | 152 | 159 |
+| pushing (code 32 on held bias, VDD stepped 50 mV each way) | 5 | 15 | 76 | 112 |
+| logic (model fit and 72 searches around it, reset test) | 1 | 60 | 60 | 58 |
+| crossing (codes 0 and 63 on held bias at the crossing supply) | 4 | 6 | 23 | 23 |
+| resample_phase (routed logic, slow and fast SDF, RESAMPLE sweep and two searches) | 1 | 16 | 16 | 19 |
 | flow (OpenSTA on the routed logic) | 1 | 2 | 2 | 2 |
-| `make flow` (the OpenROAD flow, before the sign-off) | 1 | | 181 | 270 |
-| planted faults (DAC bit, farther code, uncrossed quad) | 3 | | 445 | 375 |
-| osc_core.toml (DRC, LVS, extraction, swing at five corners, layout fault) | | | about 60 | about 60 |
+| `make flow` (the OpenROAD flow, before the sign-off) | 1 | | 148 | 181 |
+| planted faults (DAC bit, farther code, uncrossed quad) | 3 | | 299 | 445 |
+| osc_core.toml (DRC, LVS, extraction, swing at five corners, layout fault) | | | about 30 | about 60 |
 
 What brought it down, in the order it was done:
 - The search samples for 48 cycles only on its first step and 16 after, each after 8 cycles of DAC warm-up, and enables the divider one cycle before the ring instead of two (the /2 free-runs until the ring starts and costs as many time steps as the ring). The system bench runs 5.56 us instead of 7.6 us (doc/notes/failure_short_sample.md).
 - The tuning bench may step 20 ns when idle (10 ns before). At tt the frequencies stay within 0.04% of the 10 ns run.
 - The standby bench may step 1 ns between REFCLK edges (50 ps before). Its power read 4.37 uW against 4.36 uW before.
 - The pulser benches run on the extraction with identical fingers merged into multiplied devices, 125 in place of 448 (doc/notes/osc_core_layout.md).
+- Every simulation of signoff/pulser.toml uses KLU. Side by side, Sparse 1.3 took 2.6 times as long on the routed cells (881 against 337 CPU-s for the standby bench) and 1.2 times on the system and tuning benches, with the same figures.
+- The burst bench starts two cycles before the end of a resample's sample, with the DAC and the sample switches at their operating point, instead of running the 56 cycles of warm-up and sample on the routed cells (1,508 CPU-s for the whole resample, with the same power to 0.3%).
 - The model's counter outputs are algebraic in its integrated count, so a 2 us window on the model costs a few seconds (doc/notes/model.md), and the flow runs once, in `make flow`, with its bench timing the result.
 
 ## Using it
@@ -136,6 +145,6 @@ A pulse is ON high on the held bias. TAIL_EN turns every tail on two gates after
 | rtl/ | the search logic and its clock gate |
 | benches/ | ngspice decks of the sign-off benches and the bench sources |
 | pulsemeas/ | measurement code run after the benches, with its tests in tests/ |
-| scripts/ | the OpenROAD flow for the logic (flow.sh and flow/), the routed cells in SPICE, the standby initial state, the DAC netlist, the layout picture, the plots and the results table |
+| scripts/ | the OpenROAD flow for the logic (flow.sh and flow/), the routed cells in SPICE, the initial states of the standby and burst benches, the DAC netlist, the layout picture, the plots and the results table |
 | signoff/ | the sign-off configurations (pulser.toml, and osc_core.toml for the drawn core), the locked limits and the pending list |
 | doc/ | the datasheet, the results table, the design review, design notes and the notes on design failures |

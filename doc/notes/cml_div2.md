@@ -15,7 +15,7 @@ The CMOS conversion is AC-coupled. slave_p drives a 32 fF MIM capacitor into an 
 
 DIV_EN must rise at least 12 ns before CNT_EN opens (one 62.5 MHz cycle is enough). The bias and the self-biased inverters settle in about 6 ns at ss_cold. In the search, DIV_EN leads the ring by 32 ns.
 
-With DIV_EN high and the ring stopped, both tap pins sit at VDD, so the clock is balanced and the latches free-run at a small amplitude. When the ring starts, the divider has to pull in, and the AC-coupled stages have to recentre on the larger swing. This costs about 1 ns of counting at ss_hot, which is why the feedback resistors are short. Note also that DIV_OUT normally rests high before the ring starts, so static_div counts one edge when CNT_EN opens.
+With DIV_EN high and the ring stopped, both tap pins sit at VDD, so the clock is balanced and the latches free-run. The CMOS stages turn that into full-swing edges, so DIV_OUT toggles rail to rail before the ring starts (about 50 rising edges in the REFCLK cycle before RUN at tt). When the ring starts, the divider has to pull in, and the AC-coupled stages have to recentre on the larger swing. This costs about 1 ns of counting at ss_hot, which is why the feedback resistors are short. Because the divider free-runs, the edge it is on when CNT_EN opens depends on when DIV_EN rose, and static_div may count one edge more or less. The count error therefore depends on that phase, and a bench with fixed timing sees one phase only. With the search's own timing at tt and code 0 (DIV_EN one cycle ahead of RUN, DIV_RST released 8 ns before it, a 32 ns window, the extracted core and static_div, runs outside CI), moving DIV_EN in 50 ps steps gave 2.14, 1.13, 1.13, 2.14 and 2.14 counts, so the 1.5-count row fails at some phases. In a 2 us window one edge is 0.03% of the count.
 
 The feedback resistors must stay res_high_po. The kit's res_xhigh_po body is a voltage-dependent expression, and with the sense supply floating (DIV_EN low) ngspice found an operating point of 15 V on sense_out and -36 V on the resistor nodes in the whole-circuit bench at ff_hot. Its temperature coefficient is also lost in ngspice.
 
@@ -35,6 +35,6 @@ The whole-circuit bench (`signoff sim build/dbg/pulser_dbg.toml system --corner 
 
 A tap-like drive (PMOS loads as in osc_core, a steered current set for the real tap swing, the window opening as the tone starts) checks the 1.2 times margin. It counts 85 against 86.4 at ss_hot and 5.4 GHz, 83 against 83.2 at tt and 5.2 GHz, and 99 against 98.4 at ff_hot and 6.15 GHz. Most of the loss at ss_hot is the pull-in at the start. cml_div2 draws 0.96 mA at ss_hot and 4.5 GHz and 1.78 mA at ff_hot and 6.15 GHz (about 6 % more than with 4 times tails). Leakage with DIV_EN low at ff_hot is 0.7 nA.
 
-At ff_hot and code 0, the count is 1.6 above the period. One count comes from DIV_OUT resting high when CNT_EN opens, and the rest from a short extra pulse while the latches pull in. At 1.0 GHz the count doubles (steps on the slave output at every clock edge pass the AC coupling), so the lower limit lies between 1.0 and 1.4 GHz. Each divider bench run takes 8 to 16 s of CPU time per code, and each whole-circuit run about 2.3 min.
+At ff_hot and code 0, the count is 1.6 above the period. About one count comes from the free-running divider's phase when CNT_EN opens, and the rest from a short extra pulse while the latches pull in. At 1.0 GHz the count doubles (steps on the slave output at every clock edge pass the AC coupling), so the lower limit lies between 1.0 and 1.4 GHz. Each divider bench run takes 8 to 16 s of CPU time per code, and each whole-circuit run about 2.3 min.
 
 All figures in this note come from schematic simulations of this repository's SPICE netlists, or of exploration decks built on them; none comes from a layout or the model.
