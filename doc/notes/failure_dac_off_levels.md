@@ -27,4 +27,4 @@ Attempts, in an exploration deck of pulser_analog alone at ff_hot (extracted cor
 
 The same deck at the other corners read 3.20, 1.94, 3.01 and 8.62 uW without the pull-ups (tt, ss_cold, ss_hot, ff_cold) and 0.08, 0.07, 0.18 and 0.13 uW with them. At the crossings it read 2.26 and 3.29 uW without them and 0.06 and 0.16 uW with them (slow devices, 1.9 V, 0 and 70 C), 5.16 and 7.62 uW and 0.09 and 1.90 uW (fast devices, 1.7 V, 0 and 70 C), and 11.37 and 3.16 uW with high passives at ff_hot. VBP comes within 10 mV of VDD 56 to 134 ns after BIAS_EN falls (slowest at ss_hot), and VBP_H and VBN_H 1 us after the sample are the same as without the pull-ups to 0.01 mV at every corner. `python3 sweeps/dac_wake.py` with the pull-ups gives a VBP error of 0.106 mV at ss_hot code 63 and 0.020 mV at tt code 63, 384 ns after BIAS_EN, against 0.099 and 0.019 mV in doc/notes/bias_dac.md.
 
-The tuning bench at tt (`signoff sim signoff/pulser.toml tuning --corner tt --samples 0`) gives the same frequency as before at every code to 0.07% but code 9, which reads 0.24% lower (2950.3 against 2957.3 MHz), so its step from code 9 to 10 is 0.91% against 0.72% before. VBP_H, VBN_H and VBP at the end of that code's sample are the same as before to 0.01 mV. The difference comes from the solver's steps in that one pulse: the same deck cut to codes 0 to 10 with trtol 0.7 in place of 1 reads every code 0.26 to 0.29% higher and code 9 in line with its neighbours (2963.9 MHz between 2945.0 and 2983.4). The bench keeps trtol 1, so a single code's frequency on it can move by about a quarter of a percent with the solver's steps. The CI run of 3f1a760 gives the same 0.91% at tt. In that run the largest step at ff_hot is 0.73% against 0.63% in the CI run of 745d634, from code 2 reading 0.1% above its neighbours' line, and the 32 ns search at ff_hot keeps code 23 in place of 24 (1.74% against 1.20%, within the 5% row). Neither was traced further. Every other figure of the corner tables moved by 0.05% or 0.02 counts or less.
+The tuning bench at tt (`signoff sim signoff/pulser.toml tuning --corner tt --samples 0`) gives the same frequency as before at every code to 0.07% but code 9, which reads 0.24% lower (2950.3 against 2957.3 MHz), so its step from code 9 to 10 is 0.91% against 0.72% before. VBP_H, VBN_H and VBP at the end of that code's sample are the same as before to 0.01 mV. The difference comes from the solver's steps in that one pulse: the same deck cut to codes 0 to 10 with trtol 0.7 in place of 1 reads every code 0.26 to 0.29% higher and code 9 in line with its neighbours (2963.9 MHz between 2945.0 and 2983.4). The bench keeps trtol 1, so a single code's frequency on it can move by about a quarter of a percent with the solver's steps. The CI run of 3f1a760 gives the same 0.91% at tt. In that run the largest step at ff_hot is 0.73% against 0.63% in the CI run of 745d634, from code 2 reading 0.1% above its neighbours' line, and the 32 ns search at ff_hot keeps code 23 in place of 24 (1.74% against 1.20%, within the 5% row). Neither was traced further. Among the other figures of the datasheet's corner tables, the largest moves are the model agreement at tt (0.15 to 0.22%, from code 9), code 63 at ff_hot (4151 to 4148 MHz), the pushing at ss_cold (23.7 to 23.3 %/V) and the chirp at ff_hot code 32 (0.02 to 0.04%).
