@@ -46,6 +46,20 @@ module standby_state;
         `include "pulser_logic_dump.vh"
         $fclose(state_file);
         $display("resample state at %0t", $time);
+
+        // the burst bench expects SAMPLE to fall on the second rising edge after the dump
+        @(posedge refclk);
+        #4;
+        if (sample !== 1'b1) begin
+            $display("standby_state: SAMPLE fell before the second edge after the dump");
+            $fatal(1);
+        end
+        @(posedge refclk);
+        #4;
+        if (sample !== 1'b0 || bias_en !== 1'b1) begin
+            $display("standby_state: SAMPLE did not fall alone on the second edge after the dump");
+            $fatal(1);
+        end
         $finish;
     end
 
