@@ -14,7 +14,7 @@ The fix is three W=0.42 L=0.5 pfets from VDD with their gates on BIAS_EN, on VBP
 | the same run, 0.1 to 1 us after BIAS_EN falls | 11.18 | 3.20 |
 | the same run, RESET_N asserted 1.04 us after BIAS_EN fell, 60 to 156 ns later | 5.22 | 3.20 |
 
-The before column is bias_dac as of commit 9c6932f, the after column the present one. The runs are `signoff sim signoff/pulser.toml BENCH --corner ff_hot` on the extracted core. The deck with the whole resample was a version of the standby bench in which RESAMPLE rose at 200 ns and the logic ran the 56 cycles itself. It took 1,508 CPU-s. It agrees with the burst bench within 0.3% before and after the fix, so the burst bench's start from the sample's operating point stands for the 56 cycles of warm-up and sample. The held reset after power-up stays 0.6 uW above a reset after a resample over its first microsecond, which was not broken down further.
+The before column is bias_dac as of commit 9c6932f, the after column the present one. The runs are `signoff sim signoff/pulser.toml BENCH --corner ff_hot` on the extracted core. The deck with the whole resample was a version of the standby bench in which RESAMPLE rose at 200 ns and the logic ran the 56 cycles itself. It took 1,508 CPU-s. It agrees with the burst bench within 0.3% before and after the fix, so the burst bench's start from the sample's operating point stands for the 56 cycles of warm-up and sample. The held reset after power-up stays 0.6 uW above a reset after a resample over its first microsecond. A rerun of the powerup deck at ff_hot with more nodes saved (3.84 uW for the row) shows that this excess is not the DAC's. VBP, mirror and buffer_mirror are within 1 mV of VDD and VBN_H, VBX_H within 15 mV of VSS from 150 ns on, while the analog supply, averaged over 16 ns, falls from 6.3 uW at 150 ns to 4.5 uW at 300 ns, 3.1 uW at 800 ns and 3.05 uW at 1 us. Which block settles in that time was not traced, since the deck has one analog supply.
 
 Attempts, in an exploration deck of pulser_analog alone at ff_hot (extracted core, code 36, BIAS_EN and SAMPLE from kit buf_1 cells, no logic), over 0.1 to 1 us after BIAS_EN falls:
 
