@@ -17,7 +17,7 @@ spice/bias_dac.spice is written by scripts/bias_dac_netlist.py, because it lists
 
 ## Current and energy of a sample
 
-The DAC draws current only while BIAS_EN is high. With BIAS_EN low, VBR, VBN, VBX and dac_gate are pulled to VSS and VBP and both PMOS mirror gates to VDD, so every device is off within about 130 ns of BIAS_EN falling (doc/notes/failure_dac_off_levels.md). `python3 sweeps/dac_wake.py tt` turns it on into the hold capacitors and integrates the supply over a 56-cycle resample (8 cycles of warm-up and 48 of sample), the bench's IREF mirror included.
+The DAC draws current only while BIAS_EN is high. With BIAS_EN low, VBR, VBN, VBX and dac_gate are pulled to VSS and VBP and both PMOS mirror gates to VDD, so every device is off within about 130 ns of BIAS_EN falling (an exploration deck of pulser_analog with the extracted core at the five corners, doc/notes/failure_dac_off_levels.md). `python3 sweeps/dac_wake.py tt` turns it on into the hold capacitors and integrates the supply over a 56-cycle resample (8 cycles of warm-up and 48 of sample), the bench's IREF mirror included.
 
 | Code | I_f (uA) | Supply of bias_dac (uA) | Resample energy (nJ) |
 | --- | --- | --- | --- |

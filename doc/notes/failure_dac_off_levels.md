@@ -1,6 +1,6 @@
 # The DAC's PMOS gates floated between the pulses of a burst
 
-With BIAS_EN low, bias_dac pulled VBR, VBN, VBX and dac_gate to VSS, but nothing drove VBP or the gates of its two PMOS mirrors (mirror and buffer_mirror). When BIAS_EN fell at the end of a resample, VBP was left at its sampled value and rose only on the replica's subthreshold current, to 1.56 V 0.1 us later and 1.80 V after 1 us at ff_hot. The mirror gates rose more slowly still: in the exploration deck below, the gate mirror was at 1.36 V 40 us after BIAS_EN fell, and the pulser still drew 5.1 uW at 20 us. Until then the eight L=0.15 tail copies on VBP drew current into VBN, which was parked at VSS, and the mirror sources did the same into dac_gate and VBX. The same held after power-up with RESET_N low, where VBP starts from 0 V.
+With BIAS_EN low, bias_dac pulled VBR, VBN, VBX and dac_gate to VSS, but nothing drove VBP or the gates of its two PMOS mirrors (mirror and buffer_mirror). When BIAS_EN fell at the end of a resample, VBP was left at its sampled value and rose only on the replica's subthreshold current, to 1.56 V 0.1 us later and 1.80 V after 1 us at ff_hot (burst bench). The mirror gates rose more slowly still: in the exploration deck below, the gate mirror was at 1.36 V 40 us after BIAS_EN fell, and the pulser still drew 5.1 uW at 20 us. Until then the eight L=0.15 tail copies on VBP drew current into VBN, which was parked at VSS, and the mirror sources did the same into dac_gate and VBX. The same held after power-up with RESET_N low, where VBP starts from 0 V.
 
 The standby bench did not see it, because it starts from an operating point with BIAS_EN already low, where VBP sits at VDD. It reads the state that the chip reaches long after a resample. The burst bench now starts two REFCLK cycles before the end of a resample and reads the power from 0.1 to 1 us after BIAS_EN falls, and the powerup bench ramps the supplies with RESET_N held low and reads the same window after the ramp. Both have rows of 5 uW at ff_hot.
 
